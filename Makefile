@@ -1,0 +1,100 @@
+# sadc: build and check targets.
+
+PDK_ROOT ?= /opt/pdk
+ROOT     := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+BUILD    := $(ROOT)/build
+
+.PHONY: all
+all: main
+
+# ---------------------------------------------------------------------------------------------
+# Logic (owner: logic design)
+#   make logic        build/logic/sadc_logic_cosim.so for ngspice's d_cosim (Verilator through
+#                     `ngspice vlnggen`), and check the port order that the benches rely on
+#   make synth-check  map rtl/sadc_logic.sv to sky130_fd_sc_hd with Yosys; print the cell count
+#                     and fail on an unmapped cell or on any latch but the one of the clock gate
+# ---------------------------------------------------------------------------------------------
+
+LOGIC_RTL   := $(ROOT)/rtl/sadc_logic.sv
+COSIM_RTL   := $(ROOT)/rtl/sadc_logic_cosim.sv
+LOGIC_BUILD := $(BUILD)/logic
+LOGIC_SO    := $(LOGIC_BUILD)/sadc_logic_cosim.so
+HD_LIB      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+# Cells the kit's stock flow does not place either (power-gating and probe cells).
+HD_DONT_USE := -dont_use *lpflow* -dont_use *probe*
+
+.PHONY: logic synth-check logic-clean
+logic: $(LOGIC_SO)
+
+# vlnggen names its output after the first argument ending in .v, so the wrapper is given to it
+# under that name (Verilator parses every file as SystemVerilog). It refuses to run where an
+# inputs.h lies, so the folder is emptied first. No -march flag is set (none is wanted).
+$(LOGIC_SO): $(LOGIC_RTL) $(COSIM_RTL)
+	rm -rf $(LOGIC_BUILD)
+	mkdir -p $(LOGIC_BUILD)
+	ln -s $(COSIM_RTL) $(LOGIC_BUILD)/sadc_logic_cosim.v
+	cd $(LOGIC_BUILD) && ngspice vlnggen -- -Wall --top-module sadc_logic_cosim \
+	    sadc_logic_cosim.v $(LOGIC_RTL) > vlnggen.log 2>&1 \
+	    || { tail -20 vlnggen.log; exit 1; }
+	@# ngspice's scripts exit 0 on their own errors: check that the library and the port
+	@# order (the one documented in rtl/sadc_logic_cosim.sv) are there.
+	@test -f $@ || { tail -20 $(LOGIC_BUILD)/vlnggen.log; echo "logic: no $@"; exit 1; }
+	@if grep -q -- "-march" $(LOGIC_BUILD)/vlnggen.log $(LOGIC_BUILD)/sadc_logic_cosim_obj_dir/*.mk; then \
+	    echo "logic: a -march flag reached the build"; rm -f $@; exit 1; fi
+	@printf '%s\n' 'VL_DATA(8,i_vec,4,0)' > $(LOGIC_BUILD)/inputs.expected
+	@printf '%s\n' 'VL_DATA(16,o_dig,12,0)' 'VL_DATA(,o_ana,22,0)' > $(LOGIC_BUILD)/outputs.expected
+	@grep '^VL_DATA' $(LOGIC_BUILD)/sadc_logic_cosim_obj_dir/inputs.h | diff - $(LOGIC_BUILD)/inputs.expected \
+	    || { echo "logic: d_cosim input order differs from rtl/sadc_logic_cosim.sv"; rm -f $@; exit 1; }
+	@grep '^VL_DATA' $(LOGIC_BUILD)/sadc_logic_cosim_obj_dir/outputs.h | diff - $(LOGIC_BUILD)/outputs.expected \
+	    || { echo "logic: d_cosim output order differs from rtl/sadc_logic_cosim.sv"; rm -f $@; exit 1; }
+	@echo "logic: built $@"
+
+synth-check: $(LOGIC_RTL)
+	mkdir -p $(LOGIC_BUILD)/synth
+	yosys -q -l $(LOGIC_BUILD)/synth/yosys.log -p "read_slang $(LOGIC_RTL); synth -top sadc_logic; \
+	    dfflibmap -liberty $(HD_LIB) $(HD_DONT_USE); abc -liberty $(HD_LIB) $(HD_DONT_USE); opt_clean; \
+	    tee -q -o $(LOGIC_BUILD)/synth/stat.txt stat -liberty $(HD_LIB); \
+	    write_verilog -noattr $(LOGIC_BUILD)/synth/sadc_logic.v"
+	@cells=$$(awk '$$NF ~ /^sky130_fd_sc_hd__/ {n += $$1} END {print n + 0}' $(LOGIC_BUILD)/synth/stat.txt); \
+	latches=$$(awk '$$NF ~ /^sky130_fd_sc_hd__(dl|sdl|lpflow_inputisolatch)/ {n += $$1} END {print n + 0}' $(LOGIC_BUILD)/synth/stat.txt); \
+	gates=$$(awk '$$NF ~ /^sky130_fd_sc_hd__dlxtn_/ {n += $$1} END {print n + 0}' $(LOGIC_BUILD)/synth/stat.txt); \
+	unmapped=$$(awk '$$NF ~ /^\$$/ {n += $$1} END {print n + 0}' $(LOGIC_BUILD)/synth/stat.txt); \
+	area=$$(awk '/Chip area for module/ {print $$NF}' $(LOGIC_BUILD)/synth/stat.txt); \
+	echo "synth_cells = $$cells"; echo "synth_area_um2 = $$area"; echo "synth_latches = $$latches"; \
+	echo "synth_unmapped = $$unmapped"; \
+	test "$$unmapped" = 0 || { echo "synth-check: cells left unmapped"; exit 1; }; \
+	test "$$latches" = 1 -a "$$gates" = 1 || { echo "synth-check: latches other than the clock gate"; exit 1; }
+
+logic-clean:
+	rm -rf $(LOGIC_BUILD)
+
+# ---------------------------------------------------------------------------------------------
+# The converter
+#   make          build the logic, then the main job: the dc bench at typical on transistors
+#                 (six codes, fit error, offset, gain), one run, no mismatch draws
+#   make test     pytest of the measurement code, then `signoff run` on every configuration in
+#                 signoff/, then the open items (signoff/pending); fails on SIGNOFF FAIL or ERROR
+# ---------------------------------------------------------------------------------------------
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard $(ROOT)/signoff/*.toml))
+
+.PHONY: main test pytest signoff-run
+main: logic
+	cd $(ROOT) && signoff sim signoff/sadc.toml dc --corner tt_1v80_27C --samples 0
+
+pytest:
+	cd $(ROOT) && $(PYTHON) -m pytest -q tests
+
+# Every configuration runs whole; the verdict of each is its last line. The open items are printed
+# after the runs whatever their verdict, and a failed run fails the target.
+signoff-run: logic
+	@cd $(ROOT) && status=0; \
+	for config in $(CONFIGS); do \
+	    echo "== signoff run $${config#$(ROOT)/}"; \
+	    signoff run $${config#$(ROOT)/} || status=1; \
+	done; \
+	echo "== signoff/pending: every row, cell and fault not met or not built yet"; \
+	cat signoff/pending; \
+	exit $$status
+
+test: pytest signoff-run

@@ -1,0 +1,175 @@
+"""Measurement code of the sadc converter: codes from the logic's output bits, the line fit of the DC
+codes, the FFT SNDR of a tone record, and code statistics.
+
+Conventions (the architecture, sections Pins and Timing):
+- DOUT[9:0] is offset binary, MSB first: code = 512 + floor(vin / LSB) for a differential input vin, so
+  1023 is at +full scale and the ideal line through the code centres is code = 511.5 + vin / LSB.
+- Full scale is 2.4 V peak-to-peak differential, so the ideal LSB is 2.4 V / 1024 = 2.34 mV.
+Every function refuses input it cannot read (a missing vector, a level between the logic thresholds, a
+non-finite number) with MeasureError, so that a broken run never reads as a figure.
+"""
+
+import math
+
+import numpy as np
+
+BITS = 10
+FULL_SCALE_V = 2.4
+LSB_V = FULL_SCALE_V / 2**BITS
+MID_CODE = 2 ** (BITS - 1) - 0.5  # the ideal line's code at vin = 0 (the centre between codes 511 and 512)
+
+
+class MeasureError(ValueError):
+    """The input cannot give a figure."""
+
+
+def _finite(values, what):
+    array = np.asarray(values, dtype=float)
+    if array.size == 0:
+        raise MeasureError(f"{what} is empty")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{what} holds a value that is not a finite number")
+    return array
+
+
+# --- codes from bits -----------------------------------------------------------------------------
+
+def bit_from_level(volts, vdd, margin=0.3):
+    """A logic level read as a bit: 1 above (1 - margin)*vdd, 0 below margin*vdd; anything between fails."""
+    if not (vdd > 0 and 0 < margin < 0.5):
+        raise MeasureError(f"bad supply {vdd!r} or margin {margin!r}")
+    volts = float(volts)
+    if not math.isfinite(volts):
+        raise MeasureError("a level is not a finite number")
+    if volts >= (1 - margin) * vdd:
+        return 1
+    if volts <= margin * vdd:
+        return 0
+    raise MeasureError(f"level {volts:.3f} V lies between the logic thresholds of a {vdd:g} V supply")
+
+
+def code_from_bits(bits):
+    """The code of a list of bits, most significant first."""
+    bits = list(bits)
+    if len(bits) != BITS:
+        raise MeasureError(f"a code has {BITS} bits, not {len(bits)}")
+    code = 0
+    for bit in bits:
+        if bit not in (0, 1):
+            raise MeasureError(f"a bit is 0 or 1, not {bit!r}")
+        code = 2 * code + bit
+    return code
+
+
+def strobe_times(time, valid, vdd, delay):
+    """The times `delay` seconds after each rising edge of VALID (crossing vdd/2) in a sampled waveform."""
+    time, valid = _finite(time, "time"), _finite(valid, "VALID")
+    if time.shape != valid.shape:
+        raise MeasureError("time and VALID differ in length")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    high = valid > vdd / 2
+    edges = np.flatnonzero(~high[:-1] & high[1:]) + 1
+    times = [time[i] + delay for i in edges if time[i] + delay <= time[-1]]
+    return np.array(times)
+
+
+def codes_at(time, waves, strobes, vdd):
+    """Codes read at each strobe time; waves are the DOUT bits' waveforms, most significant first."""
+    time = _finite(time, "time")
+    if len(waves) != BITS:
+        raise MeasureError(f"{BITS} DOUT waveforms are needed, not {len(waves)}")
+    waves = [_finite(wave, f"DOUT bit {BITS - 1 - n}") for n, wave in enumerate(waves)]
+    if any(wave.shape != time.shape for wave in waves):
+        raise MeasureError("a DOUT waveform differs in length from time")
+    codes = []
+    for at in strobes:
+        if not time[0] <= at <= time[-1]:
+            raise MeasureError(f"strobe at {at:g} s lies outside the record")
+        codes.append(code_from_bits([bit_from_level(np.interp(at, time, wave), vdd) for wave in waves]))
+    return codes
+
+
+# --- line fit of DC codes ------------------------------------------------------------------------
+
+def line_fit(vin, codes, lsb=LSB_V):
+    """Least-squares line through (vin/lsb, code). Returns a dict:
+    slope (codes per ideal LSB), intercept (code at vin = 0), residuals (codes), worst (the largest
+    absolute residual) and worst_index (where it is)."""
+    x, y = _finite(vin, "vin") / lsb, _finite(codes, "codes")
+    if x.shape != y.shape:
+        raise MeasureError("vin and codes differ in length")
+    if x.size < 3:
+        raise MeasureError("a line fit with a worst distance needs at least three points")
+    if np.ptp(x) == 0:
+        raise MeasureError("all inputs are equal")
+    slope, intercept = np.polyfit(x, y, 1)
+    residuals = y - (intercept + slope * x)
+    worst_index = int(np.argmax(np.abs(residuals)))
+    return {"slope": float(slope), "intercept": float(intercept), "residuals": residuals,
+            "worst": float(abs(residuals[worst_index])), "worst_index": worst_index}
+
+
+def dc_figures(vin, codes, lsb=LSB_V):
+    """The dc bench's figures: worst distance from the fitted line (LSB), the line's offset against the
+    ideal code centre at vin = 0 (LSB, positive when codes are high) and its gain error (% of the ideal
+    slope of one code per 2.4 V / 1024)."""
+    fit = line_fit(vin, codes, lsb)
+    return {"fit_err_lsb": fit["worst"], "offset_lsb": fit["intercept"] - MID_CODE,
+            "gain_err_pct": 100.0 * (fit["slope"] - 1.0)}
+
+
+# --- FFT SNDR ------------------------------------------------------------------------------------
+
+def sndr_db(samples, signal_bin=None, spread=0):
+    """SNDR (dB) of a coherently sampled record (rectangular window). The signal is the largest bin
+    other than DC unless signal_bin is given; `spread` bins each side of it count as signal too (for a
+    record that is not quite coherent). Noise and distortion are every other bin but DC."""
+    x = _finite(samples, "samples")
+    if x.size < 16:
+        raise MeasureError("an FFT record needs at least 16 samples")
+    power = np.abs(np.fft.rfft(x - x.mean())) ** 2
+    power[0] = 0.0
+    if signal_bin is None:
+        signal_bin = int(np.argmax(power[1:]) + 1)
+    if not 0 < signal_bin < power.size:
+        raise MeasureError(f"signal bin {signal_bin} lies outside 1..{power.size - 1}")
+    low, high = max(1, signal_bin - spread), min(power.size, signal_bin + spread + 1)
+    signal = power[low:high].sum()
+    rest = power.sum() - signal
+    if signal <= 0:
+        raise MeasureError("the record holds no signal")
+    if rest <= 0:
+        return math.inf
+    return 10 * math.log10(signal / rest)
+
+
+def enob(sndr):
+    """Effective number of bits of an SNDR in dB."""
+    return (sndr - 1.76) / 6.02
+
+
+# --- code statistics -----------------------------------------------------------------------------
+
+def code_stats(codes):
+    """Mean, standard deviation (population), lowest and highest code and their spread, of repeated
+    conversions of one input."""
+    c = _finite(codes, "codes")
+    if np.any(c != np.round(c)) or np.any(c < 0) or np.any(c >= 2**BITS):
+        raise MeasureError(f"codes are whole numbers from 0 to {2**BITS - 1}")
+    return {"mean": float(c.mean()), "std": float(c.std()), "min": int(c.min()), "max": int(c.max()),
+            "spread": int(c.max() - c.min())}
+
+
+def worst_shift(reference, others):
+    """The largest move, in codes, of any code in `others` from the reference code; with its index."""
+    ref = float(_finite([reference], "reference")[0])
+    moved = np.abs(_finite(others, "codes") - ref)
+    index = int(np.argmax(moved))
+    return float(moved[index]), index
+
+
+def injected_step(d0, dplus, dminus):
+    """The test mode's step, (D+ - D-)/2 in LSB, and the centre's offset from D0, (D+ + D-)/2 - D0."""
+    d0, dplus, dminus = (float(_finite([v], name)[0]) for v, name in ((d0, "D0"), (dplus, "D+"), (dminus, "D-")))
+    return (dplus - dminus) / 2, (dplus + dminus) / 2 - d0

@@ -1,0 +1,200 @@
+"""Known-answer tests of sadc.measure: each signal has an answer worked out by hand, tight enough to
+catch a factor of 2, a swapped edge or a swapped sign."""
+
+import math
+
+import numpy as np
+import pytest
+
+from sadc import measure as m
+
+
+# --- codes from bits
+
+def test_code_from_bits_msb_first():
+    assert m.code_from_bits([1, 0, 0, 0, 0, 0, 0, 0, 0, 0]) == 512
+    assert m.code_from_bits([0, 0, 0, 0, 0, 0, 0, 0, 0, 1]) == 1
+    assert m.code_from_bits([1, 1, 0, 0, 0, 0, 0, 0, 0, 1]) == 769
+
+
+@pytest.mark.parametrize("bits", [[1] * 9, [1] * 11, [1, 0, 0, 0, 0, 0, 0, 0, 0, 2], [1, 0, 0, 0, 0, 0, 0, 0, 0, None]])
+def test_code_from_bits_refuses_garbled(bits):
+    with pytest.raises(m.MeasureError):
+        m.code_from_bits(bits)
+
+
+def test_bit_from_level():
+    assert m.bit_from_level(1.75, 1.8) == 1
+    assert m.bit_from_level(0.05, 1.8) == 0
+    for bad in (0.9, float("nan")):
+        with pytest.raises(m.MeasureError):
+            m.bit_from_level(bad, 1.8)
+
+
+def _frames(codes, vdd=1.8, period=1e-6, step=1e-9):
+    """A record of VALID and DOUT: each code appears at 0.8 us into its frame, VALID high 0.875..0.9375."""
+    time = np.arange(0, period * len(codes), step)
+    valid = np.zeros_like(time)
+    waves = [np.zeros_like(time) for _ in range(10)]
+    for k, code in enumerate(codes):
+        start = k * period
+        valid[(time >= start + 0.875e-6) & (time < start + 0.9375e-6)] = vdd
+        for n in range(10):
+            bit = (code >> (9 - n)) & 1
+            waves[n][(time >= start + 0.8e-6) & (time < start + period)] = vdd * bit
+    return time, valid, waves
+
+
+def test_codes_read_at_valid_rising_edges():
+    codes = [512, 3, 1000, 511]
+    time, valid, waves = _frames(codes)
+    strobes = m.strobe_times(time, valid, 1.8, 20e-9)
+    assert np.allclose(strobes, [k * 1e-6 + 0.875e-6 + 20e-9 for k in range(4)], atol=2e-9)
+    assert m.codes_at(time, waves, strobes, 1.8) == codes
+
+
+def test_strobe_times_takes_rising_not_falling_edges():
+    time = np.arange(0, 100e-9, 1e-9)
+    valid = np.where((time >= 30e-9) & (time < 60e-9), 1.8, 0.0)
+    assert np.allclose(m.strobe_times(time, valid, 1.8, 0.0), [30e-9])
+
+
+def test_codes_refuse_missing_bit_and_mid_level():
+    codes = [700]
+    time, valid, waves = _frames(codes)
+    strobes = m.strobe_times(time, valid, 1.8, 20e-9)
+    with pytest.raises(m.MeasureError):
+        m.codes_at(time, waves[:9], strobes, 1.8)
+    waves[3] = waves[3] * 0 + 0.9
+    with pytest.raises(m.MeasureError):
+        m.codes_at(time, waves, strobes, 1.8)
+
+
+# --- line fit
+
+VIN = np.array([-0.9, -0.54, -0.18, 0.18, 0.54, 0.9]) * 1.2
+
+
+def _ideal(vin, gain=1.0, offset=0.0):
+    return m.MID_CODE + offset + gain * vin / m.LSB_V
+
+
+def test_dc_figures_ideal_line():
+    f = m.dc_figures(VIN, _ideal(VIN))
+    assert f["fit_err_lsb"] == pytest.approx(0, abs=1e-9)
+    assert f["offset_lsb"] == pytest.approx(0, abs=1e-9)
+    assert f["gain_err_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_dc_figures_offset_and_gain_signs():
+    f = m.dc_figures(VIN, _ideal(VIN, gain=0.98, offset=-3.0))
+    assert f["offset_lsb"] == pytest.approx(-3.0, abs=1e-9)
+    assert f["gain_err_pct"] == pytest.approx(-2.0, abs=1e-9)
+    f = m.dc_figures(VIN, _ideal(VIN, gain=1.01, offset=+1.5))
+    assert f["offset_lsb"] == pytest.approx(1.5, abs=1e-9)
+    assert f["gain_err_pct"] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_fit_worst_distance_known_answer():
+    # Points on a line but one, lifted by 6 codes: the fitted line moves up by 1 code at that abscissa
+    # share; for six points with x symmetric the residual of the lifted point is 6*(1 - 1/6 - x^2/Sxx).
+    codes = _ideal(VIN)
+    codes[0] += 6.0
+    x = VIN / m.LSB_V
+    expected = 6.0 * (1 - 1 / 6 - (x[0] - x.mean()) ** 2 / ((x - x.mean()) ** 2).sum())
+    fit = m.line_fit(VIN, codes)
+    assert fit["worst"] == pytest.approx(expected, rel=1e-9)
+    assert fit["worst_index"] == 0
+
+
+def test_fit_worst_picks_the_larger_in_both_orders():
+    base = _ideal(VIN)
+    a = base.copy()
+    a[1] += 3.0
+    a[4] -= 1.0
+    b = base.copy()
+    b[1] += 1.0
+    b[4] -= 3.0
+    fa, fb = m.line_fit(VIN, a), m.line_fit(VIN, b)
+    assert fa["worst_index"] == 1 and fb["worst_index"] == 4
+    assert fa["worst"] == pytest.approx(fb["worst"], rel=1e-9)
+    assert fa["worst"] > 2.0
+
+
+@pytest.mark.parametrize("vin,codes", [([], []), (VIN, VIN[:5]), (VIN[:2], [1, 2]), ([0.1] * 6, [1] * 6),
+                                       (VIN, [512, 500, float("nan"), 520, 530, 540])])
+def test_fit_refuses_garbled(vin, codes):
+    with pytest.raises(m.MeasureError):
+        m.line_fit(vin, codes)
+
+
+# --- SNDR
+
+def _tone(n=4096, cycles=67, amplitude=511.0, noise=0.0, seed_name="sndr_known_noise"):
+    rng = np.random.default_rng(sum(map(ord, seed_name)))
+    t = np.arange(n)
+    return amplitude * np.sin(2 * np.pi * cycles * t / n) + noise * rng.standard_normal(n)
+
+
+def test_sndr_of_tone_with_known_noise():
+    # Signal power A^2/2; white noise of sigma s: SNDR = 10 log10(A^2 / (2 s^2)).
+    a, s = 500.0, 1.0
+    expected = 10 * math.log10(a**2 / (2 * s**2))
+    assert m.sndr_db(_tone(amplitude=a, noise=s)) == pytest.approx(expected, abs=0.15)
+
+
+def test_sndr_of_ideal_quantizer_near_theory():
+    # A full-scale sine quantized to 10 bits: 6.02*10 + 1.76 = 61.96 dB.
+    x = np.floor(_tone(amplitude=511.9) + 512)
+    assert m.sndr_db(x) == pytest.approx(61.96, abs=0.5)
+
+
+def test_sndr_counts_a_harmonic_as_distortion():
+    # A third harmonic 40 dB below the tone and nothing else: SNDR = 40 dB.
+    n, k = 4096, 67
+    t = np.arange(n)
+    x = np.sin(2 * np.pi * k * t / n) + 0.01 * np.sin(2 * np.pi * 3 * k * t / n)
+    assert m.sndr_db(x) == pytest.approx(40.0, abs=1e-6)
+    assert m.sndr_db(x, signal_bin=k) == pytest.approx(40.0, abs=1e-6)
+
+
+def test_sndr_refuses_garbled():
+    with pytest.raises(m.MeasureError):
+        m.sndr_db([1.0] * 8)
+    with pytest.raises(m.MeasureError):
+        m.sndr_db(np.append(_tone(), np.nan))
+    with pytest.raises(m.MeasureError):
+        m.sndr_db(np.zeros(64))
+    with pytest.raises(m.MeasureError):
+        m.sndr_db(_tone(), signal_bin=5000)
+
+
+def test_enob():
+    assert m.enob(61.96) == pytest.approx(10.0, abs=1e-9)
+
+
+# --- code statistics
+
+def test_code_stats_known():
+    s = m.code_stats([510, 512, 512, 514])
+    assert s == {"mean": 512.0, "std": pytest.approx(math.sqrt(2.0)), "min": 510, "max": 514, "spread": 4}
+
+
+@pytest.mark.parametrize("codes", [[], [512.5], [-1], [1024], [float("nan")]])
+def test_code_stats_refuses_garbled(codes):
+    with pytest.raises(m.MeasureError):
+        m.code_stats(codes)
+
+
+def test_worst_shift_both_orders():
+    assert m.worst_shift(512, [513, 510]) == (2.0, 1)
+    assert m.worst_shift(512, [510, 513]) == (2.0, 0)
+    assert m.worst_shift(512, [514, 511]) == (2.0, 0)
+
+
+def test_injected_step_sign_and_centre():
+    # D+ above D-: a positive step of 32; the centre one code above D0.
+    assert m.injected_step(500, 533, 469) == (32.0, 1.0)
+    assert m.injected_step(500, 469, 533) == (-32.0, 1.0)
+    with pytest.raises(m.MeasureError):
+        m.injected_step(500, float("nan"), 469)
