@@ -59,7 +59,9 @@ high), ff_1v98_85C (res and cap low); mismatch: two fixed-seed draws at each cor
 
 Power at tt by supply (power bench): AVDD 1.4 uW, VDRV 2.9 uW, CVDD 9.6 uW, VREF 2.65 uW, VCM -0.10 uW
 (it sinks), total 16.7 uW; the logic's output buffers on VDDL drew 0.64 uW in the bench, not counted (the
-logic's power comes from its routed netlist, pending). docs/review.md holds the design review's findings
+logic's power comes from its routed netlist, pending). A whole-converter transient costs about 21 CPU-s
+per simulated microsecond at ss_1v62_m40C (dc and testmode benches, each alone), and the whole CI run
+took 12.5 minutes on 8 cores. docs/review.md holds the design review's findings
 with the run that shows each; docs/design-notes.md each design failure met, with its cause and fix.
 
 ## Use

@@ -5,6 +5,8 @@ shows it and its status now. "Schematic" means transistor level with estimated w
 drawn yet. Runs named here:
 - **CI run, issue 2**: `signoff run signoff/sadc.toml` on the committed first cut (tt_1v80_27C,
   ss_1v62_m40C, ff_1v98_85C; two fixed-seed mismatch draws a corner where a row asks).
+- **cost runs, issue 2**: the dc and testmode benches at ss_1v62_m40C, one run each, nothing else on
+  the machine but each other, timed by /usr/bin/time.
 - **block runs, issue 2**: `signoff sim signoff/sadc.toml BENCH --corner C` of the block benches
   cmp_decide, sample_ron and plate_settle (and plate_settle with `--at vdrv=1.98`) at the three corners,
   on the committed first cut. signoff runs these benches only on request (no row uses them).
@@ -18,6 +20,6 @@ drawn yet. Runs named here:
 | R5 VREF switch weak at ss, cold and VDRV high | plate_settle at ss_1v62_m40C with VDRV 1.98 V; LVT switch with its well on VREF | block runs, issue 2 | tau <= 2.08 ns (k = 16) against 3 ns; the same 2.08 ns at VDRV 1.62 V; break-before-make 0.57 ns | shown on the schematic; the crossing as a row of the project's own configuration waits for the crossings step |
 | R6 bridge and d_cosim defaults | benches/logic_io.inc sets every bridge and d_cosim level, edge and delay; the dc bench prints the logic buffers' high level and edges | CI run, issue 2 (dc at ff_1v98_85C) | ff: SMP high 1.980 V, rise 64 ps, fall 42 ps; CMPCLK high 2.038 V (a 58 mV overshoot), 39 / 29 ps; EN8 1.980 V, 38 ps | shown |
 | R7 a fault that the model would not see | the planted fault: the sampling TG's PMOS typed 100x narrow, failing sndr | - | - | waits for the model step (listed in signoff/pending) |
-| R8 CI time budget | run times of the dc and testmode benches at ss, and the whole CI run | CI run, issue 2 | dc at ss: 166 s for 6.75 us simulated, 24.6 CPU-s a simulated us; testmode at ss: 206 s for 9.25 us, 22.3 CPU-s/us (each with the model load, 8 runs at once on 8 cores); the whole `signoff run` with the power fault: 9 min 51 s wall, 62 CPU-min on 8 cores | within 25 CPU-s/us; the CI wall time of the closing note is measured on a clean clone |
+| R8 CI time budget | CPU time of the dc and testmode benches at ss, each alone; the whole CI run | cost runs and CI run, issue 2 | alone (`/usr/bin/time signoff sim ... --corner ss_1v62_m40C --samples 0`): dc 140.5 CPU-s for 6.75 us simulated, 20.8 CPU-s a simulated us; testmode 190.8 CPU-s for 9.25 us, 20.6 CPU-s/us; signoff sim skips the kit's .lib load, about 12 s a run, which brings them to about 22.6 and 22.2 CPU-s/us. In the CI run (8 runs at once on 8 cores) the same runs took 157 s and 269 s of wall time. The whole `.ci/run` on a clean clone with an empty HOME, the power fault included: 12 min 28 s wall, 76 CPU-min, on 8 cores | within the 25 CPU-s/us budget; on 2 cores the CI run would take about 40 min (76 CPU-min / 2), not measured |
 | R9 unit pitch against the MIM spacing rule | DRC on a 4 x 4 tile at the chosen pitch | - | - | waits for the layout step |
 | R10 top-plate parasitic | C(TOPx) from the extracted array; the +-90 % codes against the code range | CI run, issue 2 (schematic estimate) | gain error +7.4 % tt, +5.7 % ss, +9.3 % ff: p near 37 units with the estimated wire loads; -90 % gives code 8 at ff, 24 at ss | **open**: over the 5 % target and R10's 20-code margin at ff; the extraction comes with the layout step |
