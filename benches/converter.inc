@@ -1,5 +1,6 @@
-* converter.inc: the whole converter as every converter bench sees it: the analog core, and the logic
-* (d_cosim) with its kit output buffers on VDDL (benches/logic_io.inc). Include after sources.inc.
+* ==== converter.inc ===============================================================================
+* the whole converter: analog core and logic
+* ==================================================================================================
 .include ../cells/sadc_core.spice
 .include logic_io.inc
 

@@ -1,13 +1,12 @@
-* dc: the whole converter converts six DC inputs, -90 % .. +90 % of full scale, one frame each
-* (the architecture, section Benches: rows dc_tt, dc, dc_mismatch, dc_offset, dc_gain_error).
-* Transistors for every analog block, the logic in d_cosim; one transient of six 1 us frames.
-* The post script (benches/post.py dc) reads each code at VALID and fits the line.
+* ==== dc.sp =======================================================================================
+* six DC inputs across full scale, one frame each
+* ==================================================================================================
 .include sources.inc
 .include converter.inc
 
-* Frame k starts at t0 + k*tframe; its input is set at its cycle -1 (the last cycle of frame k-1, after
-* that frame's VALID), so each input is still held when its own VALID comes.
-* Order mixes large and small steps: +18, -54, +90, -18, +54, -90 % of full scale (1.2 V differential).
+* ---- inputs --------------------------------------------------------------------------------------
+* Frame k's input is set in the last cycle of frame k-1, after that frame's VALID, so each input is
+* still held when its own VALID comes. The order mixes large and small steps.
 .param tset={t0-tclk}
 .param v0={0.18*1.2} v1={-0.54*1.2} v2={0.90*1.2} v3={-0.18*1.2} v4={0.54*1.2} v5={-0.90*1.2}
 VINP INP_SRC 0 PWL(0 {vcm+v0/2} {tset+tframe} {vcm+v0/2} {tset+tframe+1n} {vcm+v1/2}
@@ -16,24 +15,26 @@ VINP INP_SRC 0 PWL(0 {vcm+v0/2} {tset+tframe} {vcm+v0/2} {tset+tframe+1n} {vcm+v
 VINN INN_SRC 0 PWL(0 {vcm-v0/2} {tset+tframe} {vcm-v0/2} {tset+tframe+1n} {vcm-v1/2}
 + {tset+2*tframe} {vcm-v1/2} {tset+2*tframe+1n} {vcm-v2/2} {tset+3*tframe} {vcm-v2/2} {tset+3*tframe+1n} {vcm-v3/2}
 + {tset+4*tframe} {vcm-v3/2} {tset+4*tframe+1n} {vcm-v4/2} {tset+5*tframe} {vcm-v4/2} {tset+5*tframe+1n} {vcm-v5/2})
-* the differential input at the sources, written out for the post script (a bench probe, not a load)
+* differential input at the sources, a probe for the post script
 BVIN VIN_DIFF 0 V={v(INP_SRC)-v(INN_SRC)}
 
+* ---- analysis ------------------------------------------------------------------------------------
 .save v(valid) v(tag1) v(tag0) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2)
 + v(dout1) v(dout0) v(vin_diff) v(smp) v(cmpclk) v(en8) v(en0) v(b8) v(xcore.topp) v(xcore.topn)
 .tran 0.5n {t0+6*tframe+tclk} 0 2n
 
-* R6: the logic's kit output buffers, as the analog sees them: high level (V) and 10-90 % edges (s)
+* ---- logic output buffers as the analog sees them ------------------------------------------------
+* high level (V) and 10-90 % edges (s)
 .meas tran smp_high_v MAX v(smp) from={t0} to={t0+3*tclk}
-.meas tran smp_rise TRIG v(smp) VAL={0.1*vdd} RISE=1 TARG v(smp) VAL={0.9*vdd} RISE=1
-.meas tran smp_fall TRIG v(smp) VAL={0.9*vdd} FALL=1 TARG v(smp) VAL={0.1*vdd} FALL=1
+.meas tran smp_rise TRIG v(smp) VAL={0.1*vddl} RISE=1 TARG v(smp) VAL={0.9*vddl} RISE=1
+.meas tran smp_fall TRIG v(smp) VAL={0.9*vddl} FALL=1 TARG v(smp) VAL={0.1*vddl} FALL=1
 .meas tran cmpclk_high_v MAX v(cmpclk) from={t0+4*tclk} to={t0+14*tclk}
-.meas tran cmpclk_rise TRIG v(cmpclk) VAL={0.1*vdd} RISE=1 TARG v(cmpclk) VAL={0.9*vdd} RISE=1
-.meas tran cmpclk_fall TRIG v(cmpclk) VAL={0.9*vdd} FALL=1 TARG v(cmpclk) VAL={0.1*vdd} FALL=1
+.meas tran cmpclk_rise TRIG v(cmpclk) VAL={0.1*vddl} RISE=1 TARG v(cmpclk) VAL={0.9*vddl} RISE=1
+.meas tran cmpclk_fall TRIG v(cmpclk) VAL={0.9*vddl} FALL=1 TARG v(cmpclk) VAL={0.1*vddl} FALL=1
 .meas tran en8_high_v MAX v(en8) from={t0+5*tclk} to={t0+13*tclk}
-.meas tran en8_rise TRIG v(en8) VAL={0.1*vdd} RISE=1 TARG v(en8) VAL={0.9*vdd} RISE=1
-.meas tran en0_rise TRIG v(en0) VAL={0.1*vdd} RISE=1 TARG v(en0) VAL={0.9*vdd} RISE=1
-.meas tran en0_fall TRIG v(en0) VAL={0.9*vdd} FALL=1 TARG v(en0) VAL={0.1*vdd} FALL=1
+.meas tran en8_rise TRIG v(en8) VAL={0.1*vddl} RISE=1 TARG v(en8) VAL={0.9*vddl} RISE=1
+.meas tran en0_rise TRIG v(en0) VAL={0.1*vddl} RISE=1 TARG v(en0) VAL={0.9*vddl} RISE=1
+.meas tran en0_fall TRIG v(en0) VAL={0.9*vddl} FALL=1 TARG v(en0) VAL={0.1*vddl} FALL=1
 
 .control
 set wr_singlescale
@@ -41,6 +42,6 @@ set wr_vecnames
 run
 linearize v(valid) v(tag1) v(tag0) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vin_diff) v(xcore.topp) v(xcore.topn)
 wrdata dc_wave.txt v(valid) v(tag1) v(tag0) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(vin_diff) v(xcore.topp) v(xcore.topn)
-* batch mode would run the netlist's .tran again after this block
+* quit: batch mode would otherwise run the netlist's .tran a second time
 quit
 .endc

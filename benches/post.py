@@ -1,15 +1,9 @@
-"""Post script of the converter benches: reads the waveforms a deck wrote with wrdata (with wr_vecnames
-and wr_singlescale) in $SIGNOFF_DIR, reads the codes the logic gave at each VALID, and prints the bench's
-figures as `name = number` lines for signoff.
-
-    python3 benches/post.py dc        six DC codes -> fit_err_lsb, offset_lsb, gain_err_pct
-    python3 benches/post.py testmode  test frames -> D0, D+, D- and step_lsb of each frame
-    python3 benches/post.py ripple    a quiet code, then rippled ones -> code_shift_lsb
-
-Any missing file, column or unreadable level raises, so a broken run gives no figure.
-"""
+# ==== post.py =====================================================================================
+# figures of the converter benches from their waveforms
+# ==================================================================================================
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -19,9 +13,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sadc import measure  # noqa: E402
 
 DOUT = [f"v(dout{n})" for n in range(9, -1, -1)]
-READ_AFTER_VALID = 15e-9  # DOUT, TAG and VALID change on one edge; read well inside VALID's cycle
-LSB_STROBE_BEFORE_VALID = 1  # the LSB strobe rises one cycle before VALID; the residue is read 1 ns ahead
+READ_AFTER_VALID = 15e-9  # DOUT, TAG and VALID change on one edge: read well inside VALID's cycle
+LSB_STROBE_BEFORE_VALID = 1  # the LSB strobe rises one cycle before VALID
 TOP = ("v(xcore.topp)", "v(xcore.topn)")
+TONE_DBFS = -1.0
 
 
 def read_wave(path):
@@ -37,9 +32,11 @@ def read_wave(path):
 
 
 def frames(path, vdd, extra=(), tclk=None):
-    """For each VALID: (code, tag, {name: value of each extra column at that time}). With tclk, also the
-    residue: the top plates' differential voltage 1 ns before the LSB strobe (key 'residue_mv'), an
-    analog figure that shows mismatch acting where codes alone may not."""
+    """For each VALID: (code, tag, {name: value of each extra column at that time}).
+
+    With tclk, also 'residue_mv', the top plates' differential voltage 1 ns before the LSB strobe: an
+    analog figure that moves with each mismatch draw where the codes may not.
+    """
     wave = read_wave(path)
     missing = [name for name in ("v(valid)", "v(tag1)", "v(tag0)", *DOUT, *extra, *(TOP if tclk else ()))
                if name not in wave]
@@ -63,8 +60,7 @@ def frames(path, vdd, extra=(), tclk=None):
 
 
 def dc(folder, vdd):
-    """Six frames whose inputs the deck held at the source nodes; vin is read at VALID (the source holds
-    the frame's input until the cycle after VALID)."""
+    """Six frames; vin is read at VALID, while the source still holds the frame's input."""
     found = frames(folder / "dc_wave.txt", vdd, ("v(vin_diff)",), tclk())
     if len(found) != 6 or any(tag != 0 for _, tag, _ in found):
         raise measure.MeasureError(f"six normal frames expected, found tags {[tag for _, tag, _ in found]}")
@@ -74,8 +70,12 @@ def dc(folder, vdd):
         name = f"{'p' if v > 0 else 'm'}{round(abs(v) / 1.2 * 100):02d}"
         print(f"code_{name} = {code}")
         print(f"residue_{name}_mv = {residue:.3f}")
-    for name, value in measure.dc_figures(vin, codes).items():
+    figures = measure.dc_figures(vin, codes)
+    for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+
+    peak = measure.tone_peak_fs(figures["gain_err_pct"], figures["offset_lsb"], TONE_DBFS)
+    print(f"tone_peak_fs = {peak:.4f}")
 
 
 def testmode(folder, vdd):
@@ -96,8 +96,7 @@ def testmode(folder, vdd):
 
 
 def ripple(folder, vdd):
-    """The first frame ran with a quiet driver supply, the later ones each with the ripple at another
-    phase: the largest move of a rippled code from the quiet one."""
+    """The largest move of a rippled code from the quiet first frame's."""
     codes = [code for code, _, _ in frames(folder / "ripple_wave.txt", vdd)]
     if len(codes) < 5:
         raise measure.MeasureError(f"a quiet frame and at least four rippled ones expected, found {len(codes)}")
@@ -109,8 +108,7 @@ def ripple(folder, vdd):
 
 
 def tclk():
-    """The clock period of the run, from the deck signoff ran (its .param tclk, in ns)."""
-    import re
+    """The clock period of the run, from the last .param tclk (ns) of the deck signoff ran."""
     text = (Path(os.environ["SIGNOFF_DIR"]) / "run.sp").read_text()
     found = re.findall(r"(?im)^\.param\b.*\btclk\s*=\s*([0-9.]+)n\b", text)
     if not found:

@@ -1,46 +1,28 @@
-// sadc_logic: SAR and test-mode sequencer of the sadc converter (sky130_fd_sc_hd, one clock).
-//
-// Frame timing at CLK = 16 MHz (62.5 ns a cycle); cycle k of a slot starts at rising edge k.
-//   cycles 0-3   sample high from the rising edge of cycle 0 to the falling edge of cycle 3
-//                (219 ns track, then 31 ns to the first strobe); slot 0 only.
-//   cycles 4-13  ten comparisons; cmp_clk = clk gated to these cycles (latch + AND clock gate).
-//                cmp is captured at the falling edge of each; the decision of cycle 4+j (j < 9)
-//                sets en[8-j] = 1 and b[8-j] = d[9-j] at that same edge; cycle 13 gives d0 only.
-//   cycle 14     dout = d[9:0], valid high for the cycle, tag set; en cleared at its falling
-//                edge, so the plates are back at VCM 94 ns before the next slot's cycle 0.
-//   cycle 15     idle.
-// A normal frame is one slot (tag 00). A test frame (test high at the frame's start) is three:
-//   slot 0 samples and converts D0 (tag 01), slot 1 converts D+ with cal_pos (tag 10), slot 2
-//   converts D- with cal_neg (tag 11). cal_en is high from the start of slot 0 to the start of
-//   cycle 15 of slot 2; cal_pos / cal_neg from the rising edge of cycle 0 to that of cycle 14.
-// run low lets the frame finish, then the logic idles (no sample, no cmp_clk, en all 0).
-//
-// b[i] is written only at the edge that sets en[i] (and by reset), so it is steady while
-// en[i] = 1 and the plate drivers never see a decision change under an enabled plate.
-//
-// Reset: rst_n is synchronous and active low. Its assertion takes effect at the next rising
-// edge; its release passes a two-flop synchroniser, so that an asynchronous release reaches
-// every flop at one edge.
+// ==== sadc_logic.sv ==============================================================================
+// SAR and test-mode sequencer of the converter
+// =================================================================================================
 
 module sadc_logic (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       run,
     input  logic       test,
-    input  logic       cmp,      // comparator decision, 1 = P above N, held through reset
-    output logic       sample,   // top-plate sampling switches on
-    output logic       cmp_clk,  // comparator strobe (evaluates while high)
+    input  logic       cmp,      // 1: TOPP above TOPN, held through reset
+    output logic       sample,
+    output logic       cmp_clk,
     output logic [8:0] en,       // plate pair i off VCM
-    output logic [8:0] b,        // decision for plate pair i
-    output logic       cal_en,   // Ccal joined to the top plates (test frame)
-    output logic       cal_pos,  // Ccal plates at +delta (slot 1)
-    output logic       cal_neg,  // Ccal plates at -delta (slot 2)
-    output logic [9:0] dout,     // offset binary, 1023 at +full scale
+    output logic [8:0] b,        // decision of plate pair i
+    output logic       cal_en,
+    output logic       cal_pos,
+    output logic       cal_neg,
+    output logic [9:0] dout,     // offset binary
     output logic       valid,
     output logic [1:0] tag       // 00 normal, 01 D0, 10 D+, 11 D-
 );
 
-  // ---- reset: assert at once (synchronously), release through two flops
+  // ---- reset ------------------------------------------------------------------------------------
+  // Assertion acts at the next rising edge. Release passes two flops, so that an asynchronous
+  // release reaches every flop at one edge.
   logic rst_s1, rst_s2, rst;
   always_ff @(posedge clk) begin
     rst_s1 <= rst_n;
@@ -48,13 +30,13 @@ module sadc_logic (
   end
   assign rst = ~(rst_n & rst_s2);
 
-  // ---- frame state (rising edge)
-  logic       busy;        // inside a frame
+  // ---- frame state (rising edge) ----------------------------------------------------------------
+  logic       busy;
   logic       tmode;       // this frame is a test frame
-  logic [1:0] slot;        // 0..2 in a test frame, 0 in a normal frame
+  logic [1:0] slot;        // 0..2 in a test frame
   logic [3:0] cyc;         // cycle within the slot
 
-  logic       last_cycle;  // the frame's last cycle
+  logic       last_cycle;
   logic       start;       // a frame starts at the next rising edge
   logic       busy_n, tmode_n;
   logic [1:0] slot_n;
@@ -62,6 +44,7 @@ module sadc_logic (
 
   always_comb begin
     last_cycle = busy && cyc == 4'd15 && (!tmode || slot == 2'd2);
+    // run is read only when idle and in a frame's last cycle: a started frame always finishes
     start      = run && (!busy || last_cycle);
     busy_n     = busy;
     tmode_n    = tmode;
@@ -82,7 +65,7 @@ module sadc_logic (
     end
   end
 
-  logic s_pos;  // sampling slot, cycles 0-3 (rising-edge part of sample)
+  logic s_pos;  // cycles 0-3 of slot 0, the rising-edge half of sample
   always_ff @(posedge clk) begin
     if (rst) begin
       busy    <= 1'b0;
@@ -105,8 +88,9 @@ module sadc_logic (
     end
   end
 
-  // ---- sample: rises with s_pos at the rising edge of cycle 0, falls with s_end at the
-  // falling edge of cycle 3. The two never move together, so the AND cannot glitch.
+  // ---- sample -----------------------------------------------------------------------------------
+  // sample rises with s_pos at the rising edge of cycle 0 and falls with s_end at the falling edge
+  // of cycle 3. The two never move together, so the AND cannot glitch.
   logic s_end;
   always_ff @(negedge clk) begin
     if (rst) s_end <= 1'b0;
@@ -114,8 +98,9 @@ module sadc_logic (
   end
   assign sample = s_pos & ~s_end;
 
-  // ---- comparator clock gate: latch transparent while clk is low, then AND (the form of
-  // sky130_fd_sc_hd__dlclkp). The enable for strobe cycle k is decoded during cycle k-1.
+  // ---- comparator clock gate --------------------------------------------------------------------
+  // A latch transparent while clk is low, then an AND (the form of sky130_fd_sc_hd__dlclkp). The
+  // enable of strobe cycle k is decoded during cycle k-1.
   logic cg_en, cg_q;
   assign cg_en = busy && cyc >= 4'd3 && cyc <= 4'd12;
   always_latch begin
@@ -123,10 +108,12 @@ module sadc_logic (
   end
   assign cmp_clk = clk & cg_q;
 
-  // ---- successive approximation (falling edge)
-  logic [9:0] d;           // decisions d9..d0 of the current slot
-  logic       cmp_cycle;   // this cycle is a comparison (4..13)
-  logic [3:0] bit_n;       // 13 - cyc: the decision captured now is d[bit_n]
+  // ---- successive approximation (falling edge) --------------------------------------------------
+  // The decision of cycle 4+j sets en[8-j] and b[8-j] at the same edge. b is written only there,
+  // so it is steady while its en is high.
+  logic [9:0] d;
+  logic       cmp_cycle;   // cycles 4..13
+  logic [3:0] bit_n;       // the decision captured now is d[bit_n]
   assign cmp_cycle = busy && cyc >= 4'd4 && cyc <= 4'd13;
   assign bit_n     = 4'd13 - cyc;
 
@@ -142,11 +129,12 @@ module sadc_logic (
         b[bit_n - 4'd1]  <= cmp;
       end
     end else if (cyc == 4'd14) begin
-      en <= '0;                    // plates back to VCM; b is left as it is
+      en <= '0;                    // plates back to VCM before the next slot
     end
   end
 
-  // ---- result (rising edge of cycle 14); dout and tag hold until the next valid
+  // ---- result (rising edge of cycle 14) ---------------------------------------------------------
+  // dout and tag hold until the next valid
   always_ff @(posedge clk) begin
     if (rst) begin
       dout  <= '0;

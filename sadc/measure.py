@@ -119,6 +119,17 @@ def dc_figures(vin, codes, lsb=LSB_V):
             "gain_err_pct": 100.0 * (fit["slope"] - 1.0)}
 
 
+def tone_peak_fs(gain_err_pct, offset_lsb, level_dbfs=-1.0):
+    """The peak code excursion of a tone at level_dbfs, as a share of half the code range, on a line
+    of the given gain error (%) and offset (LSB): 1 or more clips."""
+    gain_err_pct, offset_lsb = (float(_finite([v], name)[0])
+                                for v, name in ((gain_err_pct, "gain error"), (offset_lsb, "offset")))
+    if not gain_err_pct > -100:
+        raise MeasureError(f"a gain error of {gain_err_pct} % leaves no gain")
+    half_range = 2 ** (BITS - 1)
+    return 10 ** (level_dbfs / 20) * (1 + gain_err_pct / 100) + abs(offset_lsb) / half_range
+
+
 # --- FFT SNDR ------------------------------------------------------------------------------------
 
 def sndr_db(samples, signal_bin=None, spread=0):

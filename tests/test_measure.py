@@ -128,6 +128,21 @@ def test_fit_refuses_garbled(vin, codes):
         m.line_fit(vin, codes)
 
 
+def test_tone_peak_known_answers():
+    assert m.tone_peak_fs(0.0, 0.0) == pytest.approx(0.8913, abs=1e-4)
+    assert m.tone_peak_fs(12.2, 0.0) == pytest.approx(1.0000, abs=1e-3)
+    # the offset counts by its size, either sign, in half-range units
+    assert m.tone_peak_fs(0.0, 25.6) == pytest.approx(0.8913 + 0.05, abs=1e-4)
+    assert m.tone_peak_fs(0.0, -25.6) == m.tone_peak_fs(0.0, 25.6)
+    assert m.tone_peak_fs(10.0, 0.0) > m.tone_peak_fs(5.0, 0.0)
+
+
+@pytest.mark.parametrize("gain, offset", [(float("nan"), 0.0), (0.0, None), (-100.0, 0.0)])
+def test_tone_peak_refuses_garbled(gain, offset):
+    with pytest.raises((m.MeasureError, TypeError)):
+        m.tone_peak_fs(gain, offset)
+
+
 # --- SNDR
 
 def _tone(n=4096, cycles=67, amplitude=511.0, noise=0.0, seed_name="sndr_known_noise"):

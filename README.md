@@ -25,13 +25,49 @@ double conversion); the tester reads D0, D+ and D- for any input near mid-scale 
 
 | block | file | what it is |
 |---|---|---|
-| sadc_sample | cells/sadc_sample.spice | one LVT transmission gate a side, gate drivers on AVDD |
-| sadc_cdac | cells/sadc_cdac.spice | 2 x (256..1 Cu + dummy LSB) + 2 x 32 Cu Ccal; cap_mim_m3_1 units of 2 x 2 um, one instance each |
+| sadc_sample | cells/sadc_sample.spice | one transmission gate a side, gate drivers on AVDD |
+| sadc_cdac | cells/sadc_cdac.spice, layout/sadc_cdac.py | 2 x (256..1 Cu + dummy LSB) + 2 x 32 Cu Ccal of cap_mim_m3_1 units, drawn in one common-centroid array |
 | sadc_plate_drv | cells/sadc_plate_drv.spice | three switches a side (LVT PMOS to VREF with its well on VREF, NMOS to VSS, TG to VCM), break-before-make drivers on VDRV, sized by the bit's k |
 | sadc_comp | cells/sadc_comp.spice | flipped StrongARM: PMOS tail switch, LVT PMOS pair, cross-coupled inverter load with reset switches, output inverters, SR latch; all on CVDD |
 | sadc_inject | cells/sadc_inject.spice | Ccal plate switches and drivers, test-mode top switches, holders at VCM |
 | sadc_core | cells/sadc_core.spice | the analog top |
 | sadc_logic | rtl/sadc_logic.sv | SAR and test-mode sequencer: 16-cycle frames, 48-cycle test frames, falling-edge capture, gated comparator clock |
+
+### Pins
+
+The converter's pins are listed below. Logic pins swing between VSS and VDDL.
+
+| pin | direction | function |
+|---|---|---|
+| VINP, VINN | in | differential input, 0 to 1.2 V each about VCM; full scale 2.4 V peak-to-peak differential |
+| VREF | in | 1.2 V reference of the plate switches |
+| VCM | in | 0.6 V common mode of the plates and the input |
+| AVDD, VDRV, CVDD, VDDL | supply | sampler and top switches, plate drivers, comparator, logic; each 1.62 to 1.98 V |
+| VSS | ground | the one ground and substrate, and the array's shield |
+| CLK | in | 16 MHz for 1 MS/s (32 MHz for 2 MS/s) |
+| RST_N | in | synchronous reset, active low; its release passes two flops |
+| RUN | in | sampled at each rising CLK edge that ends an idle cycle or a frame's last cycle; high there starts a frame, whose cycle 0 begins at that edge. A started frame always finishes, whatever RUN does, so one high sample of RUN gives one whole frame, and RUN held high gives back-to-back frames |
+| TEST | in | sampled at the same edge as RUN: high makes that frame a 48-cycle test frame. A change of TEST inside a frame takes effect at the next frame |
+| DOUT[9:0] | out | the code, offset binary (1023 at positive full scale); changes only at the rising edge that raises VALID, and holds until the next |
+| VALID | out | high for one cycle (cycle 14 of each conversion slot) when DOUT holds a new code |
+| TAG[1:0] | out | the kind of code in DOUT, changing with it: 00 normal, 01 D0, 10 D+, 11 D- |
+
+### Timing
+
+A normal frame is 16 cycles of CLK (1 us at 16 MHz), and a test frame three slots of 16 cycles.
+Cycle k of a slot starts at rising edge k, counted from the edge that read RUN (edge 0).
+
+| cycles | normal frame | test frame (slots 0, 1, 2) |
+|---|---|---|
+| 0-3 | SMP high from edge 0 to the falling edge in cycle 3: the input is tracked for 3.5 cycles (219 ns) and held at that falling edge | slot 0 samples as a normal frame, with Ccal joined to the top plates; slots 1 and 2 do not sample, and set the Ccal plates to +D (slot 1) or -D (slot 2) |
+| 4-13 | ten comparisons: the comparator evaluates while CLK is high, and its decision is captured at the falling edge, which moves one plate pair | the same in each slot, converting D0, D+ and D- from the one held sample |
+| 14 | VALID high, DOUT and TAG new; the plates return to VCM at the falling edge | VALID in cycle 14 of each slot, with TAG 01, 10, 11 |
+| 15 | idle; RUN is read at the edge that ends it | slot 2's cycle 15 is the frame's last, where RUN is read |
+
+A column controller must present its pixel voltage by edge 0 and hold it until the falling edge in
+cycle 3 (edge 0 plus 3.5 cycles), where it is sampled. The code of that sample is in DOUT from edge 14
+on (edges 14, 30 and 46 in a test frame). The input may change after the sampling edge: the held
+charge does not follow it (row hold).
 
 ## Results
 

@@ -4,7 +4,7 @@ Each design failure met while building sadc: what was seen, its cause, and the f
 Figures are from transistor-level runs on the schematic (no block is drawn yet) unless a note says
 otherwise; the run that gave each is named.
 
-## First cut of the whole converter (issue 2)
+## First cut of the whole converter
 
 ### Comparator (sadc_comp)
 - **SR latch NAND netlist slip.** One NMOS of a NAND2 went straight from the output to VSS, with a stray
