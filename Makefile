@@ -68,6 +68,14 @@ synth-check: $(LOGIC_RTL)
 logic-clean:
 	rm -rf $(LOGIC_BUILD)
 
+# ---- layout --------------------------------------------------------------------------------------
+# The array's GDS is written before any bench, since the converter's rows simulate its extraction.
+.PHONY: layout
+layout:
+	cd $(ROOT) && $(PYTHON) layout/sadc_cdac.py
+
+main signoff-run: layout
+
 # ---------------------------------------------------------------------------------------------
 # The converter
 #   make          build the logic, then the main job: the dc bench at typical on transistors
