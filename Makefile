@@ -1,34 +1,30 @@
-# sadc: build and check targets.
+# ==== Makefile ====================================================================================
+# build, layout and sign-off targets of sadc
+# ==================================================================================================
 
 PDK_ROOT ?= /opt/pdk
 ROOT     := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 BUILD    := $(ROOT)/build
+PYTHON   ?= python3
 
 .PHONY: all
 all: main
 
-# ---------------------------------------------------------------------------------------------
-# Logic (owner: logic design)
-#   make logic        build/logic/sadc_logic_cosim.so for ngspice's d_cosim (Verilator through
-#                     `ngspice vlnggen`), and check the port order that the benches rely on
-#   make synth-check  map rtl/sadc_logic.sv to sky130_fd_sc_hd with Yosys; print the cell count
-#                     and fail on an unmapped cell or on any latch but the one of the clock gate
-# ---------------------------------------------------------------------------------------------
-
+# ---- logic ---------------------------------------------------------------------------------------
 LOGIC_RTL   := $(ROOT)/rtl/sadc_logic.sv
 COSIM_RTL   := $(ROOT)/rtl/sadc_logic_cosim.sv
 LOGIC_BUILD := $(BUILD)/logic
 LOGIC_SO    := $(LOGIC_BUILD)/sadc_logic_cosim.so
 HD_LIB      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-# Cells the kit's stock flow does not place either (power-gating and probe cells).
+# power-gating and probe cells, which the kit's stock flow does not place either
 HD_DONT_USE := -dont_use *lpflow* -dont_use *probe*
 
 .PHONY: logic synth-check logic-clean
 logic: $(LOGIC_SO)
 
-# vlnggen names its output after the first argument ending in .v, so the wrapper is given to it
-# under that name (Verilator parses every file as SystemVerilog). It refuses to run where an
-# inputs.h lies, so the folder is emptied first. No -march flag is set (none is wanted).
+# vlnggen names its output after the first argument ending in .v, so the wrapper is linked under
+# that name (Verilator parses every file as SystemVerilog). It refuses to run where an inputs.h
+# lies, so the folder is emptied first.
 $(LOGIC_SO): $(LOGIC_RTL) $(COSIM_RTL)
 	rm -rf $(LOGIC_BUILD)
 	mkdir -p $(LOGIC_BUILD)
@@ -36,8 +32,7 @@ $(LOGIC_SO): $(LOGIC_RTL) $(COSIM_RTL)
 	cd $(LOGIC_BUILD) && ngspice vlnggen -- -Wall --top-module sadc_logic_cosim \
 	    sadc_logic_cosim.v $(LOGIC_RTL) > vlnggen.log 2>&1 \
 	    || { tail -20 vlnggen.log; exit 1; }
-	@# ngspice's scripts exit 0 on their own errors: check that the library and the port
-	@# order (the one documented in rtl/sadc_logic_cosim.sv) are there.
+	@# ngspice's scripts exit 0 on their own errors: check the library and the port order
 	@test -f $@ || { tail -20 $(LOGIC_BUILD)/vlnggen.log; echo "logic: no $@"; exit 1; }
 	@if grep -q -- "-march" $(LOGIC_BUILD)/vlnggen.log $(LOGIC_BUILD)/sadc_logic_cosim_obj_dir/*.mk; then \
 	    echo "logic: a -march flag reached the build"; rm -f $@; exit 1; fi
@@ -69,21 +64,19 @@ logic-clean:
 	rm -rf $(LOGIC_BUILD)
 
 # ---- layout --------------------------------------------------------------------------------------
-# The array's GDS is written before any bench, since the converter's rows simulate its extraction.
+# The array's GDS is written before any bench: the converter's rows simulate its extraction.
 .PHONY: layout
 layout:
 	cd $(ROOT) && $(PYTHON) layout/sadc_cdac.py
 
 main signoff-run: layout
 
-# ---------------------------------------------------------------------------------------------
-# The converter
-#   make          build the logic, then the main job: the dc bench at typical on transistors
-#                 (six codes, fit error, offset, gain), one run, no mismatch draws
-#   make test     pytest of the measurement code, then `signoff run` on every configuration in
-#                 signoff/, then the open items (signoff/pending); fails on SIGNOFF FAIL or ERROR
-# ---------------------------------------------------------------------------------------------
-PYTHON  ?= python3
+# the datasheet's picture of the array, committed with its generator
+.PHONY: layout-png
+layout-png: layout
+	cd $(ROOT) && $${PYTHON_EXE:?the Python with the klayout module} layout/sadc_cdac_png.py
+
+# ---- converter -----------------------------------------------------------------------------------
 CONFIGS := $(filter-out %.limits.toml,$(wildcard $(ROOT)/signoff/*.toml))
 
 .PHONY: main test pytest signoff-run
@@ -93,8 +86,8 @@ main: logic
 pytest:
 	cd $(ROOT) && $(PYTHON) -m pytest -q tests
 
-# Every configuration runs whole; the verdict of each is its last line. The open items are printed
-# after the runs whatever their verdict, and a failed run fails the target.
+# Every configuration runs whole. The open items are printed whatever the verdicts, and a failed
+# run fails the target.
 signoff-run: logic
 	@cd $(ROOT) && status=0; \
 	for config in $(CONFIGS); do \

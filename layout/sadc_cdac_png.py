@@ -11,7 +11,7 @@ import klayout.lay as lay
 
 ROOT = Path(__file__).parent.parent
 GDS  = ROOT / "build" / "gds" / "sadc_cdac.gds"
-PNG  = ROOT / "docs" / "img" / "sadc_cdac.png"
+PNG  = ROOT / "doc" / "img" / "sadc_cdac.png"
 KIT  = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "klayout"
 LYP  = KIT / "tech" / "sky130A.lyp"
 
