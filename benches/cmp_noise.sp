@@ -1,31 +1,30 @@
-* cmp_noise: the comparator's input-referred noise, an ESTIMATE from .noise (row comparator_noise;
-* design review R3). ngspice has no periodic noise analysis and its devices are silent in transient, so:
-* 1. t_int, the integration time, from a transient of the whole comparator in this deck: from its inner
-*    clock CKB falling through CVDD/2 (tail on, resets off) to the winning latch output QP rising through
-*    0.1 V (regeneration starts), for a +0.1 LSB input, CLK from a kit buf_2 on VDDL with 0.2 ns edges.
-* 2. A stable operating point of the integration phase: the latch stage alone (sadc_comp_core) with the
-*    tail switch on (TAILG = VSS) and every reset switch on (RSTG = CVDD), so DP/DN sit in the reset
-*    switches' load, QP/QN are held at VSS and the latch is inactive; inputs at VCM.
-* 3. .noise from INP to v(DP,DN); the input-referred density is integrated from 1 kHz to 1/(2*t_int),
-*    the noise bandwidth of an integration that lasts t_int. The reset switches' own noise counts in
-*    this point although they are off while the comparator integrates: the estimate reads high.
-* 4. The same with the input pair 4x wider (R3's check: the estimate should fall by about 2x).
-* Prints: t_int_ns, bw_ghz, gain_diff (with its sign: INP up lowers DP's current, so it is negative),
-* vn_rms_mv (judged), and the 4x figures.
+* ==== cmp_noise.sp ================================================================================
+* comparator input-referred noise, an estimate from .noise
+* ==================================================================================================
 
+* ngspice has no periodic noise analysis and its devices are silent in transient: the noise is
+* taken at a stable operating point of the integration phase, over the bandwidth 1/(2*t_int) of an
+* integration that lasts t_int, which a transient in this deck measures.
+
+* input-pair width: 32 in the design, 128 for the 4x check
 .param wpair=32
+
+* ---- sources -------------------------------------------------------------------------------------
 VCVDD CVDD 0 {vdd}
 VVDDL VDDL 0 {vdd}
 VVCM VCM_SRC 0 {vcm}
 RVCM VCM_SRC VCM 50
 
-* 2: integration-phase operating point, AC source on INP
+* ---- integration-phase point ---------------------------------------------------------------------
+* Tail on (TAILG at VSS) and every reset switch on (RSTG at CVDD): DP/DN sit on the reset
+* switches, QP/QN are held at VSS and the latch is inactive. The reset switches' own noise counts
+* here although they are off while the comparator integrates, so the estimate reads high.
 VINP INP 0 DC {vcm} AC 1
 VINN INN 0 DC {vcm}
 XN INP INN 0 CVDD DP DN QP QN CVDD 0 sadc_comp_core wp={wpair}
 
-* 1: the whole comparator strobed once, +0.1 LSB (0.234 mV) differential about VCM; inputs from the
-* 4.8 pF top plates (about 50 ohm of source), CLK from a kit buf_2, OUTP into a kit buf_1
+* ---- integration time ----------------------------------------------------------------------------
+* the whole comparator strobed once at +0.1 LSB, from 4.8 pF top plates through 50 ohm
 VCLK CLK_SRC 0 PULSE(0 {vdd} 5n 0.2n 0.2n 31n 62.5n)
 XBCK CLK_SRC 0 0 VDDL VDDL CLK sky130_fd_sc_hd__buf_2
 CTP TP 0 4.8p
@@ -38,6 +37,7 @@ XT TP TN CLK OP ON CVDD 0 sadc_comp wp={wpair}
 XBO OP 0 0 VDDL VDDL OPB sky130_fd_sc_hd__buf_1
 CBO OPB 0 2f
 
+* ---- analysis ------------------------------------------------------------------------------------
 * gear: a trapezoidal step hit 'timestep too small' at the clock's falling edge in this deck
 .option method=gear
 
@@ -46,6 +46,7 @@ set fs_lo = 1e3
 foreach w 32 128
   alterparam wpair = $w
   reset
+  * t_int: CKB falling through CVDD/2 (tail on) to QP rising through 0.1 V (regeneration)
   tran 5p 20n
   let half = v(cvdd)[0]/2
   meas tran t_ckb WHEN v(xt.ckb)=$&half FALL=1
@@ -60,6 +61,7 @@ foreach w 32 128
   ac lin 1 1e6 1e6
   let gain_diff = real(v(dp)-v(dn))
   set gain = "$&gain_diff"
+  * gain_diff is negative: INP up lowers DP's current
   noise v(dp,dn) vinp dec 40 $fs_lo $fstop
   let vn_mv = inoise_total*1e3
   set vn = "$&vn_mv"

@@ -1,25 +1,26 @@
-* logic_demo: sadc_logic in d_cosim through sadc_logic_io, one normal frame and one test frame
-* CLK 16 MHz with 0.2 ns edges; RST_N, RUN and TEST from sources; CMP from a PWL pattern that
-* stands in for the comparator in this demo only (it switches 3 ns after each strobe rises and
-* then holds, as the comparator's SR latch does). Schedule (rising edge k at k*62.5 ns + 0.1 ns):
-*   RST_N rises at 150 ns; after the two synchroniser edges frame 1 starts at edge 5 (normal,
-*   CMP encodes 613); TEST is high at edge 21, so frame 2 (edges 21-68) is a test frame:
-*   D0 = 300, D+ = 332, D- = 268. TEST falls and RUN falls during frame 2: both must not cut
-*   it short, and after it the logic idles (no sample, no cmp_clk).
-* Needs build/logic/sadc_logic_cosim.so (make logic).
+* ==== logic_demo.sp ===============================================================================
+* the logic through its I/O cells, one normal and one test frame
+* ==================================================================================================
 
+* needs build/logic/sadc_logic_cosim.so (make logic)
 .include logic_io.inc
 
+* ---- stimulus ------------------------------------------------------------------------------------
+* Rising edge k is at k*62.5 ns + 0.1 ns. After reset and the two synchroniser edges, frame 1
+* starts at edge 5 (normal, code 613); TEST is high at edge 21, so frame 2 (edges 21-68) is a test
+* frame (D0 = 300, D+ = 332, D- = 268).
 .param tclk=62.5n
 .param code_f1=613 code_d0=300 code_dp=332 code_dm=268
 
 Vddl vddl 0 {vdd}
 Vclk clk 0 PULSE(0 {vdd} 0 0.2n 0.2n {tclk/2-0.2n} {tclk})
-* control inputs: 1 ns edges, away from the clock edges
+* Controls with 1 ns edges, away from the clock edges. TEST and RUN fall during frame 2, which
+* must still finish; after it the logic idles (no sample, no cmp_clk).
 Vrst rst_n 0 PWL(0 0 150n 0 151n {vdd})
 Vrun run 0 PWL(0 0 100n 0 101n {vdd} 2000n {vdd} 2001n 0)
 Vtest test 0 PWL(0 0 1000n 0 1001n {vdd} 1500n {vdd} 1501n 0)
-* CMP: the decisions d9..d0 of each slot, at edges e0+4 .. e0+13 (e0 = 5, 21, 37, 53)
+* CMP stands in for the comparator in this bench only: decisions d9..d0 of each slot at edges
+* e0+4 .. e0+13 (e0 = 5, 21, 37, 53), switching 3 ns after each strobe rises and then held.
 Vcmp cmp 0 PWL(0.00n 0 565.60n 0 565.80n {vdd} 628.10n {vdd} 628.30n 0 753.10n 0 753.30n {vdd}
 + 878.10n {vdd} 878.30n 0 1003.10n 0 1003.30n {vdd} 1065.60n {vdd} 1065.80n 0 1128.10n 0 1128.30n
 + {vdd} 1565.60n {vdd} 1565.80n 0 1628.10n 0 1628.30n {vdd} 1690.60n {vdd} 1690.80n 0 1815.60n 0
@@ -28,13 +29,15 @@ Vcmp cmp 0 PWL(0.00n 0 565.60n 0 565.80n {vdd} 628.10n {vdd} 628.30n 0 753.10n 0
 + 2815.80n 0 2940.60n 0 2940.80n {vdd} 3065.60n {vdd} 3065.80n 0 3628.10n 0 3628.30n {vdd}
 + 3690.60n {vdd} 3690.80n 0 3940.60n 0 3940.80n {vdd} 4065.60n {vdd} 4065.80n 0)
 
+* ---- logic ---------------------------------------------------------------------------------------
 XL clk rst_n run test cmp smp cmpclk en8 en7 en6 en5 en4 en3 en2 en1 en0
 + b8 b7 b6 b5 b4 b3 b2 b1 b0 cal_en cal_pos cal_neg
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid tag1 tag0 vddl 0
 + sadc_logic_io vlogic={vdd}
 
-* Loads on the buf_2 outputs: estimates until extraction (driver input gates and wire).
-* CMPCLK: the comparator's clock buffer input and 100 um of wire
+* ---- loads ---------------------------------------------------------------------------------------
+* driver input gates and wire on the buf_2 outputs, estimated
+* CMPCLK: the comparator's clock buffer and 100 um of wire
 Ccmpclk cmpclk 0 20f
 * SMP: the sampling drivers' input
 Csmp smp 0 20f
@@ -61,13 +64,14 @@ Ccalen cal_en 0 10f
 Ccalpos cal_pos 0 10f
 Ccalneg cal_neg 0 10f
 
-* Read-back (measurement only): the DOUT and TAG nodes as numbers.
+* ---- measures ------------------------------------------------------------------------------------
+* DOUT and TAG read back as numbers
 Bcode code 0 V = 512*u(v(dout9)-{vdd/2}) + 256*u(v(dout8)-{vdd/2}) + 128*u(v(dout7)-{vdd/2})
 + + 64*u(v(dout6)-{vdd/2}) + 32*u(v(dout5)-{vdd/2}) + 16*u(v(dout4)-{vdd/2})
 + + 8*u(v(dout3)-{vdd/2}) + 4*u(v(dout2)-{vdd/2}) + 2*u(v(dout1)-{vdd/2}) + u(v(dout0)-{vdd/2})
 Btag tagv 0 V = 2*u(v(tag1)-{vdd/2}) + u(v(tag0)-{vdd/2})
 
-* Sampled at each VALID fall (start of cycle 15), where DOUT and TAG are steady.
+* codes at each VALID fall (start of cycle 15), where DOUT and TAG are steady
 .meas tran code_1 FIND v(code) WHEN v(valid)={vdd/2} FALL=1
 .meas tran code_2 FIND v(code) WHEN v(valid)={vdd/2} FALL=2
 .meas tran code_3 FIND v(code) WHEN v(valid)={vdd/2} FALL=3
@@ -80,12 +84,12 @@ Btag tagv 0 V = 2*u(v(tag1)-{vdd/2}) + u(v(tag0)-{vdd/2})
 .meas tran code_err_2 param='code_2-code_d0'
 .meas tran code_err_3 param='code_3-code_dp'
 .meas tran code_err_4 param='code_4-code_dm'
-* Frame 1: sample high time, and the gap from its fall to the first strobe
+* frame 1: sample high time and gap to the first strobe
 .meas tran t_smp_high TRIG v(smp) VAL={vdd/2} RISE=1 TARG v(smp) VAL={vdd/2} FALL=1
 .meas tran t_smp_gap TRIG v(smp) VAL={vdd/2} FALL=1 TARG v(cmpclk) VAL={vdd/2} RISE=1
 .meas tran smp_high_ns param='t_smp_high*1e9'
 .meas tran smp_to_strobe_ns param='t_smp_gap*1e9'
-* Frame 2 (test): the second sample (slot 0 only), cal_en and the +/- windows
+* frame 2: the second sample (slot 0 only), cal_en and the +/- windows
 .meas tran t_smp2_high TRIG v(smp) VAL={vdd/2} RISE=2 TARG v(smp) VAL={vdd/2} FALL=2
 .meas tran t_calen TRIG v(cal_en) VAL={vdd/2} RISE=1 TARG v(cal_en) VAL={vdd/2} FALL=1
 .meas tran t_calpos TRIG v(cal_pos) VAL={vdd/2} RISE=1 TARG v(cal_pos) VAL={vdd/2} FALL=1
@@ -94,7 +98,7 @@ Btag tagv 0 V = 2*u(v(tag1)-{vdd/2}) + u(v(tag0)-{vdd/2})
 .meas tran cal_en_high_ns param='t_calen*1e9'
 .meas tran cal_pos_high_ns param='t_calpos*1e9'
 .meas tran cal_neg_high_ns param='t_calneg*1e9'
-* cal_pos and cal_neg never overlap: the gap from cal_pos's fall to cal_neg's rise is positive
+* gap from cal_pos's fall to cal_neg's rise, positive when they never overlap
 .meas tran t_calgap TRIG v(cal_pos) VAL={vdd/2} FALL=1 TARG v(cal_neg) VAL={vdd/2} RISE=1
 .meas tran cal_gap_ns param='t_calgap*1e9'
 
@@ -105,7 +109,7 @@ save v(vddl) v(smp) v(cmpclk) v(valid) v(code) v(tagv) v(cal_en) v(cal_pos) v(ca
 tran 0.05n 4800n 0 5n
 let vh = v(vddl)[0]
 let vhalf = vh/2
-* strobes: rising crossings of vh/2 in frame 1 (edges 5-20), in frame 2 (edges 21-68), and idle
+* strobes and samples in frame 1 (edges 5-20), frame 2 (edges 21-68) and idle
 let hi = v(cmpclk) gt vhalf
 let np = length(hi)
 let up = (hi[1,np-1] - hi[0,np-2]) gt 0.5
@@ -120,7 +124,7 @@ let shi = v(smp) gt vhalf
 let sup = (shi[1,np-1] - shi[0,np-2]) gt 0.5
 let samples_total = mean(sup)*length(sup)
 print cmpclk_pulses cmpclk_pulses_test idle_cmpclk_pulses samples_total
-* one buf_2 output (CMPCLK, 20 fF): settled high level, 10-90 % edges of the first strobe
+* CMPCLK's buf_2 into 20 fF: high level and 10-90 % edges of the first strobe
 meas tran t_s1 when v(cmpclk)=$&vhalf rise=1
 let t_hi = t_s1 + 25e-9
 meas tran cmpclk_vhigh find v(cmpclk) at=$&t_hi
@@ -133,7 +137,7 @@ let cmpclk_fall_ns = t_f*1e9
 let cmpclk_high_v = cmpclk_vhigh
 let vddl_v = vh
 print cmpclk_high_v vddl_v cmpclk_rise_ns cmpclk_fall_ns
-* CPU seconds of the transient (printed as 'Transient analysis time')
+* CPU seconds of the transient
 rusage trantime
 quit
 .endc

@@ -1,37 +1,32 @@
-* sadc_logic_io: the logic as the analog benches see it.
-* rtl/sadc_logic.sv, built by `make logic` into build/logic/sadc_logic_cosim.so, runs in d_cosim.
-* Inputs enter through adc_bridges at half the logic supply; the comparator's output CMP first
-* passes a kit buf_1 on VDDL, as the logic's input gate would load it. Every output that reaches
-* the analog leaves through a kit buf_2 on VDDL (the logic's real output stage), fed by a
-* dac_bridge that swings 0..vlogic; DOUT, VALID and TAG leave through dac_bridges only.
-* Every bridge and d_cosim setting is given here (none left at its 1 ns / 1.0 V default).
-* Kit cells are called by their full names; signoff supplies their netlists (a standalone run
-* includes $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice).
-* Only one instance a deck: instances of one d_cosim library share its output-change table.
-*
-* Ports: CLK RST_N RUN TEST CMP (inputs, VDDL levels); SMP CMPCLK EN8..EN0 B8..B0 CAL_EN
-* CAL_POS CAL_NEG (buf_2 outputs); DOUT9..DOUT0 VALID TAG1 TAG0 (bridge outputs); VDDL VSS.
-* Parameter vlogic: the level of VDDL, for the bridges (default {vdd}, which every supply takes).
+* ==== logic_io.inc ================================================================================
+* the logic in d_cosim with its kit I/O cells
+* ==================================================================================================
 
+* Kit cells are called by their full names and signoff supplies their netlists; a standalone run
+* includes $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice.
+* Use one instance a deck: instances of one d_cosim library share its output-change table.
 .subckt sadc_logic_io CLK RST_N RUN TEST CMP
 + SMP CMPCLK EN8 EN7 EN6 EN5 EN4 EN3 EN2 EN1 EN0 B8 B7 B6 B5 B4 B3 B2 B1 B0
 + CAL_EN CAL_POS CAL_NEG DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0
 + VALID TAG1 TAG0 VDDL VSS params: vlogic={vdd}
+* vlogic is the level of VDDL, for the bridges
 
-* Comparator output into the logic: kit buf_1 on VDDL (A VGND VNB VPB VPWR X).
+* ---- comparator input ----------------------------------------------------------------------------
+* kit buf_1 on VDDL, as the logic's input gate (A VGND VNB VPB VPWR X)
 Xicmp CMP VSS VSS VDDL VDDL cmp_b sky130_fd_sc_hd__buf_1
-* flop D pin and wire on cmp_b: estimate until extraction
+* flop D pin and wire, estimated
 Ccmpb cmp_b VSS 3f
 
-* Inputs to digital: one threshold at half the supply; 10 ps, as the analog edge itself
-* (0.2 ns from the bench, or buf_1's) carries the delay.
+* ---- inputs to digital ---------------------------------------------------------------------------
+* One threshold at half the supply, 10 ps: the analog edge (0.2 ns, or buf_1's) carries the delay.
 Ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(RUN VSS) %vd(TEST VSS) %vd(cmp_b VSS)]
 + [d_clk d_rst_n d_run d_test d_cmp] sadc_logic_adc
 .model sadc_logic_adc adc_bridge in_low={vlogic/2} in_high={vlogic/2}
 + rise_delay=10p fall_delay=10p
 
-* The logic. Output order as documented in rtl/sadc_logic_cosim.sv (checked by make logic).
-* delay 0.3 ns: clock-to-q of a kit dfxtp_1 at typical.
+* ---- logic ---------------------------------------------------------------------------------------
+* Built by `make logic`. The output order is the one in rtl/sadc_logic_cosim.sv, which make logic
+* checks. The delay is a kit dfxtp_1's clock-to-q at typical, not d_cosim's 1 ns default.
 Alogic [d_clk d_rst_n d_run d_test d_cmp]
 + [d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0
 +  d_valid d_tag1 d_tag0
@@ -41,8 +36,9 @@ Alogic [d_clk d_rst_n d_run d_test d_cmp]
 .model sadc_logic_dc d_cosim simulation="$ROOT/build/logic/sadc_logic_cosim.so"
 + delay=0.3n queue_size=128 irreversible=1
 
-* Digital to analog: 0..vlogic with kit-like 0.2 ns edges; the bridge stands for the core
-* logic's last gate, the buf_2 behind it is the real output stage.
+* ---- digital to analog ---------------------------------------------------------------------------
+* The bridge stands for the core logic's last gate and swings 0..vlogic with kit-like 0.2 ns
+* edges; its default high of 1.0 V would sit at the buf_2's threshold.
 .model sadc_logic_dac dac_bridge out_low=0 out_high={vlogic} out_undef={vlogic/2}
 + input_load=1f t_rise=0.2n t_fall=0.2n
 Aout [d_smp d_cmpclk d_en8 d_en7 d_en6 d_en5 d_en4 d_en3 d_en2 d_en1 d_en0
@@ -52,13 +48,15 @@ Aout [d_smp d_cmpclk d_en8 d_en7 d_en6 d_en5 d_en4 d_en3 d_en2 d_en1 d_en0
 +  %vd(a_b8 VSS) %vd(a_b7 VSS) %vd(a_b6 VSS) %vd(a_b5 VSS) %vd(a_b4 VSS) %vd(a_b3 VSS)
 +  %vd(a_b2 VSS) %vd(a_b1 VSS) %vd(a_b0 VSS) %vd(a_cal_en VSS) %vd(a_cal_pos VSS)
 +  %vd(a_cal_neg VSS)] sadc_logic_dac
+* DOUT, VALID and TAG leave through bridges only
 Aread [d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0
 + d_valid d_tag1 d_tag0]
 + [%vd(DOUT9 VSS) %vd(DOUT8 VSS) %vd(DOUT7 VSS) %vd(DOUT6 VSS) %vd(DOUT5 VSS) %vd(DOUT4 VSS)
 +  %vd(DOUT3 VSS) %vd(DOUT2 VSS) %vd(DOUT1 VSS) %vd(DOUT0 VSS) %vd(VALID VSS) %vd(TAG1 VSS)
 +  %vd(TAG0 VSS)] sadc_logic_dac
 
-* Output stage: one kit buf_2 on VDDL a signal (A VGND VNB VPB VPWR X).
+* ---- output stage --------------------------------------------------------------------------------
+* one kit buf_2 on VDDL a signal (A VGND VNB VPB VPWR X)
 Xosmp    a_smp     VSS VSS VDDL VDDL SMP     sky130_fd_sc_hd__buf_2
 Xocmpclk a_cmpclk  VSS VSS VDDL VDDL CMPCLK  sky130_fd_sc_hd__buf_2
 Xoen8    a_en8     VSS VSS VDDL VDDL EN8     sky130_fd_sc_hd__buf_2
