@@ -3,12 +3,13 @@
 * ==================================================================================================
 
 .param vdd=1.8 vcm=0.6
+.param cvdd={vdd} vddl={vdd}
 .param lsb=2.34375m
 .param per=62.5n t0=40n
 
 * ---- sources -------------------------------------------------------------------------------------
-VCVDD cvdd 0 {vdd}
-VVDDL vddl 0 {vdd}
+VCVDD cvdd 0 {cvdd}
+VVDDL vddl 0 {vddl}
 
 * common mode through 50 ohm
 VVCM vcm_s 0 {vcm}
@@ -17,7 +18,7 @@ RVCM vcm_s vcmb 50
 * ---- top plates ----------------------------------------------------------------------------------
 * Each input is a top plate, sampled to VCM by a kit NMOS (4/0.15, about 0.3 kohm) that opens at
 * 20 ns; then it floats, as in a conversion, and keeps the kickback charge.
-VSMP smp_g 0 pulse({vdd} 0 19.9n 0.2n 0.2n 1u 2u)
+VSMP smp_g 0 pulse({vddl} 0 19.9n 0.2n 0.2n 1u 2u)
 RSMP smp_g smp_s 50
 XBS smp_s 0 0 vddl vddl smp sky130_fd_sc_hd__buf_2
 XSWP vcmb smp inp 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -55,14 +56,14 @@ CWN inn 0 5f
 * ---- clock ---------------------------------------------------------------------------------------
 * 16 MHz strobes rising at t0 + k*per, through a kit buf_2 on VDDL as from the logic
 VCLK clk_g 0 pwl(0 0
-+ 40n 0 40.2n {vdd} 71.25n {vdd} 71.45n 0
-+ 102.5n 0 102.7n {vdd} 133.75n {vdd} 133.95n 0
-+ 165n 0 165.2n {vdd} 196.25n {vdd} 196.45n 0
-+ 227.5n 0 227.7n {vdd} 258.75n {vdd} 258.95n 0
-+ 290n 0 290.2n {vdd} 321.25n {vdd} 321.45n 0
-+ 352.5n 0 352.7n {vdd} 383.75n {vdd} 383.95n 0
-+ 415n 0 415.2n {vdd} 446.25n {vdd} 446.45n 0
-+ 477.5n 0 477.7n {vdd} 508.75n {vdd} 508.95n 0)
++ 40n 0 40.2n {vddl} 71.25n {vddl} 71.45n 0
++ 102.5n 0 102.7n {vddl} 133.75n {vddl} 133.95n 0
++ 165n 0 165.2n {vddl} 196.25n {vddl} 196.45n 0
++ 227.5n 0 227.7n {vddl} 258.75n {vddl} 258.95n 0
++ 290n 0 290.2n {vddl} 321.25n {vddl} 321.45n 0
++ 352.5n 0 352.7n {vddl} 383.75n {vddl} 383.95n 0
++ 415n 0 415.2n {vddl} 446.25n {vddl} 446.45n 0
++ 477.5n 0 477.7n {vddl} 508.75n {vddl} 508.95n 0)
 RCLK clk_g clk_s 50
 XBC clk_s 0 0 vddl vddl clk sky130_fd_sc_hd__buf_2
 
@@ -80,6 +81,10 @@ CLL outp_l 0 2f
 * stopped at a CLK breakpoint with "timestep too small" on the clock source, with nothing moving.
 .option method=gear chgtol=1e-16
 .tran 20p 478n
+
+.control
+set num_threads=1
+.endc
 
 * ---- measures ------------------------------------------------------------------------------------
 * differential top plate before each strobe, 28 ns into it, and 3 ns into the next reset
@@ -109,12 +114,12 @@ CLL outp_l 0 2f
 .meas tran vo_5 FIND v(outp) AT={t0+5*per+30.75n}
 .meas tran vo_6 FIND v(outp) AT={t0+6*per+30.75n}
 * decision time: CLK at the comparator through CVDD/2 to OUTP through CVDD/2
-.meas tran td_1 TRIG v(clk) VAL={vdd/2} TD={t0+1*per-2n} RISE=1 TARG v(outp) VAL={vdd/2} TD={t0+1*per-2n} CROSS=1
-.meas tran td_2 TRIG v(clk) VAL={vdd/2} TD={t0+2*per-2n} RISE=1 TARG v(outp) VAL={vdd/2} TD={t0+2*per-2n} CROSS=1
-.meas tran td_3 TRIG v(clk) VAL={vdd/2} TD={t0+3*per-2n} RISE=1 TARG v(outp) VAL={vdd/2} TD={t0+3*per-2n} CROSS=1
-.meas tran td_4 TRIG v(clk) VAL={vdd/2} TD={t0+4*per-2n} RISE=1 TARG v(outp) VAL={vdd/2} TD={t0+4*per-2n} CROSS=1
-.meas tran td_5 TRIG v(clk) VAL={vdd/2} TD={t0+5*per-2n} RISE=1 TARG v(outp) VAL={vdd/2} TD={t0+5*per-2n} CROSS=1
-.meas tran td_6 TRIG v(clk) VAL={vdd/2} TD={t0+6*per-2n} RISE=1 TARG v(outp) VAL={vdd/2} TD={t0+6*per-2n} CROSS=1
+.meas tran td_1 TRIG v(clk) VAL={vddl/2} TD={t0+1*per-2n} RISE=1 TARG v(outp) VAL={cvdd/2} TD={t0+1*per-2n} CROSS=1
+.meas tran td_2 TRIG v(clk) VAL={vddl/2} TD={t0+2*per-2n} RISE=1 TARG v(outp) VAL={cvdd/2} TD={t0+2*per-2n} CROSS=1
+.meas tran td_3 TRIG v(clk) VAL={vddl/2} TD={t0+3*per-2n} RISE=1 TARG v(outp) VAL={cvdd/2} TD={t0+3*per-2n} CROSS=1
+.meas tran td_4 TRIG v(clk) VAL={vddl/2} TD={t0+4*per-2n} RISE=1 TARG v(outp) VAL={cvdd/2} TD={t0+4*per-2n} CROSS=1
+.meas tran td_5 TRIG v(clk) VAL={vddl/2} TD={t0+5*per-2n} RISE=1 TARG v(outp) VAL={cvdd/2} TD={t0+5*per-2n} CROSS=1
+.meas tran td_6 TRIG v(clk) VAL={vddl/2} TD={t0+6*per-2n} RISE=1 TARG v(outp) VAL={cvdd/2} TD={t0+6*per-2n} CROSS=1
 * CVDD charge over strobes 1..6, and the current left late in strobes 5 and 6
 .meas tran qcvdd INTEG i(vcvdd) FROM={t0+1*per-1n} TO={t0+7*per-1n}
 .meas tran ilate5 AVG i(vcvdd) FROM={t0+5*per+21n} TO={t0+5*per+31n}
@@ -127,12 +132,12 @@ CLL outp_l 0 2f
 .meas tran vin_4_mv param='vin_4*1e3'
 .meas tran vin_5_mv param='vin_5*1e3'
 .meas tran vin_6_mv param='vin_6*1e3'
-.meas tran dec_1 param='vo_1 > vdd/2 ? 1 : 0'
-.meas tran dec_2 param='vo_2 > vdd/2 ? 1 : 0'
-.meas tran dec_3 param='vo_3 > vdd/2 ? 1 : 0'
-.meas tran dec_4 param='vo_4 > vdd/2 ? 1 : 0'
-.meas tran dec_5 param='vo_5 > vdd/2 ? 1 : 0'
-.meas tran dec_6 param='vo_6 > vdd/2 ? 1 : 0'
+.meas tran dec_1 param='vo_1 > cvdd/2 ? 1 : 0'
+.meas tran dec_2 param='vo_2 > cvdd/2 ? 1 : 0'
+.meas tran dec_3 param='vo_3 > cvdd/2 ? 1 : 0'
+.meas tran dec_4 param='vo_4 > cvdd/2 ? 1 : 0'
+.meas tran dec_5 param='vo_5 > cvdd/2 ? 1 : 0'
+.meas tran dec_6 param='vo_6 > cvdd/2 ? 1 : 0'
 .meas tran tdec_1_ns param='td_1*1e9'
 .meas tran tdec_2_ns param='td_2*1e9'
 .meas tran tdec_3_ns param='td_3*1e9'
@@ -164,6 +169,6 @@ CLL outp_l 0 2f
 * CVDD charge per decision, the tail current left after a decision, and power at 1 MS/s
 .meas tran q_dec_pc param='-qcvdd/6*1e12'
 .meas tran i_late_ua param='-(ilate5+ilate6)/2*1e6'
-.meas tran p_1msps_uw param='q_dec_pc*1e-12*vdd*1e7*1e6'
+.meas tran p_1msps_uw param='q_dec_pc*1e-12*cvdd*1e7*1e6'
 
 .end

@@ -10,8 +10,9 @@
 .param wpair=32
 
 * ---- sources -------------------------------------------------------------------------------------
-VCVDD CVDD 0 {vdd}
-VVDDL VDDL 0 {vdd}
+.param cvdd={vdd} vddl={vdd}
+VCVDD CVDD 0 {cvdd}
+VVDDL VDDL 0 {vddl}
 VVCM VCM_SRC 0 {vcm}
 RVCM VCM_SRC VCM 50
 
@@ -25,7 +26,7 @@ XN INP INN 0 CVDD DP DN QP QN CVDD 0 sadc_comp_core wp={wpair}
 
 * ---- integration time ----------------------------------------------------------------------------
 * the whole comparator strobed once at +0.1 LSB, from 4.8 pF top plates through 50 ohm
-VCLK CLK_SRC 0 PULSE(0 {vdd} 5n 0.2n 0.2n 31n 62.5n)
+VCLK CLK_SRC 0 PULSE(0 {vddl} 5n 0.2n 0.2n 31n 62.5n)
 XBCK CLK_SRC 0 0 VDDL VDDL CLK sky130_fd_sc_hd__buf_2
 CTP TP 0 4.8p
 CTN TN 0 4.8p
@@ -42,6 +43,7 @@ CBO OPB 0 2f
 .option method=gear
 
 .control
+set num_threads=1
 set fs_lo = 1e3
 foreach w 32 128
   alterparam wpair = $w

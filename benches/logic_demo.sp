@@ -10,30 +10,31 @@
 * starts at edge 5 (normal, code 613); TEST is high at edge 21, so frame 2 (edges 21-68) is a test
 * frame (D0 = 300, D+ = 332, D- = 268).
 .param tclk=62.5n
+.param vddl={vdd}
 .param code_f1=613 code_d0=300 code_dp=332 code_dm=268
 
-Vddl vddl 0 {vdd}
-Vclk clk 0 PULSE(0 {vdd} 0 0.2n 0.2n {tclk/2-0.2n} {tclk})
+Vddl vddl 0 {vddl}
+Vclk clk 0 PULSE(0 {vddl} 0 0.2n 0.2n {tclk/2-0.2n} {tclk})
 * Controls with 1 ns edges, away from the clock edges. TEST and RUN fall during frame 2, which
 * must still finish; after it the logic idles (no sample, no cmp_clk).
-Vrst rst_n 0 PWL(0 0 150n 0 151n {vdd})
-Vrun run 0 PWL(0 0 100n 0 101n {vdd} 2000n {vdd} 2001n 0)
-Vtest test 0 PWL(0 0 1000n 0 1001n {vdd} 1500n {vdd} 1501n 0)
+Vrst rst_n 0 PWL(0 0 150n 0 151n {vddl})
+Vrun run 0 PWL(0 0 100n 0 101n {vddl} 2000n {vddl} 2001n 0)
+Vtest test 0 PWL(0 0 1000n 0 1001n {vddl} 1500n {vddl} 1501n 0)
 * CMP stands in for the comparator in this bench only: decisions d9..d0 of each slot at edges
 * e0+4 .. e0+13 (e0 = 5, 21, 37, 53), switching 3 ns after each strobe rises and then held.
-Vcmp cmp 0 PWL(0.00n 0 565.60n 0 565.80n {vdd} 628.10n {vdd} 628.30n 0 753.10n 0 753.30n {vdd}
-+ 878.10n {vdd} 878.30n 0 1003.10n 0 1003.30n {vdd} 1065.60n {vdd} 1065.80n 0 1128.10n 0 1128.30n
-+ {vdd} 1565.60n {vdd} 1565.80n 0 1628.10n 0 1628.30n {vdd} 1690.60n {vdd} 1690.80n 0 1815.60n 0
-+ 1815.80n {vdd} 1878.10n {vdd} 1878.30n 0 1940.60n 0 1940.80n {vdd} 2065.60n {vdd} 2065.80n 0
-+ 2628.10n 0 2628.30n {vdd} 2690.60n {vdd} 2690.80n 0 2753.10n 0 2753.30n {vdd} 2815.60n {vdd}
-+ 2815.80n 0 2940.60n 0 2940.80n {vdd} 3065.60n {vdd} 3065.80n 0 3628.10n 0 3628.30n {vdd}
-+ 3690.60n {vdd} 3690.80n 0 3940.60n 0 3940.80n {vdd} 4065.60n {vdd} 4065.80n 0)
+Vcmp cmp 0 PWL(0.00n 0 565.60n 0 565.80n {vddl} 628.10n {vddl} 628.30n 0 753.10n 0 753.30n {vddl}
++ 878.10n {vddl} 878.30n 0 1003.10n 0 1003.30n {vddl} 1065.60n {vddl} 1065.80n 0 1128.10n 0 1128.30n
++ {vddl} 1565.60n {vddl} 1565.80n 0 1628.10n 0 1628.30n {vddl} 1690.60n {vddl} 1690.80n 0 1815.60n 0
++ 1815.80n {vddl} 1878.10n {vddl} 1878.30n 0 1940.60n 0 1940.80n {vddl} 2065.60n {vddl} 2065.80n 0
++ 2628.10n 0 2628.30n {vddl} 2690.60n {vddl} 2690.80n 0 2753.10n 0 2753.30n {vddl} 2815.60n {vddl}
++ 2815.80n 0 2940.60n 0 2940.80n {vddl} 3065.60n {vddl} 3065.80n 0 3628.10n 0 3628.30n {vddl}
++ 3690.60n {vddl} 3690.80n 0 3940.60n 0 3940.80n {vddl} 4065.60n {vddl} 4065.80n 0)
 
 * ---- logic ---------------------------------------------------------------------------------------
 XL clk rst_n run test cmp smp cmpclk en8 en7 en6 en5 en4 en3 en2 en1 en0
 + b8 b7 b6 b5 b4 b3 b2 b1 b0 cal_en cal_pos cal_neg
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid tag1 tag0 vddl 0
-+ sadc_logic_io vlogic={vdd}
++ sadc_logic_io vlogic={vddl}
 
 * ---- loads ---------------------------------------------------------------------------------------
 * driver input gates and wire on the buf_2 outputs, estimated
@@ -66,40 +67,40 @@ Ccalneg cal_neg 0 10f
 
 * ---- measures ------------------------------------------------------------------------------------
 * DOUT and TAG read back as numbers
-Bcode code 0 V = 512*u(v(dout9)-{vdd/2}) + 256*u(v(dout8)-{vdd/2}) + 128*u(v(dout7)-{vdd/2})
-+ + 64*u(v(dout6)-{vdd/2}) + 32*u(v(dout5)-{vdd/2}) + 16*u(v(dout4)-{vdd/2})
-+ + 8*u(v(dout3)-{vdd/2}) + 4*u(v(dout2)-{vdd/2}) + 2*u(v(dout1)-{vdd/2}) + u(v(dout0)-{vdd/2})
-Btag tagv 0 V = 2*u(v(tag1)-{vdd/2}) + u(v(tag0)-{vdd/2})
+Bcode code 0 V = 512*u(v(dout9)-{vddl/2}) + 256*u(v(dout8)-{vddl/2}) + 128*u(v(dout7)-{vddl/2})
++ + 64*u(v(dout6)-{vddl/2}) + 32*u(v(dout5)-{vddl/2}) + 16*u(v(dout4)-{vddl/2})
++ + 8*u(v(dout3)-{vddl/2}) + 4*u(v(dout2)-{vddl/2}) + 2*u(v(dout1)-{vddl/2}) + u(v(dout0)-{vddl/2})
+Btag tagv 0 V = 2*u(v(tag1)-{vddl/2}) + u(v(tag0)-{vddl/2})
 
 * codes at each VALID fall (start of cycle 15), where DOUT and TAG are steady
-.meas tran code_1 FIND v(code) WHEN v(valid)={vdd/2} FALL=1
-.meas tran code_2 FIND v(code) WHEN v(valid)={vdd/2} FALL=2
-.meas tran code_3 FIND v(code) WHEN v(valid)={vdd/2} FALL=3
-.meas tran code_4 FIND v(code) WHEN v(valid)={vdd/2} FALL=4
-.meas tran tag_1 FIND v(tagv) WHEN v(valid)={vdd/2} FALL=1
-.meas tran tag_2 FIND v(tagv) WHEN v(valid)={vdd/2} FALL=2
-.meas tran tag_3 FIND v(tagv) WHEN v(valid)={vdd/2} FALL=3
-.meas tran tag_4 FIND v(tagv) WHEN v(valid)={vdd/2} FALL=4
+.meas tran code_1 FIND v(code) WHEN v(valid)={vddl/2} FALL=1
+.meas tran code_2 FIND v(code) WHEN v(valid)={vddl/2} FALL=2
+.meas tran code_3 FIND v(code) WHEN v(valid)={vddl/2} FALL=3
+.meas tran code_4 FIND v(code) WHEN v(valid)={vddl/2} FALL=4
+.meas tran tag_1 FIND v(tagv) WHEN v(valid)={vddl/2} FALL=1
+.meas tran tag_2 FIND v(tagv) WHEN v(valid)={vddl/2} FALL=2
+.meas tran tag_3 FIND v(tagv) WHEN v(valid)={vddl/2} FALL=3
+.meas tran tag_4 FIND v(tagv) WHEN v(valid)={vddl/2} FALL=4
 .meas tran code_err_1 param='code_1-code_f1'
 .meas tran code_err_2 param='code_2-code_d0'
 .meas tran code_err_3 param='code_3-code_dp'
 .meas tran code_err_4 param='code_4-code_dm'
 * frame 1: sample high time and gap to the first strobe
-.meas tran t_smp_high TRIG v(smp) VAL={vdd/2} RISE=1 TARG v(smp) VAL={vdd/2} FALL=1
-.meas tran t_smp_gap TRIG v(smp) VAL={vdd/2} FALL=1 TARG v(cmpclk) VAL={vdd/2} RISE=1
+.meas tran t_smp_high TRIG v(smp) VAL={vddl/2} RISE=1 TARG v(smp) VAL={vddl/2} FALL=1
+.meas tran t_smp_gap TRIG v(smp) VAL={vddl/2} FALL=1 TARG v(cmpclk) VAL={vddl/2} RISE=1
 .meas tran smp_high_ns param='t_smp_high*1e9'
 .meas tran smp_to_strobe_ns param='t_smp_gap*1e9'
 * frame 2: the second sample (slot 0 only), cal_en and the +/- windows
-.meas tran t_smp2_high TRIG v(smp) VAL={vdd/2} RISE=2 TARG v(smp) VAL={vdd/2} FALL=2
-.meas tran t_calen TRIG v(cal_en) VAL={vdd/2} RISE=1 TARG v(cal_en) VAL={vdd/2} FALL=1
-.meas tran t_calpos TRIG v(cal_pos) VAL={vdd/2} RISE=1 TARG v(cal_pos) VAL={vdd/2} FALL=1
-.meas tran t_calneg TRIG v(cal_neg) VAL={vdd/2} RISE=1 TARG v(cal_neg) VAL={vdd/2} FALL=1
+.meas tran t_smp2_high TRIG v(smp) VAL={vddl/2} RISE=2 TARG v(smp) VAL={vddl/2} FALL=2
+.meas tran t_calen TRIG v(cal_en) VAL={vddl/2} RISE=1 TARG v(cal_en) VAL={vddl/2} FALL=1
+.meas tran t_calpos TRIG v(cal_pos) VAL={vddl/2} RISE=1 TARG v(cal_pos) VAL={vddl/2} FALL=1
+.meas tran t_calneg TRIG v(cal_neg) VAL={vddl/2} RISE=1 TARG v(cal_neg) VAL={vddl/2} FALL=1
 .meas tran smp2_high_ns param='t_smp2_high*1e9'
 .meas tran cal_en_high_ns param='t_calen*1e9'
 .meas tran cal_pos_high_ns param='t_calpos*1e9'
 .meas tran cal_neg_high_ns param='t_calneg*1e9'
 * gap from cal_pos's fall to cal_neg's rise, positive when they never overlap
-.meas tran t_calgap TRIG v(cal_pos) VAL={vdd/2} FALL=1 TARG v(cal_neg) VAL={vdd/2} RISE=1
+.meas tran t_calgap TRIG v(cal_pos) VAL={vddl/2} FALL=1 TARG v(cal_neg) VAL={vddl/2} RISE=1
 .meas tran cal_gap_ns param='t_calgap*1e9'
 
 .control

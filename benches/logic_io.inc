@@ -8,8 +8,8 @@
 .subckt sadc_logic_io CLK RST_N RUN TEST CMP
 + SMP CMPCLK EN8 EN7 EN6 EN5 EN4 EN3 EN2 EN1 EN0 B8 B7 B6 B5 B4 B3 B2 B1 B0
 + CAL_EN CAL_POS CAL_NEG DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0
-+ VALID TAG1 TAG0 VDDL VSS params: vlogic={vdd}
-* vlogic is the level of VDDL, for the bridges
++ VALID TAG1 TAG0 VDDL VSS params: vlogic={vddl}
+* vlogic: the bridges' level, VDDL's (the bench parameter vddl)
 
 * ---- comparator input ----------------------------------------------------------------------------
 * kit buf_1 on VDDL, as the logic's input gate (A VGND VNB VPB VPWR X)

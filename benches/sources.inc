@@ -15,12 +15,14 @@
 .param run_td=1 run_w=10n run_per=2
 
 * ---- supplies ------------------------------------------------------------------------------------
-VAVDD AVDD 0 {vdd}
-VCVDD CVDD 0 {vdd}
-VVDDL VDDL 0 {vdd}
+* one parameter a supply pin, so that a run can cross them
+.param avdd={vdd} vdrv={vdd} cvdd={vdd} vddl={vdd}
+VAVDD AVDD 0 {avdd}
+VCVDD CVDD 0 {cvdd}
+VVDDL VDDL 0 {vddl}
 * VDRV ripple: two pulse sources in series make a square of +-ripple/2 with 1 ns edges, period
 * tripple, that is zero before rph
-VVDRV VDRV VDRV_1 {vdd}
+VVDRV VDRV VDRV_1 {vdrv}
 VRIPA VDRV_1 VDRV_2 PULSE(0 {ripple/2} {rph} 1n 1n {tripple/2-1n} {tripple})
 VRIPB VDRV_2 0 PULSE(0 {-ripple/2} {rph+tripple/2} 1n 1n {tripple/2-1n} {tripple})
 
@@ -32,13 +34,14 @@ VVCM VCM_SRC 0 {vcm}
 RVCM VCM_SRC VCM 50
 
 * ---- clock and controls --------------------------------------------------------------------------
-VCLK CLK 0 PULSE(0 {vdd} 0 0.2n 0.2n {tclk/2-0.2n} {tclk})
+* at VDDL levels, as the logic's inputs
+VCLK CLK 0 PULSE(0 {vddl} 0 0.2n 0.2n {tclk/2-0.2n} {tclk})
 * Reset is released between a falling and a rising edge; after the logic's two-flop release the
 * first frame starts at the rising edge at t0 = 4*tclk.
-VRST RST_N 0 PWL(0 0 {1.6*tclk} 0 {1.6*tclk+0.2n} {vdd})
+VRST RST_N 0 PWL(0 0 {1.6*tclk} 0 {1.6*tclk+0.2n} {vddl})
 * RUN low for run_w every run_per from run_td, for benches that insert idle cycles
-VRUN RUN 0 PULSE({vdd} 0 {run_td} 0.2n 0.2n {run_w} {run_per})
-VTEST TEST 0 {test_mode*vdd}
+VRUN RUN 0 PULSE({vddl} 0 {run_td} 0.2n 0.2n {run_w} {run_per})
+VTEST TEST 0 {test_mode*vddl}
 
 * ---- inputs --------------------------------------------------------------------------------------
 * each bench drives INP_SRC and INN_SRC with 1 ns edges
