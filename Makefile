@@ -98,3 +98,48 @@ signoff-run: logic
 	exit $$status
 
 test: pytest signoff-run
+
+# ---- crossings -----------------------------------------------------------------------------------
+# Each block's shortest benches at the crossings of crossings/crossings.toml, outside CI, two
+# simulations at a time: `make crossings` runs every block, `make crossings-block BLOCK=sadc_comp`
+# one. Each block's log is build/crossings/BLOCK.log; its runs and row table are in
+# build/crossings/BLOCK/.
+CROSS_CONFIG  := crossings/crossings.toml
+CROSS_CORNERS := ss_1v62_m40C_vdrv_1v98 ff_1v62_85C tt_1v80_27C_rc_high tt_1v80_27C_rc_low \
+                 ff_1v98_85C_vddl_1v62 ss_1v62_m40C_vddl_1v98 ss_1v62_85C
+CROSS_BLOCKS  := sadc_comp sadc_plate_drv sadc_inject sadc_sample logic_io
+
+# benches and crossings of each block
+CROSS_BENCHES_sadc_comp      := cmp_decide cmp_noise
+CROSS_BENCHES_sadc_plate_drv := plate_settle race_plate
+CROSS_BENCHES_sadc_inject    := race_inject
+CROSS_BENCHES_sadc_sample    := sample_ron
+CROSS_BENCHES_logic_io       := logic_demo
+CROSS_CORNERS_sadc_comp      := $(CROSS_CORNERS)
+CROSS_CORNERS_sadc_plate_drv := $(CROSS_CORNERS)
+CROSS_CORNERS_sadc_inject    := $(CROSS_CORNERS)
+CROSS_CORNERS_sadc_sample    := $(CROSS_CORNERS) sf_1v62_m40C fs_1v62_m40C
+CROSS_CORNERS_logic_io       := $(CROSS_CORNERS)
+
+# signoff takes the corners as one list with commas
+cross_empty :=
+cross_space := $(cross_empty) $(cross_empty)
+cross_comma := ,
+cross_list   = $(subst $(cross_space),$(cross_comma),$(strip $(1)))
+
+.PHONY: crossings crossings-block
+crossings: logic
+	@status=0; for block in $(CROSS_BLOCKS); do \
+	    $(MAKE) --no-print-directory crossings-block BLOCK=$$block || status=1; \
+	done; exit $$status
+
+# the row table is build/crossings/BLOCK/spec/table.md, each run's log under spec/BENCH/CORNER/
+crossings-block: logic
+	@test -n "$(CROSS_BENCHES_$(BLOCK))" \
+	    || { echo "crossings: no block '$(BLOCK)' (one of $(CROSS_BLOCKS))"; exit 1; }
+	@echo "== crossings of $(BLOCK): $(CROSS_BENCHES_$(BLOCK))"
+	@mkdir -p $(BUILD)/crossings
+	cd $(ROOT) && signoff sim -j 2 --out build/crossings/$(BLOCK) $(CROSS_CONFIG) \
+	    $(CROSS_BENCHES_$(BLOCK)) --corner $(call cross_list,$(CROSS_CORNERS_$(BLOCK))) --samples 0 \
+	    > build/crossings/$(BLOCK).log 2>&1; \
+	    status=$$?; cat build/crossings/$(BLOCK).log; exit $$status

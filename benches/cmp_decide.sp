@@ -166,6 +166,8 @@ set num_threads=1
 .meas tran res_max_lsb param='max(max(max(abs(res_1_lsb),abs(res_2_lsb)),max(abs(res_3_lsb),abs(res_4_lsb))),max(abs(res_5_lsb),abs(res_6_lsb)))'
 .meas tran tdec_lsb_max_ns param='max(tdec_1_ns,tdec_2_ns)'
 .meas tran tdec_tenth_max_ns param='max(tdec_3_ns,tdec_4_ns)'
+* wrong decisions of strobes 1..6 (OUTP high on the odd ones)
+.meas tran dec_errors param='(1-dec_1)+dec_2+(1-dec_3)+dec_4+(1-dec_5)+dec_6'
 * CVDD charge per decision, the tail current left after a decision, and power at 1 MS/s
 .meas tran q_dec_pc param='-qcvdd/6*1e12'
 .meas tran i_late_ua param='-(ilate5+ilate6)/2*1e6'

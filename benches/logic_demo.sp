@@ -85,6 +85,9 @@ Btag tagv 0 V = 2*u(v(tag1)-{vddl/2}) + u(v(tag0)-{vddl/2})
 .meas tran code_err_2 param='code_2-code_d0'
 .meas tran code_err_3 param='code_3-code_dp'
 .meas tran code_err_4 param='code_4-code_dm'
+.meas tran code_errors param='abs(code_err_1)+abs(code_err_2)+abs(code_err_3)+abs(code_err_4)'
+* tags 00 (normal), then 01, 10, 11 (D0, D+, D-)
+.meas tran tag_errors param='abs(tag_1)+abs(tag_2-1)+abs(tag_3-2)+abs(tag_4-3)'
 * frame 1: sample high time and gap to the first strobe
 .meas tran t_smp_high TRIG v(smp) VAL={vddl/2} RISE=1 TARG v(smp) VAL={vddl/2} FALL=1
 .meas tran t_smp_gap TRIG v(smp) VAL={vddl/2} FALL=1 TARG v(cmpclk) VAL={vddl/2} RISE=1
