@@ -38,13 +38,12 @@ XP2 Y B m VP sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 as={0.29*wp} ad={0.29*wp}
 * T is TOPx, CT is CALx_TOP
 .subckt sadc_inj_top T CT CE CEB VCM AVDD VSS
 * TG joining Ccal to the top plate while CAL_EN is high. It never opens on a held charge (CAL_EN
-* changes outside sampling), so its channel charge needs no balance. Sized for its Ron hump on the
-* 0.36 pF Ccal: dRon = 562 ohm at ss_1v62_m40C, 0.20 ns against the sampler's 2.0 ns on 5.85 pF.
-* Off, it puts about 20 fF on TOPx (estimated from 64 um of gate overlap and the drains).
-* NMOS 24 um in 2 fingers, drain on TOPx
-XTN T CE CT VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-* PMOS 40/0.35 um in 2 fingers, drain on TOPx
-XTP T CEB CT AVDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+* changes outside sampling), and the test input sits near mid-scale, so neither its channel charge
+* nor its Ron hump matters: it is sized for what it loads TOPx with while off in normal mode.
+* NMOS 2 um: about 1.5 kohm at mid-rail at ss_1v62_m40C, 0.5 ns on the 0.36 pF Ccal
+XTN T CE CT VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PMOS 2/0.35 um, helping above mid-rail
+XTP T CEB CT AVDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Holder at VCM while CAL_EN is low: regular Vt for low leakage while off in test mode. It is slow
 * at ss and cold (0.19 V off VCM 15 ns after CAL_EN falls), which is harmless because CALx_TOP is
 * cut off from TOPx then. Its overlap with the TG on a CAL_EN edge joins TOPx to VCM through about
@@ -54,7 +53,7 @@ XH CT CEB VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1
 
 * ---- injection network ---------------------------------------------------------------------------
 .subckt sadc_inject TOPP TOPN CALP_TOP CALN_TOP CALP_BOT CALN_BOT CAL_EN CAL_POS CAL_NEG VREF VCM AVDD VDRV VSS
-* top switches on AVDD: gate loads about 60 fF (ce) and 90 fF (ceb)
+* top switches on AVDD: gate loads about 5 fF each
 XI1 CAL_EN ceb AVDD VSS sadc_inj_invin wn=1 wp=2
 XI2 ceb ce AVDD VSS sadc_inj_inv wn=1 wp=2
 XTOPP TOPP CALP_TOP ce ceb VCM AVDD VSS sadc_inj_top
