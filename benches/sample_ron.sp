@@ -1,10 +1,11 @@
 * ==== sample_ron.sp ===============================================================================
 * on-resistance of one sampling gate against its input
 * ==================================================================================================
+.param avdd={vdd}
 .param vddl={vdd}
 
 * ---- supplies and SMP ----------------------------------------------------------------------------
-VAV   avdd 0 {vdd}
+VAV   avdd 0 {avdd}
 VDL   vddl 0 {vddl}
 VSMPI smpi 0 {vddl}
 XBS   smpi 0 0 vddl vddl smp sky130_fd_sc_hd__buf_2

@@ -173,3 +173,50 @@ def injected_step(d0, dplus, dminus):
     """The test mode's step, (D+ - D-)/2 in LSB, and the centre's offset from D0, (D+ + D-)/2 - D0."""
     d0, dplus, dminus = (float(_finite([v], name)[0]) for v, name in ((d0, "D0"), (dplus, "D+"), (dminus, "D-")))
     return (dplus - dminus) / 2, (dplus + dminus) / 2 - d0
+
+
+# --- harmonic distortion of a coherent tone ------------------------------------------------------
+
+def harmonic_bin(harmonic, cycles, samples):
+    """The FFT bin (0..samples/2) that a harmonic of a coherent tone folds onto."""
+    k = (harmonic * cycles) % samples
+    return min(k, samples - k)
+
+
+def distortion(samples, cycles, harmonics=range(2, 11)):
+    """Harmonic distortion of a record that holds `cycles` periods of one tone (rectangular window).
+    Returns amplitude (the tone's peak, in the record's unit), thd_dbc over the given harmonics, and
+    h<n>_dbc for each of them."""
+    x = _finite(samples, "samples")
+    n = x.size
+    harmonics = list(harmonics)
+    if n < 16:
+        raise MeasureError("a distortion record needs at least 16 samples")
+    if not harmonics or min(harmonics) < 2:
+        raise MeasureError("harmonics are numbered from 2")
+    if cycles != int(cycles) or not 0 < cycles < n / 2 or math.gcd(int(cycles), n) != 1:
+        raise MeasureError(f"{cycles} cycles in {n} samples is not a coherent tone with distinct harmonic bins")
+    cycles = int(cycles)
+
+    # Each harmonic must fold onto its own bin, clear of DC, the tone and the Nyquist bin.
+    bins = [harmonic_bin(h, cycles, n) for h in harmonics]
+    if len(set(bins)) != len(bins) or any(k in (0, cycles, n // 2) for k in bins):
+        raise MeasureError(f"harmonics {harmonics} of {cycles} cycles in {n} samples share bins")
+
+    spectrum = np.abs(np.fft.rfft(x - x.mean()))
+    tone = spectrum[cycles]
+    if tone <= 0 or int(np.argmax(spectrum)) != cycles:
+        raise MeasureError(f"the record's largest bin is not the tone's bin {cycles}")
+    # A record that is not coherent leaks the tone into every bin.
+    rest = np.delete(spectrum, [0, cycles, *bins])
+    if np.sum(rest**2) > 1e-3 * tone**2:
+        raise MeasureError("the bins outside the tone and its harmonics hold more than -30 dBc: not a coherent record")
+
+    figures = {"amplitude": 2 * tone / n}
+    total = 0.0
+    for h, k in zip(harmonics, bins):
+        ratio = spectrum[k] / tone
+        total += ratio**2
+        figures[f"h{h}_dbc"] = 20 * math.log10(ratio) if ratio > 0 else -math.inf
+    figures["thd_dbc"] = 10 * math.log10(total) if total > 0 else -math.inf
+    return figures

@@ -198,3 +198,52 @@ def test_injected_step_sign_and_centre():
     assert m.injected_step(500, 469, 533) == (-32.0, 1.0)
     with pytest.raises(m.MeasureError):
         m.injected_step(500, float("nan"), 469)
+
+
+# --- harmonic distortion
+
+def _coherent(n=64, cycles=31, amplitude=1.0, levels=None, phase=0.3):
+    t = np.arange(n)
+    x = amplitude * np.sin(2 * np.pi * cycles * t / n + phase)
+    for h, dbc in (levels or {}).items():
+        x = x + amplitude * 10 ** (dbc / 20) * np.sin(2 * np.pi * h * cycles * t / n + h * phase + 1.1)
+    return x + 0.6
+
+
+def test_harmonic_bins_fold_at_nyquist():
+    assert m.harmonic_bin(2, 31, 64) == 2
+    assert m.harmonic_bin(3, 31, 64) == 29
+    assert m.harmonic_bin(5, 31, 64) == 27
+
+
+def test_distortion_reads_known_harmonics():
+    # H3 at -66 dBc and H2 at -80 dBc: THD = 10 log10(10^-6.6 + 10^-8).
+    d = m.distortion(_coherent(amplitude=0.5348, levels={3: -66.0, 2: -80.0}), 31)
+    assert d["amplitude"] == pytest.approx(0.5348, rel=1e-9)
+    assert d["h3_dbc"] == pytest.approx(-66.0, abs=0.01)
+    assert d["h2_dbc"] == pytest.approx(-80.0, abs=0.01)
+    assert d["thd_dbc"] == pytest.approx(10 * math.log10(10**-6.6 + 10**-8.0), abs=0.01)
+
+
+def test_distortion_catches_factor_two_and_sign():
+    # Twice the harmonic's amplitude reads 6.02 dB higher, and a small harmonic reads below 0 dBc.
+    one = m.distortion(_coherent(levels={3: -70.0}), 31)["h3_dbc"]
+    two = m.distortion(_coherent(levels={3: -70.0 + 20 * math.log10(2)}), 31)["h3_dbc"]
+    assert one == pytest.approx(-70.0, abs=0.01)
+    assert two - one == pytest.approx(6.02, abs=0.01)
+    assert m.distortion(-_coherent(levels={5: -72.0}), 31)["h5_dbc"] == pytest.approx(-72.0, abs=0.01)
+
+
+def test_distortion_of_a_pure_tone_is_far_down():
+    assert m.distortion(_coherent(), 31)["thd_dbc"] < -250
+
+
+@pytest.mark.parametrize("record,cycles", [(_coherent()[:63], 31), (_coherent(), 32), (_coherent(), 30),
+                                            (np.append(_coherent()[:63], np.nan), 31), ([], 31),
+                                            (np.full(64, 0.6), 31), (_coherent(), 7),
+                                            (0.6 + np.sin(np.pi * 61 * np.arange(64) / 64), 31)])
+def test_distortion_refuses_garbled(record, cycles):
+    # a short record, counts sharing a factor with 64, a NaN, an empty or flat record, a wrong tone bin,
+    # and a tone that is not coherent
+    with pytest.raises(m.MeasureError):
+        m.distortion(record, cycles)

@@ -1,0 +1,36 @@
+* ==== hold.sp =====================================================================================
+* one held input converted with its source held, then stepped
+* ==================================================================================================
+.include sources.inc
+.include converter.inc
+
+* ---- input ---------------------------------------------------------------------------------------
+* Frames 0 and 2 convert -90 % and +90 % of full scale with the source held. Frames 1 and 3 sample the
+* same inputs, then the source steps across full scale tstep after the sampling clock edge and stays
+* there through the conversion.
+.param vstep={0.90*1.2/2} tstep=2n
+.param tup={t0 + tframe + 3.5*tclk + tstep} tdown={t0 + 3*tframe + 3.5*tclk + tstep}
+VINP INP_SRC 0 PWL(0 {vcm-vstep} {tup} {vcm-vstep} {tup+1n} {vcm+vstep} {tdown} {vcm+vstep} {tdown+1n} {vcm-vstep})
+VINN INN_SRC 0 PWL(0 {vcm+vstep} {tup} {vcm+vstep} {tup+1n} {vcm-vstep} {tdown} {vcm-vstep} {tdown+1n} {vcm+vstep})
+
+* ==== analysis ====================================================================================
+.save v(valid) v(tag1) v(tag0) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2)
++ v(dout1) v(dout0) v(smp) v(inp_src) v(xcore.topp) v(xcore.topn) v(xcore.xsmp.gn) v(xcore.xsmp.gp)
+.tran 0.5n {t0+4*tframe+tclk} 0 2n
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+run
+
+* sampling gates at the simulator's own points, to time the step against the switch opening
+wrdata hold_gates.txt v(smp) v(inp_src) v(xcore.xsmp.gn) v(xcore.xsmp.gp)
+
+* codes on a regular grid
+linearize v(valid) v(tag1) v(tag0) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xcore.topp) v(xcore.topn)
+wrdata hold_wave.txt v(valid) v(tag1) v(tag0) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xcore.topp) v(xcore.topn)
+* batch mode would run the netlist's .tran again after this block
+quit
+.endc
