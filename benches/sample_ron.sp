@@ -11,13 +11,16 @@ VSMPI smpi 0 {vddl}
 XBS   smpi 0 0 vddl vddl smp sky130_fd_sc_hd__buf_2
 
 * ---- sampler into the array ----------------------------------------------------------------------
+* VREF and VCM through the bench's 50 ohm
+VREFS vrefs 0 {vref}
+RREF  vrefs vref 50
 * TOPP is held 1 mV above VINP, so Ron = 1 mV / I; VINN sits at VCM
 VINP vinp 0 {vcm}
 VT   topp vinp 1m
 VINN vinn 0 {vcm}
 RCM  vcms vcm 50
 VCMS vcms 0 {vcm}
-XS vinp vinn topp topn smp avdd 0 sadc_sample
+XS vinp vinn topp topn smp avdd vref 0 sadc_sample
 XA topp topn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 sadc_cdac
 
 * ==== analysis ====================================================================================

@@ -27,10 +27,12 @@ RINP inp_src vinp 200
 RINN inn_src vinn 200
 
 * ---- sampler into the array ----------------------------------------------------------------------
-* bottom plates at VCM through the bench's 50 ohm
+* VREF and the bottom plates' VCM through the bench's 50 ohm
+VREFS vrefs 0 {vref}
+RREF  vrefs vref 50
 VCMS vcms 0 {vcm}
 RCM  vcms vcm 50
-XS vinp vinn topp topn smp avdd 0 sadc_sample
+XS vinp vinn topp topn smp avdd vref 0 sadc_sample
 XA topp topn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 sadc_cdac
 
 * ==== analysis ====================================================================================
