@@ -6,7 +6,7 @@
 + B8 B7 B6 B5 B4 B3 B2 B1 B0 CAL_EN CAL_POS CAL_NEG CMPP CMPN AVDD VDRV CVDD VSS
 
 * ---- sampling ------------------------------------------------------------------------------------
-XSMP VINP VINN TOPP TOPN SMP AVDD VSS sadc_sample
+XSMP VINP VINN TOPP TOPN SMP AVDD VREF VSS sadc_sample
 
 * ---- capacitor array -----------------------------------------------------------------------------
 * the dummy LSB units' bottom plates sit on VCM; SHIELD is VSS
