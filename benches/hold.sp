@@ -13,7 +13,7 @@
 VINP INP_SRC 0 PWL(0 {vcm-vstep} {tup} {vcm-vstep} {tup+1n} {vcm+vstep} {tdown} {vcm+vstep} {tdown+1n} {vcm-vstep})
 VINN INN_SRC 0 PWL(0 {vcm+vstep} {tup} {vcm+vstep} {tup+1n} {vcm-vstep} {tdown} {vcm-vstep} {tdown+1n} {vcm+vstep})
 
-* ==== analysis ====================================================================================
+* ---- analysis ------------------------------------------------------------------------------------
 .save v(valid) v(tag1) v(tag0) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2)
 + v(dout1) v(dout0) v(smp) v(inp_src) v(xcore.topp) v(xcore.topn) v(xcore.xsmp.gn) v(xcore.xsmp.gp)
 .tran 0.5n {t0+4*tframe+tclk} 0 2n

@@ -107,6 +107,11 @@ def hold(folder, vdd):
     move, _ = max(measure.worst_shift(codes[0], [codes[1]]), measure.worst_shift(codes[2], [codes[3]]))
     print(f"move_lsb = {move:.0f}")
 
+    # below one code: the residue before the LSB strobe moves with the held charge
+    fine = [abs(code_step - code_held + (step["residue_mv"] - held["residue_mv"]) / (1e3 * measure.LSB_V))
+            for (code_held, _, held), (code_step, _, step) in ((found[0], found[1]), (found[2], found[3]))]
+    print(f"move_fine_lsb = {max(fine):.3f}")
+
 
 def main():
     bench = sys.argv[1] if len(sys.argv) == 2 else ""

@@ -23,7 +23,7 @@ VCMS vcms 0 {vcm}
 XS vinp vinn topp topn smp avdd vref 0 sadc_sample
 XA topp topn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 sadc_cdac
 
-* ==== analysis ====================================================================================
+* ---- analysis ------------------------------------------------------------------------------------
 .control
 set num_threads=1
 save vinp i(vt)

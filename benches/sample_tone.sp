@@ -35,7 +35,7 @@ RCM  vcms vcm 50
 XS vinp vinn topp topn smp avdd vref 0 sadc_sample
 XA topp topn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 sadc_cdac
 
-* ==== analysis ====================================================================================
+* ---- analysis ------------------------------------------------------------------------------------
 * The post script reads the held differential 10 ns after each falling edge of SMP.
 .save v(smp) v(topp) v(topn)
 .tran 1n {(samples - 1)*tframe + ttrack + 20n} 0 2n
