@@ -1,8 +1,8 @@
 # sadc design notes
 
 Each design failure met while building sadc: what was seen, its cause, and the fix. Open ones say so.
-Figures are from transistor-level runs on the schematic (no block is drawn yet) unless a note says
-otherwise; the run that gave each is named.
+The first section's figures are from the schematic with estimated wire loads. Later sections say
+whether a figure comes from the schematic or the extracted array, and name the run that gave it.
 
 ## First cut of the whole converter
 
@@ -80,3 +80,101 @@ otherwise; the run that gave each is named.
   the sampler's wide switches' junctions, the comparator's input pair and the estimated wire. The
   -90 % input converts to code 16, inside the 20-code margin that R10 asks for. For the polishing step,
   with the extraction of the drawn array.
+
+## Drawn array and extraction
+
+- **Ring dummies' top plates open in LVS** (16 unmatched nets on a 4 x 4 tile). A via3 on capm and a
+  via4 at the same place: Magic keeps one contact a place of met4 and dropped the via3. Fix: the via4
+  sits between the top via3 and the via3 down to the ring's met3 frame.
+- **via2.5 and Magic's via2.4a on every unit via.** met2 enclosed the via2 by 0.04 um on all sides;
+  the rule wants 0.085 um on two adjacent edges (the deck's message names m3 but checks m2). Fix: the
+  met2 pad runs 0.085 um past the cut along the track.
+- **Off-grid via4** (x.1b): a midpoint at 937.5 nm. Fix: rounded to the 10 nm grid.
+- **Pitch 3.75 um, not 3.71 um.** Magic grows the via2 cut by 0.04 um before checking its 0.1 um
+  spacing to capm, so the cut sits 0.14 um off capm and the plate tab grows to 1.405 um. The pitch is
+  3.75 x 3.48 um.
+- **Top-plate parasitic of the first draw.** A whole met5 shield gave 238 fF from TOPP to SHIELD and
+  47 fF to TOPN (sidewall coupling of P and N straps at 16 column boundaries). Fix: columns drawn as
+  mirror-image pairs whose two straps share one 4.6 um opening of the shield, P and N in blocks of
+  eight columns, the Ccal runs taken round the outside: 81.9 fF to SHIELD and 9.1 fF to TOPN
+  (`signoff extract signoff/sadc_cdac.toml sadc_cdac`). Without any met5 the SHIELD figure would still
+  be 40 fF.
+- **The extraction did not lower p.** The array alone adds 10.3 units at tt and 12.6 at ff to its top
+  plates (`signoff sim signoff/sadc_cdac.toml array_cal`), about what the schematic's 105 fF estimate
+  gave, so the converter's -90 % code at ff stayed near 7 (`signoff sim signoff/sadc.toml dc --corner
+  ff_1v98_85C`, extracted array, first-cut sampler). See the section on the code range.
+
+## Crossings and races
+
+- **A race figure that counted feedthrough.** The first race bench reported 7.7 mV of wrong-way move at
+  tt with B settled well ahead: it was the gates' feedthrough. Fix: each bench subtracts a reference
+  pulse of the same direction whose B settled first.
+- **The race margin reads pessimistic.** B counts as settled within 10 % of its rail; with a slow B
+  edge the real cliff came about 1.2 ns after the margin reached zero (a scratch copy with B's inverter
+  lengthened). Kept, since it errs on the safe side.
+- **signoff refuses `--at` for a parameter a deck never uses.** The crossings configuration gives every
+  supply level as a corner parameter instead.
+- **Two runs of one bench at once collided** in signoff's run folder. Fix: one `--out` folder a block in
+  `make crossings`.
+- **The restyle of sadc_comp broke the power fault's context.** The patch no longer applied. Fix: the
+  patch was remade against the restyled cell (its planted change is the same).
+- **Static current with VDDL 0.36 V below VDRV** at ff and 85 C: 268 nA a plate driver against 211 nA
+  at equal supplies, and the comparator's late current 0.65 uA against 0.54 uA. Leakage, counted in
+  power only.
+
+## Sampler: hold leak and tracking distortion
+
+- **Hold leak at ff.** The off NMOS (nfet_01v8_lvt, L = 0.15 um, gate at 0 V) leaked 0.16 nA/um with
+  1.08 V across at ff_1v98_85C, from short-channel threshold roll-off: 18.6 nA a side, and 0.9 LSB of
+  residue move in the hold bench (codes unchanged). At L = 0.18 um it leaks 0.017 nA/um, at 0.25 um
+  0.0064. Fix: NMOS 75/0.18 um, about 1.3 nA a side; the residue move at ff fell from 1.96 mV to
+  0.02 mV (`signoff sim signoff/sadc.toml hold --corner ff_1v98_85C`).
+- **"Equal gate areas keep the injection linear" was wrong.** The NMOS and PMOS injection slopes add;
+  they do not cancel. What bends the held value is the kink where the PMOS starts to conduct (inside
+  the range at every corner) and where the NMOS stops (inside the range at ss), each as large as that
+  device's channel charge. A slow-tone scratch run at ff showed it: the NMOS alone read -82 dBc, the
+  PMOS alone -63 dBc. The linear part of the injection is a gain error of about +3 % (see the code
+  range).
+- **Tracking THD at ss, attempt 1: sizes with the PMOS well on VREF.** Equal gate areas swept over NMOS
+  60..120 um at L = 0.15, 0.18 and 0.25 um, and regular-Vt NMOS of 60 and 120 um. Best at ss: -60.7 dBc
+  (120/51 um at 0.15), with -72.8 at tt and -61.1 at ff (sample_tone, schematic array). A PMOS of
+  140 um, which tracking alone would need for -70 dBc at ss, injects enough to give about -50 dBc.
+- **Attempt 2: gate edges and turn-off order** (scratch decks with ideal gate waveforms). At ss every
+  variant stayed between -50 and -63 dBc. At tt and ff the THD swings by 15 dB for 0.2 ns of order
+  between the gates; turning the PMOS off first gave -77 to -80 dBc at ff but -51 at ss, where above
+  0.9 V only the PMOS conducts.
+- **Attempt 3: unequal sizes at NMOS L = 0.18 um, both well choices.** With the well on AVDD, tt and ff
+  could not both reach -70 dBc (75/30 um: -69.1 and -70.1). Chosen: NMOS 75/0.18, PMOS 40/0.35 with its
+  well on VREF: -71.7 dBc at tt, -59.1 at ss, -71.3 at ff (sample_tone, schematic array).
+- **Open: tracking THD at ss.** At 1.62 V and -40 C only the PMOS conducts above about 0.9 V, and a
+  PMOS wide enough to flatten the hump injects a kinked charge as large as the tracking error it
+  removes; absorbing that charge takes as long as tracking does (200 ohm on 5.85 pF). Not tried: an
+  NMOS whose body follows the input while it tracks (an isolated p-well switched to VSS in hold),
+  which would remove the NMOS body effect that closes it near 0.9 V. sample_tone stays in
+  signoff/pending with its best figure.
+- **Duplicate time points in a waveform file.** ngspice's default wrdata precision printed two points
+  0.1 ps apart as the same time, and the edge finder refused the file. Fix: `set numdgt=12` in the
+  tone and hold decks.
+
+## Code range
+
+- **Gain error pushes the +-90 % codes out of their margin at ff.** The gain is the top plates' total
+  capacitance at sampling over the array's 512 units, times the sampler's injection: with the array
+  extracted, p = 27.7 units at ff (5.4 %, `signoff sim signoff/sadc.toml topcap --corner ff_1v98_85C`)
+  and the injection about +3.5 %, so the -90 % code was 7. Taken apart at ff in scratch copies of the
+  topcap deck (schematic array): array wiring 14 units, sampler 9, comparator 3.1, injection switches
+  2.7, core wiring 0.8. The unit shrinks to 7.8 fF at ff with cap low, so the fixed parasitics count
+  more there.
+- **Attempt 1, the array.** Shield openings over the strap pairs and P and N in blocks of eight columns
+  (see the drawn array): the array's share is 12.6 units at ff.
+- **Attempt 2, the injection network's top switches.** They never open on a held charge and see a test
+  input near mid-scale, so neither their channel charge nor their Ron hump matters: 2 um NMOS and
+  2/0.35 um PMOS instead of 24 and 40 um. p at ff fell by 2.3 units, and test_step stayed 32 LSB at tt
+  and ss (`signoff sim signoff/sadc.toml testmode`). The smaller NMOS also leaks a twelfth as much
+  while off.
+- **Attempt 3, the sampler.** The hold and tracking rework cut its width on TOPx from 171 to 115 um and
+  its channel charge: the -90 % code at ff rose from 7 to 14, the +90 % code fell from 1016 to 1008
+  (gain error +7.9 %, extracted array, `signoff sim signoff/sadc.toml dc --corner ff_1v98_85C`).
+- **Open.** Reaching 20 codes at ff needs the gain error near +6 %, that is about 10 units less
+  parasitic or half the sampler's channel charge, which the tracking row at tt and ff (1.3 dB of margin)
+  does not leave. The range rows stay in signoff/pending with their best figures.
