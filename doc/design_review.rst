@@ -1,25 +1,475 @@
-# sadc review table
+===========================
+sadc design review table
+===========================
 
-One row for each finding of the design review of the architecture (R1-R10), with the test or run that
-shows it and its status now. "Schematic" means transistor level with estimated wire loads; no block is
-drawn yet. Runs named here:
-- **CI run, issue 2**: `signoff run signoff/sadc.toml` on the committed first cut (tt_1v80_27C,
-  ss_1v62_m40C, ff_1v98_85C; two fixed-seed mismatch draws a corner where a row asks).
-- **cost runs, issue 2**: the dc and testmode benches at ss_1v62_m40C, one run each, nothing else on
-  the machine but each other, timed by /usr/bin/time.
-- **block runs, issue 2**: `signoff sim signoff/sadc.toml BENCH --corner C` of the block benches
-  cmp_decide, sample_ron and plate_settle (and plate_settle with `--at vdrv=1.98`) at the three corners,
-  on the committed first cut. signoff runs these benches only on request (no row uses them).
+1. Runs
+=======
 
-| finding | what shows it | run | figures | status |
-|---|---|---|---|---|
-| R1 comparator draws no tail current after it decides | cmp_decide: +-1 LSB, +-0.1 LSB, +-100 mV decisions with the CVDD charge per decision and the CVDD current late in each strobe; then the power row | block runs and CI run, issue 2 | charge per decision 0.545 pC tt, 0.423 pC ss, 0.696 pC ff (< 1 pC); late current 0.002 uA tt, 0.54 uA ff (leakage); CVDD 9.6 uW of a 16.7 uW total at tt | shown on the schematic |
-| R2 tracking distortion of the TG sampler | sample_ron: Ron of one TG over 0..1.2 V into the 5.85 pF cap-high load | block runs, issue 2 | dRon*C 0.74 ns tt, 2.03 ns ss, 0.17 ns ff against 0.4 ns; the part that does not cancel between halves 0.34 / 0.97 / 0.07 ns | **open**: unmet at tt and ss (docs/design-notes.md, sampler). The sampler bench with a near-fs/2 tone and the model's Ron(vin)*C term wait for the model step |
-| R3 cmp_noise needs a valid operating point | cmp_noise: integration-phase point (tail on, reset switches on, latch inactive), prints gain with its sign, t_int, bandwidth; 4x pair | CI run, issue 2 | tt: gain -2.91, t_int 0.81 ns, 0.62 GHz, 0.190 mV (4x pair: 0.110 mV, 1.72x lower); ss: -1.90, 2.23 ns, 0.126 mV (0.080); ff: -3.30, 0.44 ns, 0.259 mV (0.147) | shown; the 4x check gives 1.7x, near the expected 2x |
-| R4 input pair nearly off at ss_1v62_m40C | cmp_decide at ss_1v62_m40C, 1 LSB and 0.1 LSB inputs | block runs, issue 2 | 1 LSB decided in 3.42 ns (<= 5 ns), 0.1 LSB in 3.89 ns (within the 31 ns strobe); every decision right at the three corners | shown on the schematic |
-| R5 VREF switch weak at ss, cold and VDRV high | plate_settle at ss_1v62_m40C with VDRV 1.98 V; LVT switch with its well on VREF | block runs, issue 2 | tau <= 2.08 ns (k = 16) against 3 ns; the same 2.08 ns at VDRV 1.62 V; break-before-make 0.57 ns | shown on the schematic; the crossing as a row of the project's own configuration waits for the crossings step |
-| R6 bridge and d_cosim defaults | benches/logic_io.inc sets every bridge and d_cosim level, edge and delay; the dc bench prints the logic buffers' high level and edges | CI run, issue 2 (dc at ff_1v98_85C) | ff: SMP high 1.980 V, rise 64 ps, fall 42 ps; CMPCLK high 2.038 V (a 58 mV overshoot), 39 / 29 ps; EN8 1.980 V, 38 ps | shown |
-| R7 a fault that the model would not see | the planted fault: the sampling TG's PMOS typed 100x narrow, failing sndr | - | - | waits for the model step (listed in signoff/pending) |
-| R8 CI time budget | CPU time of the dc and testmode benches at ss, each alone; the whole CI run | cost runs and CI run, issue 2 | alone (`/usr/bin/time signoff sim ... --corner ss_1v62_m40C --samples 0`): dc 140.5 CPU-s for 6.75 us simulated, 20.8 CPU-s a simulated us; testmode 190.8 CPU-s for 9.25 us, 20.6 CPU-s/us; signoff sim skips the kit's .lib load, about 12 s a run, which brings them to about 22.6 and 22.2 CPU-s/us. In the CI run (8 runs at once on 8 cores) the same runs took 157 s and 269 s of wall time. The whole `.ci/run` on a clean clone with an empty HOME, the power fault included: 12 min 28 s wall, 76 CPU-min, on 8 cores | within the 25 CPU-s/us budget; on 2 cores the CI run would take about 40 min (76 CPU-min / 2), not measured |
-| R9 unit pitch against the MIM spacing rule | DRC on a 4 x 4 tile at the chosen pitch | - | - | waits for the layout step |
-| R10 top-plate parasitic | C(TOPx) from the extracted array; the +-90 % codes against the code range | CI run, issue 2 (schematic estimate) | gain error +7.4 % tt, +5.7 % ss, +9.3 % ff: p near 37 units with the estimated wire loads; -90 % gives code 8 at ff, 24 at ss | **open**: over the 5 % target and R10's 20-code margin at ff; the extraction comes with the layout step |
+The design review of the plan reported faults R1 to R10, the review of the first cut added R11, and
+a second review of the plan added the case of the RUN pin. Each is listed in section 2 with the
+test or run that covers it. The figures come from the runs below, and each figure says whether it
+was simulated on the schematic or on the extracted array.
+
+.. list-table:: Runs named in this table
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Run
+     - What was run
+   * - first-cut sign-off run
+     - ``signoff run signoff/sadc.toml`` on the first cut of the whole converter, schematic with
+       estimated wire loads, at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C, with two fixed-seed
+       mismatch draws a corner where a row asks
+   * - first-cut block runs
+     - ``signoff sim signoff/sadc.toml BENCH --corner C`` of cmp_decide, sample_ron and plate_settle
+       on the first cut, at the three corners (plate_settle also with ``--at vdrv=1.98``)
+   * - first-cut cost runs
+     - the dc and testmode benches at ss_1v62_m40C on the first cut, one at a time, timed by
+       ``/usr/bin/time signoff sim ... --samples 0``
+   * - array sign-off run
+     - ``signoff run signoff/sadc_cdac.toml``: DRC, LVS, extraction, the array_cal bench at the three
+       corners and the layout fault
+   * - extracted runs
+     - ``signoff sim -j 3 signoff/sadc.toml BENCH --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C``
+       of dc, testmode, hold, sample_tone and topcap on the extracted array with the reworked
+       sampler and injection switches (``--samples 0``, then ``--samples 2`` for dc and testmode)
+   * - crossing runs
+     - ``make crossings``: the block benches at the crossings of section 3, schematic
+   * - sampler attempts
+     - sample_tone, sample_ron and hold on candidate samplers, and scratch decks with ideal gate
+       waveforms; listed in the design notes, section Sampler
+   * - RUN pulse run
+     - an Icarus run of rtl/sadc_logic.sv with RUN and TEST high for one cycle while idle, not
+       committed (the logic's self-checking bench is not built yet)
+   * - CI run
+     - ``bash .ci/run`` on a clean clone with an empty HOME, 8 cores
+
+2. Findings
+===========
+
+Severity is high where a binding row of the specification fails, medium where a figure of the
+plan's budget or a row of the project's own configuration fails, and low otherwise.
+
+.. list-table:: Findings
+   :header-rows: 1
+   :widths: 6 22 6 22 22 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - R1
+     - A PMOS pair into an NMOS-only load keeps the losing branch on for the rest of each strobe,
+       about 100 uW on CVDD.
+     - high
+     - Flipped StrongARM with a cross-coupled inverter load and reset switches.
+     - cmp_decide (charge per decision, late CVDD current), then the power row.
+     - Closed. First-cut block runs: 0.42 to 0.70 pC a decision, late current 0.54 uA at ff
+       (leakage). Crossing runs: late current 0.65 uA at most. Power 16.7 uW at tt (first-cut
+       sign-off run).
+   * - R2
+     - The sampler's Ron hump does not cancel between the halves: C*dRon*dv/dt distorts a tone
+       near fs/2 (H3 -64 dBc at ss in a whole-converter tone run).
+     - high
+     - Sampler reworked in three recorded attempts (NMOS 75/0.18 um, PMOS 40/0.35 um with its well
+       on VREF). At 1.62 V and -40 C only the PMOS conducts near 0.9 V, and a PMOS wide enough to
+       flatten the hump injects as much distortion as it removes.
+     - sample_tone row (THD at most -70 dBc at every corner); sample_ron.
+     - Open at ss. Extracted runs: THD -71.8 dBc tt, -59.0 dBc ss, -71.5 dBc ff (H3 -72.4, -62.3,
+       -71.8). Listed in signoff/pending with its best figure.
+   * - R3
+     - cmp_noise had no valid operating point.
+     - medium
+     - Operating point of the integration phase (tail on, reset switches on); bandwidth from
+       t_int measured in the same deck.
+     - cmp_noise prints gain, t_int, bandwidth and a 4x pair.
+     - Closed. First-cut sign-off run: 0.190 mV tt, 0.126 mV ss, 0.259 mV ff; 4x pair 1.72x lower.
+       Crossing runs: 0.261 mV at most.
+   * - R4
+     - A regular PMOS pair is nearly off at ss_1v62_m40C.
+     - high
+     - LVT input pair.
+     - cmp_decide at ss with 1 LSB and 0.1 LSB inputs.
+     - Closed. First-cut block runs: 3.42 ns (1 LSB), 3.89 ns (0.1 LSB) at ss. Crossing runs: 6 of 6
+       decisions right at every crossing, 3.89 ns at most.
+   * - R5
+     - The VREF switch is weak at ss and cold, and weaker with VDRV high.
+     - medium
+     - LVT switch with its well on VREF; row plate_tau at VDRV 1.98 V.
+     - plate_settle, row plate_tau (at most 3 ns).
+     - Closed. ``signoff sim signoff/sadc.toml plate_settle --corner ss_1v62_m40C --at vdrv=1.98``
+       on the extracted array: 2.81 ns (k = 16), settled in 18.2 ns. The schematic gave 2.08 ns.
+   * - R6
+     - Bridge and d_cosim defaults would set the logic's edges and levels.
+     - medium
+     - Every bridge and d_cosim level, edge and delay set in benches/logic_io.inc.
+     - dc prints the logic buffers' high levels and edges.
+     - Closed. Extracted runs, dc at ff: SMP high 1.980 V, 64 ps rise, 42 ps fall; CMPCLK high
+       2.038 V (58 mV overshoot).
+   * - R7
+     - A fault aimed at the model would not fail sndr.
+     - medium
+     - The planted fault is the sampling switch's PMOS typed 100x narrow.
+     - The fault, with the model.
+     - Not built yet (the model). Listed in signoff/pending.
+   * - R8
+     - The CI time budget did not add up.
+     - medium
+     - Two mismatch draws a corner; whole-converter runs under 25 CPU-s per simulated us.
+     - Cost of the dc bench at ss on the extracted array; the CI run.
+     - See section 4.
+   * - R9
+     - A 3.2 um unit pitch breaks capm.2b (1.2 um between bottom plates of different nets).
+     - high
+     - Pitch 3.75 x 3.48 um, bottom plates on their own met3, routed on met2 under the plates.
+     - DRC of a 4 x 4 tile, then of the array (KLayout deck and Magic's full rules).
+     - Closed. Array sign-off run: drc and lvs passed, 157.2 x 131.8 um.
+   * - R10
+     - Top-plate parasitic over 5 % pushes the +-90 % codes out of range and can clip a -1 dBFS tone.
+     - medium
+     - Shield openings over the strap pairs; smaller injection switches; the sampler's rework.
+       The parasitic p is within 5 %, but the sampler's channel charge adds about 3.3 % of gain at
+       ff, which p alone does not count.
+     - topcap (p in units), rows range_low, range_high, their mismatch rows and tone_unclipped.
+     - p met: 19.0 units tt, 16.1 ss, 22.6 ff (3.7, 3.1, 4.4 %) in the extracted runs. Codes of the
+       -90 % and +90 % inputs: 22 and 1001 tt, 29 and 995 ss, 14 and 1008 ff: open at ff, listed in
+       signoff/pending. tone_unclipped met, 0.962 at most.
+   * - R11
+     - The off LVT NMOS leaks the held charge at ff_1v98_85C when the input moves after sampling.
+     - high
+     - NMOS length 0.18 um (leak 0.017 against 0.16 nA/um); injection switches 2 um wide.
+     - hold row (code move at most 1 LSB); hold_fine reports the move below one code.
+     - Closed. Extracted runs: code move 0 at every corner, fine move 0.02 LSB at most; the
+       residue moved 0.02 mV at ff against 1.96 mV before the fix.
+   * - RUN
+     - RUN appears only in the pin list, so a one-cycle RUN pulse could start no frame, a whole frame
+       or be missed, and the tracking window is not placed against RUN.
+     - medium
+     - None needed in the logic: RUN is read at the rising edge that ends an idle cycle or a frame's
+       last cycle, and a started frame finishes. Written into the README's pin and timing tables,
+       with the tracking window counted from that edge.
+     - RUN pulse run; the check in the logic's self-checking bench.
+     - Already handled. RUN pulse run: sampling from the edge that read RUN for 3.5 cycles, then
+       D0, D+ and D- (tags 01, 10, 11). The bench check is not built yet, listed in signoff/pending.
+   * - X1
+     - The reworked sampler misses -70 dBc of tracking THD at 8 of the 9 crossings it was run at,
+       from -58.6 dBc at ss and -40 C to -69.3 dBc at ff with VDDL low (cap high or low moves tt by
+       0.3 dB about -70 dBc), and dRon*C misses 0.4 ns at 8 of 9.
+     - high
+     - As R2.
+     - sample_ron and sample_tone at the crossings (section 3).
+     - Open with R2.
+
+3. Crossings
+============
+
+Each analog block's shortest benches and the logic's I/O bench were run once, outside CI, at the
+crossings that the supply, temperature and process ranges allow. The crossings are the corners of
+``crossings/crossings.toml``, listed in the following table. AVDD, VDRV, CVDD and VDDL are bench
+parameters of their own, so each crossing sets every supply pin.
+
+.. list-table:: Crossings
+   :header-rows: 1
+   :widths: 28 10 10 34 18
+
+   * - Crossing
+     - Process
+     - Temperature
+     - Supplies
+     - Resistors and capacitors
+   * - ss_1v62_m40C_vdrv_1v98
+     - ss
+     - -40 C
+     - VDRV 1.98 V, the others 1.62 V
+     - high
+   * - ff_1v62_85C
+     - ff
+     - 85 C
+     - all 1.62 V
+     - low
+   * - tt_1v80_27C_rc_high
+     - tt
+     - 27 C
+     - all 1.8 V
+     - high
+   * - tt_1v80_27C_rc_low
+     - tt
+     - 27 C
+     - all 1.8 V
+     - low
+   * - ff_1v98_85C_vddl_1v62
+     - ff
+     - 85 C
+     - VDDL 1.62 V, the others 1.98 V
+     - low
+   * - ss_1v62_m40C_vddl_1v98
+     - ss
+     - -40 C
+     - VDDL 1.98 V, the others 1.62 V
+     - high
+   * - ss_1v62_85C
+     - ss
+     - 85 C
+     - all 1.62 V
+     - high
+   * - sf_1v62_m40C
+     - sf
+     - -40 C
+     - all 1.62 V
+     - typical
+   * - fs_1v62_m40C
+     - fs
+     - -40 C
+     - all 1.62 V
+     - typical
+
+VDDL below the other supplies is run fast and hot, where the inputs that VDDL levels drive draw the
+most static current. VDDL above them is run slow and cold, where the drivers and the comparator are
+slowest against the logic. The skewed processes are run for the sampler alone.
+
+The figures in the next table come from the crossing runs on the schematic. The sampler's rows
+come from ``make crossings-block BLOCK=sadc_sample`` on the reworked sampler; the other blocks were
+run as they are now, except the injection network, whose top switches were made smaller after its
+run (they are off in every bench of its block). Each verdict is that of the rows of
+``crossings/crossings.toml``.
+
+.. list-table:: Block benches at the crossings (schematic)
+   :header-rows: 1
+   :widths: 20 12 48 20
+
+   * - Crossing
+     - Bench
+     - Figures
+     - Verdict
+   * - ss_1v62_m40C_vdrv_1v98
+     - cmp_decide
+     - 6 of 6 decisions right, 3.42 ns at 1 LSB and 3.89 ns at 0.1 LSB, kickback 0.018 LSB, late
+       CVDD current 0.026 nA
+     - pass
+   * - ss_1v62_m40C_vdrv_1v98
+     - cmp_noise
+     - 0.126 mV rms (estimate from .noise), t_int 2.23 ns
+     - pass
+   * - ss_1v62_m40C_vdrv_1v98
+     - plate_settle
+     - tau 2.08 ns, settled in 13.9 ns, break-before-make 0.57 ns, VDRV static current 0.69 nA
+       (k = 256) and 0.354 nA (k = 1)
+     - pass
+   * - ss_1v62_m40C_vdrv_1v98
+     - race_plate
+     - race adds 0.019 mV of wrong-way move, margin 0.847 ns
+     - pass
+   * - ss_1v62_m40C_vdrv_1v98
+     - race_inject
+     - race adds 0.068 mV of wrong-way move, margin 0.833 ns
+     - pass
+   * - ss_1v62_m40C_vdrv_1v98
+     - sample_ron, sample_tone
+     - dRon*C 2.21 ns, Ron 388 ohm at most; sample_tone THD -58.6 dBc, H3 -61.3 dBc
+     - missed against -70 dBc and 0.4 ns (X1)
+   * - ss_1v62_m40C_vdrv_1v98
+     - logic_demo
+     - codes and tags right, no strobe when idle, CMPCLK high 1.62 V, rise 0.28 ns
+     - pass
+   * - ff_1v62_85C
+     - cmp_decide
+     - 6 of 6 decisions right, 1.55 ns at 1 LSB and 1.77 ns at 0.1 LSB, kickback 0.02 LSB, late
+       CVDD current 260 nA
+     - pass
+   * - ff_1v62_85C
+     - cmp_noise
+     - 0.261 mV rms (estimate from .noise), t_int 0.681 ns
+     - pass
+   * - ff_1v62_85C
+     - plate_settle
+     - tau 1.26 ns, settled in 9.38 ns, break-before-make 0.81 ns, VDRV static current 203 nA
+       (k = 256) and 111 nA (k = 1)
+     - pass
+   * - ff_1v62_85C
+     - race_plate
+     - race adds 0.011 mV of wrong-way move, margin 1.18 ns
+     - pass
+   * - ff_1v62_85C
+     - race_inject
+     - race adds 0.017 mV of wrong-way move, margin 1.13 ns
+     - pass
+   * - ff_1v62_85C
+     - sample_ron, sample_tone
+     - dRon*C 0.99 ns, Ron 182 ohm at most; sample_tone THD -68.2 dBc, H3 -68.4 dBc
+     - missed against -70 dBc and 0.4 ns (X1)
+   * - ff_1v62_85C
+     - logic_demo
+     - codes and tags right, no strobe when idle, CMPCLK high 1.62 V, rise 0.18 ns
+     - pass
+   * - tt_1v80_27C_rc_high
+     - cmp_decide
+     - 6 of 6 decisions right, 1.67 ns at 1 LSB and 1.95 ns at 0.1 LSB, kickback 0.02 LSB, late
+       CVDD current 2 nA
+     - pass
+   * - tt_1v80_27C_rc_high
+     - cmp_noise
+     - 0.186 mV rms (estimate from .noise), t_int 0.883 ns
+     - pass
+   * - tt_1v80_27C_rc_high
+     - plate_settle
+     - tau 1.75 ns, settled in 12.4 ns, break-before-make 0.71 ns, VDRV static current 2.84 nA
+       (k = 256) and 1.67 nA (k = 1)
+     - pass
+   * - tt_1v80_27C_rc_high
+     - race_plate
+     - race adds 0.022 mV of wrong-way move, margin 1.02 ns
+     - pass
+   * - tt_1v80_27C_rc_high
+     - race_inject
+     - race adds 0.042 mV of wrong-way move, margin 0.989 ns
+     - pass
+   * - tt_1v80_27C_rc_high
+     - sample_ron, sample_tone
+     - dRon*C 0.91 ns, Ron 167 ohm at most; sample_tone THD -69.7 dBc, H3 -70.0 dBc
+     - missed against -70 dBc and 0.4 ns (X1)
+   * - tt_1v80_27C_rc_high
+     - logic_demo
+     - codes and tags right, no strobe when idle, CMPCLK high 1.8 V, rise 0.17 ns
+     - pass
+   * - tt_1v80_27C_rc_low
+     - cmp_decide
+     - 6 of 6 decisions right, 1.49 ns at 1 LSB and 1.75 ns at 0.1 LSB, kickback 0.02 LSB, late
+       CVDD current 2 nA
+     - pass
+   * - tt_1v80_27C_rc_low
+     - cmp_noise
+     - 0.199 mV rms (estimate from .noise), t_int 0.74 ns
+     - pass
+   * - tt_1v80_27C_rc_low
+     - plate_settle
+     - tau 1.22 ns, settled in 9.06 ns, break-before-make 0.71 ns, VDRV static current 2.84 nA
+       (k = 256) and 1.67 nA (k = 1)
+     - pass
+   * - tt_1v80_27C_rc_low
+     - race_plate
+     - race adds 0.025 mV of wrong-way move, margin 1.02 ns
+     - pass
+   * - tt_1v80_27C_rc_low
+     - race_inject
+     - race adds 0.041 mV of wrong-way move, margin 0.989 ns
+     - pass
+   * - tt_1v80_27C_rc_low
+     - sample_ron, sample_tone
+     - dRon*C 0.91 ns, Ron 167 ohm at most; sample_tone THD -70.0 dBc, H3 -70.3 dBc
+     - THD met, dRon*C missed against 0.4 ns (X1)
+   * - tt_1v80_27C_rc_low
+     - logic_demo
+     - codes and tags right, no strobe when idle, CMPCLK high 1.8 V, rise 0.17 ns
+     - pass
+   * - ff_1v98_85C_vddl_1v62
+     - cmp_decide
+     - 6 of 6 decisions right, 1.09 ns at 1 LSB and 1.21 ns at 0.1 LSB, kickback 0.021 LSB, late
+       CVDD current 650 nA
+     - pass
+   * - ff_1v98_85C_vddl_1v62
+     - cmp_noise
+     - 0.259 mV rms (estimate from .noise), t_int 0.441 ns
+     - pass
+   * - ff_1v98_85C_vddl_1v62
+     - plate_settle
+     - tau 1.1 ns, settled in 8.15 ns, break-before-make 0.57 ns, VDRV static current 466 nA
+       (k = 256) and 268 nA (k = 1)
+     - pass, with 57 nA a driver more than at equal supplies (power only)
+   * - ff_1v98_85C_vddl_1v62
+     - race_plate
+     - race adds 0.0088 mV of wrong-way move, margin 0.825 ns
+     - pass
+   * - ff_1v98_85C_vddl_1v62
+     - race_inject
+     - race adds 0.053 mV of wrong-way move, margin 0.776 ns
+     - pass
+   * - ff_1v98_85C_vddl_1v62
+     - sample_ron, sample_tone
+     - dRon*C 0.31 ns, Ron 65 ohm at most; sample_tone THD -69.3 dBc, H3 -69.4 dBc
+     - missed against -70 dBc and 0.4 ns (X1)
+   * - ff_1v98_85C_vddl_1v62
+     - logic_demo
+     - codes and tags right, no strobe when idle, CMPCLK high 1.62 V, rise 0.18 ns
+     - pass
+   * - ss_1v62_m40C_vddl_1v98
+     - cmp_decide
+     - 6 of 6 decisions right, 3.39 ns at 1 LSB and 3.86 ns at 0.1 LSB, kickback 0.018 LSB, late
+       CVDD current 0.028 nA
+     - pass
+   * - ss_1v62_m40C_vddl_1v98
+     - cmp_noise
+     - 0.126 mV rms (estimate from .noise), t_int 2.23 ns
+     - pass
+   * - ss_1v62_m40C_vddl_1v98
+     - plate_settle
+     - tau 2.08 ns, settled in 14.5 ns, break-before-make 1 ns, VDRV static current 0.861 nA
+       (k = 256) and 0.322 nA (k = 1)
+     - pass
+   * - ss_1v62_m40C_vddl_1v98
+     - race_plate
+     - race adds 0.11 mV of wrong-way move, margin 1.45 ns
+     - pass
+   * - ss_1v62_m40C_vddl_1v98
+     - race_inject
+     - race adds 0.0099 mV of wrong-way move, margin 1.45 ns
+     - pass
+   * - ss_1v62_m40C_vddl_1v98
+     - sample_ron, sample_tone
+     - dRon*C 2.21 ns, Ron 388 ohm at most; sample_tone THD -58.6 dBc, H3 -61.3 dBc
+     - missed against -70 dBc and 0.4 ns (X1)
+   * - ss_1v62_m40C_vddl_1v98
+     - logic_demo
+     - codes and tags right, no strobe when idle, CMPCLK high 1.98 V, rise 0.18 ns
+     - pass
+   * - ss_1v62_85C
+     - cmp_decide
+     - 6 of 6 decisions right, 2.5 ns at 1 LSB and 2.89 ns at 0.1 LSB, kickback 0.019 LSB, late
+       CVDD current 4.3 nA
+     - pass
+   * - ss_1v62_85C
+     - cmp_noise
+     - 0.22 mV rms (estimate from .noise), t_int 1.32 ns
+     - pass
+   * - ss_1v62_85C
+     - plate_settle
+     - tau 2.39 ns, settled in 16.7 ns, break-before-make 1.1 ns, VDRV static current 6.25 nA
+       (k = 256) and 4.01 nA (k = 1)
+     - pass
+   * - ss_1v62_85C
+     - race_plate
+     - race adds 0.051 mV of wrong-way move, margin 1.48 ns
+     - pass
+   * - ss_1v62_85C
+     - race_inject
+     - race adds 0.045 mV of wrong-way move, margin 1.44 ns
+     - pass
+   * - ss_1v62_85C
+     - sample_ron, sample_tone
+     - dRon*C 1.43 ns, Ron 261 ohm at most; sample_tone THD -63.6 dBc, H3 -64.4 dBc
+     - missed against -70 dBc and 0.4 ns (X1)
+   * - ss_1v62_85C
+     - logic_demo
+     - codes and tags right, no strobe when idle, CMPCLK high 1.62 V, rise 0.23 ns
+     - pass
+   * - sf_1v62_m40C
+     - sample_ron, sample_tone
+     - dRon*C 1.80 ns, Ron 317 ohm at most; sample_tone THD -59.6 dBc, H3 -60.1 dBc
+     - missed against -70 dBc and 0.4 ns (X1)
+   * - fs_1v62_m40C
+     - sample_ron, sample_tone
+     - dRon*C 1.26 ns, Ron 224 ohm at most; sample_tone THD -66.9 dBc, H3 -70.6 dBc
+     - missed against -70 dBc and 0.4 ns (X1)
+
+The reworked sampler's hold bench was also run at sf_1v62_m40C, fs_1v62_m40C and ff_1v62_85C in a
+scratch configuration with those corners: the code moved by 0 LSB at all three.
+
+With VDDL 0.36 V below VDRV at ff and 85 C, a plate driver draws 268 nA from VDRV against 211 nA at
+equal supplies, and the comparator's late current rises from 0.54 uA to 0.65 uA. Both are leakage
+that counts in power only.
+
+4. Run cost
+===========
+
+CI_COST_TEXT
