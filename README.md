@@ -13,6 +13,8 @@ three times while a calibration capacitor on each half injects 0, then +32 LSB, 
 double conversion); the tester reads D0, D+ and D- for any input near mid-scale and checks
 (D+ - D-)/2 = 32 +- 3 LSB. Nothing is trimmed.
 
+The converter is shown below.
+
 ```
  VINP ─┬─[sadc_sample]─ TOPP ─┬──────────────┬──[sadc_comp]── CMPP ──► sadc_logic (SystemVerilog)
  VINN ─┘  LVT TGs, AVDD       │  [sadc_cdac] │   CVDD, clock buffer   │  SMP CMPCLK EN[8:0] B[8:0]
@@ -23,17 +25,21 @@ double conversion); the tester reads D0, D+ and D- for any input near mid-scale 
         VREF 1.2 V, VCM 0.6 V (each from a 50 ohm source)      VSS: the one ground and substrate
 ```
 
+## 1. Blocks
+
+Each block is one file, as listed below.
+
 | block | file | what it is |
 |---|---|---|
-| sadc_sample | cells/sadc_sample.spice | one transmission gate a side, gate drivers on AVDD |
+| sadc_sample | cells/sadc_sample.spice | one transmission gate a side (LVT NMOS 75/0.18 um, LVT PMOS 40/0.35 um with its well on VREF), gate drivers on AVDD |
 | sadc_cdac | cells/sadc_cdac.spice, layout/sadc_cdac.py | 2 x (256..1 Cu + dummy LSB) + 2 x 32 Cu Ccal of cap_mim_m3_1 units, drawn in one common-centroid array |
 | sadc_plate_drv | cells/sadc_plate_drv.spice | three switches a side (LVT PMOS to VREF with its well on VREF, NMOS to VSS, TG to VCM), break-before-make drivers on VDRV, sized by the bit's k |
 | sadc_comp | cells/sadc_comp.spice | flipped StrongARM: PMOS tail switch, LVT PMOS pair, cross-coupled inverter load with reset switches, output inverters, SR latch; all on CVDD |
-| sadc_inject | cells/sadc_inject.spice | Ccal plate switches and drivers, test-mode top switches, holders at VCM |
+| sadc_inject | cells/sadc_inject.spice | Ccal plate switches and drivers, small test-mode top switches, holders at VCM |
 | sadc_core | cells/sadc_core.spice | the analog top |
 | sadc_logic | rtl/sadc_logic.sv | SAR and test-mode sequencer: 16-cycle frames, 48-cycle test frames, falling-edge capture, gated comparator clock |
 
-### Pins
+## 2. Pins
 
 The converter's pins are listed below. Logic pins swing between VSS and VDDL.
 
@@ -52,7 +58,7 @@ The converter's pins are listed below. Logic pins swing between VSS and VDDL.
 | VALID | out | high for one cycle (cycle 14 of each conversion slot) when DOUT holds a new code |
 | TAG[1:0] | out | the kind of code in DOUT, changing with it: 00 normal, 01 D0, 10 D+, 11 D- |
 
-### Timing
+## 3. Timing
 
 A normal frame is 16 cycles of CLK (1 us at 16 MHz), and a test frame three slots of 16 cycles.
 Cycle k of a slot starts at rising edge k, counted from the edge that read RUN (edge 0).
@@ -69,43 +75,61 @@ cycle 3 (edge 0 plus 3.5 cycles), where it is sampled. The code of that sample i
 on (edges 14, 30 and 46 in a test frame). The input may change after the sampling edge: the held
 charge does not follow it (row hold).
 
-## Results
+## 4. Results
 
-From the `signoff run` of signoff/sadc.toml made for issue 2 (the first cut), on transistors for every
-analog block and the logic in ngspice's d_cosim. **Every figure is from the schematic**: no block is
-drawn yet, so the rows that the specification asks for with the extracted array are met on the
-schematic only and stay listed in signoff/pending. Corners: tt_1v80_27C, ss_1v62_m40C (res and cap
-high), ff_1v98_85C (res and cap low); mismatch: two fixed-seed draws at each corner where a row asks.
+The figures below are from transistor-level runs of the whole converter, with the logic in
+ngspice's d_cosim. The capacitor array is simulated from its extraction (`parasitics = "c"`) and the
+other analog blocks from their schematics. They come from the extracted runs, `signoff sim -j 3
+signoff/sadc.toml BENCH --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C` of each bench (with
+`--samples 2` for the mismatch rows, and the rows' `--at` settings), and from `signoff run
+signoff/sadc_cdac.toml` for the array alone. The corners are tt_1v80_27C, ss_1v62_m40C (res and cap
+high) and ff_1v98_85C (res and cap low). The mismatch rows use two fixed-seed draws a corner.
 
-| row | limit | figure (worst over the corners and draws run) | source | status |
-|---|---|---|---|---|
-| dc_tt: worst distance of six DC codes from their line, tt | <= 2 LSB | 0.54 LSB | schematic | met |
-| dc: the same at every corner | <= 2 LSB | 0.74 LSB (ff) | schematic | met on the schematic; extracted array pending |
-| dc_mismatch: the same over 2 draws a corner | <= 2 LSB | 0.71 LSB (ss) | schematic | met on the schematic; extracted array pending |
-| dc_offset (reported) | - | 0.0 LSB tt; up to 0.17 LSB over the corners | schematic | reported |
-| dc_gain_error (reported) | - | +7.4 % tt, +5.7 % ss, +9.3 % ff | schematic | reported |
-| comparator_noise (estimate from .noise) | <= 0.6 mV rms | 0.19 tt, 0.13 ss, 0.26 ff | schematic | met |
-| driver_ripple: code move, 50 mV p-p 5 MHz on VDRV, 4 phases | <= 1 LSB | 0 at every corner | schematic | met |
-| test_step: (D+ - D-)/2 at three inputs | 29..35 LSB | 32 at every corner | schematic | met on the schematic; extracted array pending |
-| test_step_mismatch | 29..35 LSB | 31.5..32.5 | schematic | met on the schematic; extracted array pending |
-| power: AVDD + VDRV + CVDD + VREF + VCM at 1 MS/s, tt | <= 100 uW | 16.7 uW | schematic | met |
-| dc_2msps (stretch) | <= 2 LSB | 0.54 LSB | schematic | met |
-| sndr, model_agreement, sndr_stretch, pass_window_* | | not built (the model) | - | pending |
-| logic_bench, logic_reset, flow_*, logic_power | | not built (the logic's bench and flow) | - | pending |
+| row | limit | figure (worst over the corners and draws) | status |
+|---|---|---|---|
+| dc_tt, six DC codes from their fitted line, tt | at most 2 LSB | 0.37 LSB | met |
+| dc, the same at every corner | at most 2 LSB | 0.48 LSB (ss, ff) | met |
+| dc_mismatch, over two draws a corner | at most 2 LSB | 0.59 LSB (ss) | met |
+| dc_offset (reported) | | -0.17 to +0.17 LSB | reported |
+| dc_gain_error (reported) | | +6.2 % tt, +4.8 % ss, +7.9 % ff | reported |
+| comparator_noise, estimate from .noise | at most 0.6 mV rms | 0.19 tt, 0.13 ss, 0.26 ff | met |
+| driver_ripple, code move with 50 mV p-p at 5 MHz on VDRV | at most 1 LSB | 0 at every corner | met |
+| test_step, (D+ - D-)/2 at three inputs | 29 to 35 LSB | 31.5 to 32 | met |
+| test_step_mismatch | 29 to 35 LSB | 31.5 to 32 | met |
+| power, AVDD + VDRV + CVDD + VREF + VCM at 1 MS/s, tt | at most 100 uW | 17.8 uW | met |
+| dc_2msps (stretch), tt | at most 2 LSB | 0.37 LSB | met |
+| cal_step, array alone (stand-in row cal_step_array) | 29 to 35 LSB | 32.005 to 32.025 | met; the locked row is open (signoff/pending) |
+| hold, code move with the input stepped across full scale after sampling | at most 1 LSB | 0 (0.02 LSB below one code) | met |
+| sample_tone, THD of the held tone near fs/2 | at most -70 dBc | -71.8 tt, -59.0 ss, -71.5 ff | open at ss |
+| range_low, range_high, code of the -90 % and +90 % inputs | 20 to 1003 | 22 and 1001 tt, 29 and 995 ss, 14 and 1008 ff (13 over the draws) | open at ff |
+| tone_unclipped, peak of a -1 dBFS tone on the fitted line | below 1 | 0.962 (ff) | met |
+| top_parasitic (reported), p in units | | 19.0 tt, 16.1 ss, 22.6 ff (3.7, 3.1, 4.4 %) | reported |
+| plate_tau, bottom-plate time constant at VDRV 1.98 V | at most 3 ns | 2.81 ns (ss, k = 16) | met |
+| race_plate, race_inject, wrong-way plate move | at most 1 mV | 0.017 mV, 0.029 mV | met |
+| sndr, model_agreement, sndr_stretch, pass_window_* | | not built (the model) | pending |
+| logic_bench, logic_reset, flow_*, logic_power | | not built (the logic's bench and flow) | pending |
 
-Power at tt by supply (power bench): AVDD 1.4 uW, VDRV 2.9 uW, CVDD 9.6 uW, VREF 2.65 uW, VCM -0.10 uW
-(it sinks), total 16.7 uW; the logic's output buffers on VDDL drew 0.64 uW in the bench, not counted (the
-logic's power comes from its routed netlist, pending). A whole-converter transient costs about 21 CPU-s
-per simulated microsecond at ss_1v62_m40C (dc and testmode benches, each alone), and the whole CI run
-took 12.5 minutes on 8 cores. docs/review.md holds the design review's findings
-with the run that shows each; docs/design-notes.md each design failure met, with its cause and fix.
+Power at tt by supply (power bench) is AVDD 1.16 uW, VDRV 2.92 uW, CVDD 9.63 uW, VREF 4.01 uW and
+VCM 0.10 uW (it sinks), 17.8 uW in all. The logic's output buffers on VDDL drew 0.65 uW in the bench,
+which is not counted, because the logic's power comes from its routed netlist. The drawn array is
+157.2 x 131.8 um (signoff run signoff/sadc_cdac.toml) and is pictured in doc/img/sadc_cdac.png.
 
-## Use
+Two rows of the project's own configuration are open. The sampler's tracking distortion at ss and
+-40 C, and the code range at ff, each missed after three recorded attempts (doc/design-notes.md).
+doc/design_review.rst holds the design review's findings and the crossings, each with the run that
+shows it. signoff/pending lists every row and part not met or not built.
 
-    make            # build the logic for d_cosim, then the main job: the dc bench at typical
-                    # (six codes, fit error, offset and gain), one run
-    make test       # pytest of the measurement code, then `signoff run` on each configuration in
-                    # signoff/, then the open items (signoff/pending)
+## 5. Use
+
+The make targets are listed below.
+
+    make               # build the logic for d_cosim and the array's GDS, then the dc bench at
+                       # typical (six codes, fit error, offset and gain), one run
+    make test          # pytest of the measurement code, then `signoff run` on each configuration
+                       # in signoff/, then the open items (signoff/pending)
+    make crossings     # the block benches at the crossings (crossings/crossings.toml), outside CI;
+                       # make crossings-block BLOCK=sadc_sample reruns one block
+    make layout-png    # doc/img/sadc_cdac.png, with $PYTHON_EXE (the Python with klayout)
 
 CI runs `bash .ci/run`, which installs what the project uses and calls `make test`.
 
@@ -115,14 +139,24 @@ OPEN means that everything that failed is on the open list, signoff/pending; whi
 no release is cut.
 
 Also needed, as installed on the machine: ngspice 45 with d_cosim and `vlnggen`, Verilator, Yosys, Icarus
-Verilog, the sky130A kit under $PDK_ROOT, python3 with NumPy and pytest.
+Verilog, Magic, Netgen and KLayout (signoff's DRC, LVS and extraction), the sky130A kit under
+$PDK_ROOT, and python3 with NumPy, pytest and gdstk.
 
-## Layout of the repository
+## 6. Repository
+
+The repository holds the following folders.
 
 - cells/: one SPICE subcircuit a block, sizes and their reasons beside the devices.
+- layout/: the gdstk script that draws the array (`make layout` writes build/gds/sadc_cdac.gds) and
+  the script of its picture.
 - rtl/: the logic and its d_cosim wrapper.
 - benches/: plain ngspice decks (one shared include of sources, `sources.inc`, and the converter,
-  `converter.inc`), and `post.py`, which reads the logic's codes from a run.
-- sadc/measure.py: code assembly, line fit, FFT SNDR and code statistics; tests in tests/.
-- signoff/: the locked limits (copies), the configuration `sadc.toml` and the open items `pending`.
+  `converter.inc`), and the post scripts `post.py` and `post_sampler.py`, which read codes and held
+  samples from a run.
+- sadc/measure.py: code assembly, line fit, FFT SNDR and harmonics, and code statistics, with tests
+  in tests/.
+- signoff/: the locked limits (copies), the configurations `sadc.toml` (the converter) and
+  `sadc_cdac.toml` (the drawn array), and the open items `pending`.
+- crossings/: the configuration of the crossings, run outside CI.
+- doc/: the design notes, the review table and the array's picture.
 - tests/faults/: planted faults, each a patch that signoff applies to a copy of the project.
