@@ -1,13 +1,11 @@
-"""Measurement code of the sadc converter: codes from the logic's output bits, the line fit of the DC
-codes, the FFT SNDR of a tone record, and code statistics.
+# ==== measure.py ==================================================================================
+# codes, line fit, spectra and code statistics
+# ==================================================================================================
 
-Conventions (the architecture, sections Pins and Timing):
-- DOUT[9:0] is offset binary, MSB first: code = 512 + floor(vin / LSB) for a differential input vin, so
-  1023 is at +full scale and the ideal line through the code centres is code = 511.5 + vin / LSB.
-- Full scale is 2.4 V peak-to-peak differential, so the ideal LSB is 2.4 V / 1024 = 2.34 mV.
-Every function refuses input it cannot read (a missing vector, a level between the logic thresholds, a
-non-finite number) with MeasureError, so that a broken run never reads as a figure.
-"""
+# DOUT[9:0] is offset binary, MSB first: code = 512 + floor(vin / LSB) for a differential input vin,
+# so the ideal line through the code centres is code = 511.5 + vin / LSB, with one LSB of
+# 2.4 V / 1024. Every function refuses input it cannot read (a missing vector, a level between the
+# logic thresholds, a number that is not finite) with MeasureError, so a broken run gives no figure.
 
 import math
 
@@ -32,7 +30,7 @@ def _finite(values, what):
     return array
 
 
-# --- codes from bits -----------------------------------------------------------------------------
+# ---- codes from bits -----------------------------------------------------------------------------
 
 def bit_from_level(volts, vdd, margin=0.3):
     """A logic level read as a bit: 1 above (1 - margin)*vdd, 0 below margin*vdd; anything between fails."""
@@ -90,7 +88,7 @@ def codes_at(time, waves, strobes, vdd):
     return codes
 
 
-# --- line fit of DC codes ------------------------------------------------------------------------
+# ---- line fit of DC codes ------------------------------------------------------------------------
 
 def line_fit(vin, codes, lsb=LSB_V):
     """Least-squares line through (vin/lsb, code). Returns a dict:
@@ -130,7 +128,7 @@ def tone_peak_fs(gain_err_pct, offset_lsb, level_dbfs=-1.0):
     return 10 ** (level_dbfs / 20) * (1 + gain_err_pct / 100) + abs(offset_lsb) / half_range
 
 
-# --- FFT SNDR ------------------------------------------------------------------------------------
+# ---- FFT SNDR ------------------------------------------------------------------------------------
 
 def sndr_db(samples, signal_bin=None, spread=0):
     """SNDR (dB) of a coherently sampled record (rectangular window). The signal is the largest bin
@@ -160,7 +158,7 @@ def enob(sndr):
     return (sndr - 1.76) / 6.02
 
 
-# --- code statistics -----------------------------------------------------------------------------
+# ---- code statistics -----------------------------------------------------------------------------
 
 def code_stats(codes):
     """Mean, standard deviation (population), lowest and highest code and their spread, of repeated
@@ -186,7 +184,7 @@ def injected_step(d0, dplus, dminus):
     return (dplus - dminus) / 2, (dplus + dminus) / 2 - d0
 
 
-# --- harmonic distortion of a coherent tone ------------------------------------------------------
+# ---- harmonic distortion of a coherent tone ------------------------------------------------------
 
 def harmonic_bin(harmonic, cycles, samples):
     """The FFT bin (0..samples/2) that a harmonic of a coherent tone folds onto."""

@@ -1,5 +1,8 @@
-"""Known-answer tests of sadc.measure: each signal has an answer worked out by hand, tight enough to
-catch a factor of 2, a swapped edge or a swapped sign."""
+# ==== test_measure.py =============================================================================
+# known-answer tests of the measurement code
+# ==================================================================================================
+# Each answer is worked out by hand, tight enough to catch a factor of 2, a swapped edge or sign.
+
 
 import math
 
@@ -9,7 +12,7 @@ import pytest
 from sadc import measure as m
 
 
-# --- codes from bits
+# ---- codes from bits -----------------------------------------------------------------------------
 
 def test_code_from_bits_msb_first():
     assert m.code_from_bits([1, 0, 0, 0, 0, 0, 0, 0, 0, 0]) == 512
@@ -70,7 +73,7 @@ def test_codes_refuse_missing_bit_and_mid_level():
         m.codes_at(time, waves, strobes, 1.8)
 
 
-# --- line fit
+# ---- line fit ------------------------------------------------------------------------------------
 
 VIN = np.array([-0.9, -0.54, -0.18, 0.18, 0.54, 0.9]) * 1.2
 
@@ -143,7 +146,7 @@ def test_tone_peak_refuses_garbled(gain, offset):
         m.tone_peak_fs(gain, offset)
 
 
-# --- SNDR
+# ---- SNDR ----------------------------------------------------------------------------------------
 
 def _tone(n=4096, cycles=67, amplitude=511.0, noise=0.0, seed_name="sndr_known_noise"):
     rng = np.random.default_rng(sum(map(ord, seed_name)))
@@ -188,7 +191,7 @@ def test_enob():
     assert m.enob(61.96) == pytest.approx(10.0, abs=1e-9)
 
 
-# --- code statistics
+# ---- code statistics -----------------------------------------------------------------------------
 
 def test_code_stats_known():
     s = m.code_stats([510, 512, 512, 514])
@@ -215,7 +218,7 @@ def test_injected_step_sign_and_centre():
         m.injected_step(500, float("nan"), 469)
 
 
-# --- harmonic distortion
+# ---- harmonic distortion -------------------------------------------------------------------------
 
 def _coherent(n=64, cycles=31, amplitude=1.0, levels=None, phase=0.3):
     t = np.arange(n)
