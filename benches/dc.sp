@@ -37,6 +37,7 @@ BVIN VIN_DIFF 0 V={v(INP_SRC)-v(INN_SRC)}
 .meas tran en0_fall TRIG v(en0) VAL={0.9*vddl} FALL=1 TARG v(en0) VAL={0.1*vddl} FALL=1
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

@@ -20,6 +20,7 @@ VINN INN_SRC 0 PWL(0 {vcm-v0/2} {tset+tframe} {vcm-v0/2} {tset+tframe+1n} {vcm-v
 .tran 0.5n {t0+5*tframe} 0 2n
 
 .control
+set num_threads=1
 run
 
 * power of each source

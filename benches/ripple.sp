@@ -23,6 +23,7 @@ VINN INN_SRC 0 {vcm-2.8m}
 .meas tran vdrv_pp PP v(vdrv) from={rph+10n} to={rph+4*tgap}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

@@ -19,6 +19,7 @@ VINN INN_SRC 0 PWL(0 {vcm-v0/2} {tset+ttest} {vcm-v0/2} {tset+ttest+1n} {vcm-v1/
 .tran 0.5n {t0+3*ttest} 0 2n
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
