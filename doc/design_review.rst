@@ -118,8 +118,9 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
      - The CI time budget did not add up.
      - medium
      - Two mismatch draws a corner; whole-converter runs under 25 CPU-s per simulated us.
-     - Cost of the dc bench at ss on the extracted array; the CI run.
-     - See section 4.
+     - Cost of the dc and testmode benches at ss on the extracted array; the CI run.
+     - Closed. 18.0 and 18.2 CPU-s a simulated us, under the 25 of the budget. The CI run took
+       11.0 minutes on 8 cores (section 4).
    * - R9
      - A 3.2 um unit pitch breaks capm.2b (1.2 um between bottom plates of different nets).
      - high
@@ -472,4 +473,32 @@ that counts in power only.
 4. Run cost
 ===========
 
-CI_COST_TEXT
+The cost of a whole-converter transient was measured with the extracted array, each bench alone on
+an idle machine, by ``/usr/bin/time signoff sim signoff/sadc.toml BENCH --corner ss_1v62_m40C
+--samples 0``. The results are listed below with the CI run's.
+
+.. list-table:: Run cost
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Run
+     - CPU time
+     - Per simulated us
+   * - dc at ss_1v62_m40C (6.31 us simulated)
+     - 113.7 s
+     - 18.0 CPU-s
+   * - testmode at ss_1v62_m40C (9.25 us simulated)
+     - 168.1 s
+     - 18.2 CPU-s
+   * - array sign-off run (DRC 4 s, LVS 1 s, extraction 1 s, array_cal at three corners, the
+       layout fault)
+     - about 16 s
+     - 8 s of wall time
+   * - CI run, the power fault and the layout fault included
+     - 72 CPU-min (4317 s user, 33 s system)
+     - 11 min 0 s of wall time on 8 cores
+
+signoff sim skips the kit's .lib load of about 12 s a run that a plain ngspice run of the same deck
+pays. The first cut cost 20.8 CPU-s a simulated us with its schematic array; since then every deck
+runs on one thread. On 2 cores the CI run would take about 36 minutes (72 CPU-min over two), which
+was not measured.
