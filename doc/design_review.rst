@@ -499,6 +499,6 @@ an idle machine, by ``/usr/bin/time signoff sim signoff/sadc.toml BENCH --corner
      - 11 min 0 s of wall time on 8 cores
 
 signoff sim skips the kit's .lib load of about 12 s a run that a plain ngspice run of the same deck
-pays. The first cut cost 20.8 CPU-s a simulated us with its schematic array; since then every deck
-runs on one thread. On 2 cores the CI run would take about 36 minutes (72 CPU-min over two), which
+pays. The first cut, with its schematic array, cost 20.8 CPU-s a simulated us (first-cut cost
+runs). On 2 cores the CI run would take about 36 minutes (72 CPU-min over two), which
 was not measured.

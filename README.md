@@ -83,7 +83,8 @@ other analog blocks from their schematics. They come from the extracted runs, `s
 signoff/sadc.toml BENCH --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C` of each bench (with
 `--samples 2` for the mismatch rows, and the rows' `--at` settings), and from `signoff run
 signoff/sadc_cdac.toml` for the array alone. The corners are tt_1v80_27C, ss_1v62_m40C (res and cap
-high) and ff_1v98_85C (res and cap low). The mismatch rows use two fixed-seed draws a corner.
+high) and ff_1v98_85C (res and cap low). The mismatch rows use two fixed-seed draws a corner. The
+CI run (`bash .ci/run` on a clean clone, 11 minutes on 8 cores) gave the same figures.
 
 | row | limit | figure (worst over the corners and draws) | status |
 |---|---|---|---|
