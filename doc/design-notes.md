@@ -104,6 +104,14 @@ whether a figure comes from the schematic or the extracted array, and name the r
   gave, so the converter's -90 % code at ff stayed near 7 (`signoff sim signoff/sadc.toml dc --corner
   ff_1v98_85C`, extracted array, first-cut sampler). See the section on the code range.
 
+- **Slower plates on the extracted array.** The bottom-plate wiring (met2 tracks across the array and
+  met1 buses) loads the drivers more than the schematic's estimate: the largest time constant at
+  ss_1v62_m40C with VDRV 1.98 V rose from 2.08 ns to 2.81 ns (k = 16), settled in 18.2 ns of the
+  28 ns before the strobe (`signoff sim signoff/sadc.toml plate_settle --corner ss_1v62_m40C --at
+  vdrv=1.98`). Still under 3 ns; kept as the row plate_tau.
+- **Converter benches ran without `set num_threads=1`.** dc, dc_2ms, testmode, ripple and power lacked
+  it. Fix: each .control block sets it.
+
 ## Crossings and races
 
 - **A race figure that counted feedthrough.** The first race bench reported 7.7 mV of wrong-way move at
