@@ -186,3 +186,16 @@ whether a figure comes from the schematic or the extracted array, and name the r
 - **Open.** Reaching 20 codes at ff needs the gain error near +6 %, that is about 10 units less
   parasitic or half the sampler's channel charge, which the tracking row at tt and ff (1.3 dB of margin)
   does not leave. The range rows stay in signoff/pending with their best figures.
+
+## Logic bench and reset test
+
+- **The bench judged outputs before reset acted.** The first run failed two checks at 31.25 ns,
+  because CMPCLK and SMP were still unknown at the first edge while the edge monitors ran from time
+  0. Fix: every check starts once the first reset has acted.
+- **One strobe follows the edge where reset acts.** The clock gate's latch has no reset, so a CMPCLK
+  pulse enabled in the cycle before still comes in the high phase after that edge. The frame is
+  abandoned, so it does no harm; the bench does not judge outputs between RST_N falling and the
+  half cycle after the edge that acts on it.
+- **A first patch of the double-plus fault removed the + step instead of doubling it.** Two
+  nonblocking assignments to CAL_POS left only the last, so slot 1 had no injection. Fix: CAL_POS
+  covers slots 1 and 2 and CAL_NEG stays low, which is the slip the fault stands for.
