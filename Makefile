@@ -19,7 +19,7 @@ HD_LIB      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd_
 # power-gating and probe cells, which the kit's stock flow does not place either
 HD_DONT_USE := -dont_use *lpflow* -dont_use *probe*
 
-.PHONY: logic synth-check logic-clean
+.PHONY: logic synth-check logic-clean flow
 logic: $(LOGIC_SO)
 
 # vlnggen names its output after the first argument ending in .v, so the wrapper is linked under
@@ -62,6 +62,12 @@ synth-check: $(LOGIC_RTL)
 
 logic-clean:
 	rm -rf $(LOGIC_BUILD)
+
+# The stock OpenROAD flow in build/flow/, with its timing and power; FLOW_PERIOD_NS=31.25 runs the
+# 2 MS/s clock.
+FLOW_PERIOD_NS ?= 62.5
+flow: $(LOGIC_RTL)
+	cd $(ROOT) && flow/run.sh $(FLOW_PERIOD_NS)
 
 # ---- layout --------------------------------------------------------------------------------------
 # The array's GDS is written before any bench: the converter's rows simulate its extraction.
