@@ -4,6 +4,7 @@
 # ==================================================================================================
 
 set -euo pipefail
+shopt -s inherit_errexit
 
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 PERIOD_NS=${1:-62.5}
