@@ -199,3 +199,21 @@ whether a figure comes from the schematic or the extracted array, and name the r
 - **A first patch of the double-plus fault removed the + step instead of doubling it.** Two
   nonblocking assignments to CAL_POS left only the last, so slot 1 had no injection. Fix: CAL_POS
   covers slots 1 and 2 and CAL_NEG stays low, which is the slip the fault stands for.
+
+## Logic flow
+
+- **Slow port buffers.** The flow's buffer_ports chose clkdlybuf4s15_1 for all 40 ports: a 0.42 ns
+  edge and 0.72 ns of delay at 20 fF (ss) on EN and B. Fix: `BUFFER_PORTS_ARGS = -buffer_cell
+  sky130_fd_sc_hd__buf_2`, the output stage that the converter benches assume.
+- **Clock-tree power.** The stock tree used clkbuf_16 for 48 sinks and took half of 86 uW. Fix:
+  CTS_BUF_LIST of clkbuf_2 and clkbuf_4, 69 uW (the clock pins' slew is then 150 ps at tt).
+- **Needless hold buffers.** A minimum output delay of 0 against CMPCLK made the flow add 17 hold
+  buffers, 16 of them on outputs that move on CLK's rising edge, which slowed SMP's falling edge.
+  Those outputs move only in cycles 0, 14 and 15, while the gate holds CMPCLK low. Fix: a hold false
+  path from CLK's rising edge to the analog outputs, with that reason beside it in the SDC.
+- **Corners mixed in one session.** The flow's own two-corner report gave 0.50 ns of setup slack on
+  B[1] against 1.17 ns with one corner loaded: the slow path took CMPCLK's capture latency at the fast
+  corner. flow/run.sh therefore times each corner in a session of its own; the flow itself only
+  over-repairs.
+- **Empty ABC clock.** The flow's clock_period.txt stays empty unless ABC_CLOCK_PERIOD_IN_PS is set;
+  flow/config.mk sets it from the clock period.
