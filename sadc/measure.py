@@ -229,3 +229,50 @@ def distortion(samples, cycles, harmonics=range(2, 11)):
         figures[f"h{h}_dbc"] = 20 * math.log10(ratio) if ratio > 0 else -math.inf
     figures["thd_dbc"] = 10 * math.log10(total) if total > 0 else -math.inf
     return figures
+
+
+# ---- spectrum and static linearity of a model's codes --------------------------------------------
+
+def spectrum_dbfs(codes):
+    """Power of each FFT bin (0..N/2) of a code record (rectangular window), in dB against a full-scale
+    sine of 2**(BITS-1) codes peak, whose bin reads 0 dBFS."""
+    x = _finite(codes, "codes")
+    if x.size < 16:
+        raise MeasureError("a spectrum needs at least 16 samples")
+    amplitude = 2 * np.abs(np.fft.rfft(x - x.mean())) / x.size
+    full_scale = 2 ** (BITS - 1)
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(amplitude / full_scale)
+
+
+def sfdr_db(samples, signal_bin):
+    """Spurious-free dynamic range (dB): the signal bin over the largest other bin but DC."""
+    x = _finite(samples, "samples")
+    if x.size < 16:
+        raise MeasureError("an FFT record needs at least 16 samples")
+    power = np.abs(np.fft.rfft(x - x.mean())) ** 2
+    if not 0 < signal_bin < power.size:
+        raise MeasureError(f"signal bin {signal_bin} lies outside 1..{power.size - 1}")
+    if int(np.argmax(power[1:]) + 1) != signal_bin:
+        raise MeasureError(f"the record's largest bin is not the signal's bin {signal_bin}")
+    spurs = np.delete(power, [0, signal_bin])
+    if spurs.max() <= 0:
+        return math.inf
+    return 10 * math.log10(power[signal_bin] / spurs.max())
+
+
+def linearity(levels):
+    """INL and DNL (LSB) of codes 1..len(levels) from their transition levels (the input at which
+    each code begins), against the line through the first and last level. Returns (inl, dnl); dnl[i]
+    belongs to the code that begins at levels[i], and the last code has none."""
+    t = _finite(levels, "transition levels")
+    if t.size < 3:
+        raise MeasureError("linearity needs at least three transition levels")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("transition levels fall: the codes are not monotonic")
+    step = (t[-1] - t[0]) / (t.size - 1)
+    if step <= 0:
+        raise MeasureError("the transition levels span nothing")
+    inl = (t - t[0]) / step - np.arange(t.size)
+    dnl = np.append(np.diff(t) / step - 1, np.nan)
+    return inl, dnl

@@ -1,0 +1,158 @@
+# ==== model.py ====================================================================================
+# command benches of the converter's model: model and model_dc
+# ==================================================================================================
+
+import csv
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import post  # noqa: E402
+from sadc import blocks, measure  # noqa: E402
+from sadc import model as sadc_model  # noqa: E402
+
+# ---- records -------------------------------------------------------------------------------------
+SAMPLES         = 4096
+CYCLES_HIGH     = 1987     # 0.485 MHz, near fs/2; odd, so coherent with distinct bins
+CYCLES_LOW      = 101      # 24.7 kHz
+TONE_DBFS       = -1.0
+WINDOW_INPUTS   = 64
+WINDOW_SPAN     = 0.1      # share of full scale each side of mid-scale
+DC_INPUTS       = 6        # benches/dc.sp's frames
+
+
+# ---- model bench ---------------------------------------------------------------------------------
+
+def tone_figures(converter, corner, draw, cycles, purpose):
+    """Codes and SNDR of one tone at the worst of the ripple's phases against the frame."""
+    worst = None
+    for index, phase in enumerate(sadc_model.RIPPLE_PHASES):
+        rng = np.random.default_rng(sadc_model.noise_seed(corner, draw, f"{purpose}, ripple phase {index}"))
+        codes = converter.tone(cycles, SAMPLES, TONE_DBFS, rng=rng, phase=phase)
+        sndr = measure.sndr_db(codes, signal_bin=cycles)
+        if worst is None or sndr < worst[0]:
+            worst = (sndr, codes, phase)
+    return worst
+
+
+def model_bench(env, params):
+    folder = env["dir"]
+    corner, draw = env["corner"], env["seed"]
+    converter = sadc_model.Converter(params)
+
+    # ---- tones ---------------------------------------------------------------------------------
+    sndr_high, codes_high, phase_high = tone_figures(converter, corner, draw, CYCLES_HIGH, "tone near fs/2")
+    sndr_low, _, _ = tone_figures(converter, corner, draw, CYCLES_LOW, "low tone")
+    sfdr = measure.sfdr_db(codes_high, CYCLES_HIGH)
+    print(f"sndr_db = {sndr_high:.2f}")
+    print(f"sndr_db = {sndr_low:.2f}")
+    print(f"sfdr_db = {sfdr:.2f}")
+    print(f"enob = {measure.enob(min(sndr_high, sndr_low)):.3f}")
+
+    spectrum = measure.spectrum_dbfs(codes_high)
+    with open(folder / "model_spectrum.csv", "w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(["bin", "frequency_hz", "dbfs"])
+        for k, level in enumerate(spectrum):
+            writer.writerow([k, f"{k / (SAMPLES * sadc_model.TFRAME):.1f}", f"{level:.2f}"])
+
+    # ---- pass window ---------------------------------------------------------------------------
+    rng = np.random.default_rng(sadc_model.noise_seed(corner, draw, "pass window"))
+    vin = np.linspace(-WINDOW_SPAN, WINDOW_SPAN, WINDOW_INPUTS) * 1.2
+    d0, dplus, dminus = converter.test_frame(vin, rng=rng)
+    steps = (dplus - dminus) / 2
+    print(f"window_lo_lsb = {steps.min():.1f}")
+    print(f"window_hi_lsb = {steps.max():.1f}")
+    with open(folder / "model_testmode.csv", "w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(["vin_v", "d0", "dplus", "dminus"])
+        for row in zip(vin, d0, dplus, dminus):
+            writer.writerow([f"{row[0]:.5f}", *row[1:]])
+
+    # ---- static linearity ----------------------------------------------------------------------
+    levels = converter.transition_levels()
+    inl, dnl = measure.linearity(levels)
+    print(f"inl_lsb = {np.max(np.abs(inl)):.3f}")
+    print(f"dnl_lsb = {np.nanmax(np.abs(dnl)):.3f}")
+    with open(folder / "model_levels.csv", "w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(["code", "transition_v", "inl_lsb", "dnl_lsb"])
+        for code, (level, i, d) in enumerate(zip(levels, inl, dnl), start=1):
+            writer.writerow([code, f"{level:.6f}", f"{i:.4f}", "" if math.isnan(d) else f"{d:.4f}"])
+
+    params["ripple_phase_near_fs2_s"] = phase_high
+    return params
+
+
+# ---- model_dc bench ------------------------------------------------------------------------------
+
+def inline(path, root):
+    """A bench file's text with its includes resolved: bench includes inlined, cells by absolute
+    path, and $ROOT written out (signoff does both for its own decks, not for a command's)."""
+    lines = []
+    for line in Path(path).read_text().replace("$ROOT", str(root)).splitlines():
+        found = re.match(r"(?i)^\s*\.include\s+(\S+)\s*$", line)
+        if not found:
+            lines.append(line)
+            continue
+        target = (Path(path).parent / found.group(1)).resolve()
+        if not target.is_file():
+            raise blocks.BlockError(f"{path}: no included file {target}")
+        if target.parent == (root / "benches").resolve():
+            lines.append(inline(target, root))
+        else:
+            lines.append(f".include {target}")
+    return "\n".join(lines)
+
+
+def dc_bench(env, params):
+    folder = env["dir"]
+    deck = folder / "model_dc_transient.sp"
+    deck.write_text("\n".join([
+        f"* whole-converter dc transient, {env['corner']}, draw {env['seed']}",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {env['kit_cells']}",
+        inline(ROOT / "benches" / "dc.sp", ROOT)]) + "\n")
+    blocks.run_deck(deck)
+
+    found = post.frames(folder / "dc_wave.txt", env["vdd"], ("v(vin_diff)",))
+    if len(found) != DC_INPUTS or any(tag != 0 for _, tag, _ in found):
+        raise blocks.BlockError(f"{DC_INPUTS} normal frames expected, found tags {[tag for _, tag, _ in found]}")
+    vin = np.array([extra["v(vin_diff)"] for _, _, extra in found])
+    codes = np.array([code for code, _, _ in found])
+
+    converter = sadc_model.Converter(params, noise=False, ripple=False)
+    predicted = converter.dc_codes(vin)
+    errors = predicted - codes
+    params["dc_vin"] = vin.tolist()
+    params["dc_codes_transistors"] = codes.tolist()
+    params["dc_codes_model"] = predicted.tolist()
+    print(f"max_err_lsb = {np.max(np.abs(errors)):.0f}")
+    return params
+
+
+# ---- entry ---------------------------------------------------------------------------------------
+
+def main():
+    bench = sys.argv[1] if len(sys.argv) == 2 else ""
+    if bench not in ("model", "dc"):
+        sys.exit("usage: model.py model|dc")
+    try:
+        env = blocks.environment()
+        params = blocks.measure(env)
+        params = model_bench(env, params) if bench == "model" else dc_bench(env, params)
+    except (blocks.BlockError, sadc_model.ModelError, measure.MeasureError) as error:
+        sys.exit(f"model: {error}")
+    (env["dir"] / "model_params.json").write_text(json.dumps(params, indent=1))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,308 @@
+# ==== blocks.py ===================================================================================
+# block runs of the converter for its model
+# ==================================================================================================
+
+# Each run is a deck body from benches/model/ written into $SIGNOFF_DIR behind signoff's header
+# (models, seed, temperature, vdd, vref, vcm) and netlist (the listed cells, the array extracted).
+# Every figure is parsed strictly: a missing, repeated or garbled one raises BlockError, and so does
+# an ngspice run that exits non-zero or prints an error.
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+BODIES = ROOT / "benches" / "model"
+CORE = ROOT / "cells" / "sadc_core.spice"
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+BITS = 9                           # plate pairs 8..0
+TCLK = 62.5e-9
+HOLD_READ_DELAY = 10e-9            # after SMP falls, as the sampler's own benches read it
+HELD_INPUTS = 9                    # sampler.sp: -96 % to +96 % of full scale
+OFFSET_STEPS = 16                  # comp.sp's bisection, ends first
+STROBE_AFTER_EN = 31.25e-9         # a plate moves at CLK's fall; the next strobe is half a period on
+PLATE_KS = (256, 32, 16, 1)
+ARRAY_NETS = [f"bp{j}" for j in range(8, -1, -1)] + [f"bn{j}" for j in range(8, -1, -1)] + \
+             ["dump", "dumn", "calp_bot", "caln_bot"]
+ARRAY_TOPS = ("topp", "topn", "calp_top", "caln_top")
+
+# ngspice lines that mean a broken run. Gmin stepping that fails before another method converges
+# leaves a good operating point; an operating point taken from a transient does not.
+FAILED_LINE = re.compile(r"^\s*(error|fatal)\b|(?<!gmin stepping )\bfailed\b|transient op|"
+                         r"timestep too small|singular matrix", re.IGNORECASE)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class BlockError(RuntimeError):
+    """A block run failed or gave no figure that can be read."""
+
+
+# ---- environment ---------------------------------------------------------------------------------
+
+def environment(env=None):
+    """The corner, draw and paths that signoff sets for a command bench."""
+    env = os.environ if env is None else env
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VREF", "SIGNOFF_VCM", "PDK_ROOT")
+    missing = [name for name in names if not env.get(name)]
+    if missing:
+        raise BlockError(f"not set: {', '.join(missing)}")
+    found = {"dir": Path(env["SIGNOFF_DIR"]), "header": env["SIGNOFF_HEADER"],
+             "netlist": env["SIGNOFF_NETLIST"], "corner": env["SIGNOFF_CORNER"],
+             "kit_cells": str(Path(env["PDK_ROOT"]) / KIT_CELLS)}
+    # The nominal run (no mismatch) sets no seed: it is draw 0 here.
+    found["seed"] = _integer(env["SIGNOFF_SEED"], "SIGNOFF_SEED") if env.get("SIGNOFF_SEED") else 0
+    for key, name in (("vdd", "SIGNOFF_VDD"), ("temp", "SIGNOFF_TEMP"), ("vref", "SIGNOFF_VREF"),
+                      ("vcm", "SIGNOFF_VCM")):
+        found[key] = _number(env[name], name)
+    return found
+
+
+def _number(text, what):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise BlockError(f"{what} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise BlockError(f"{what} is not finite: {text!r}")
+    return value
+
+
+def _integer(text, what):
+    value = _number(text, what)
+    if value != int(value):
+        raise BlockError(f"{what} is not a whole number: {text!r}")
+    return int(value)
+
+
+# ---- decks ---------------------------------------------------------------------------------------
+
+def write_deck(env, body, kit=False, core=False):
+    """Write benches/model/BODY.sp behind the header and netlist; returns the deck's path."""
+    source = BODIES / f"{body}.sp"
+    if not source.is_file():
+        raise BlockError(f"no deck body {source}")
+    lines = [f"* model block run {body}, {env['corner']}, draw {env['seed']}",
+             f".include {env['header']}",
+             f".include {env['netlist']}"]
+    if kit:
+        lines.append(f".include {env['kit_cells']}")
+    if core:
+        lines.append(f".include {CORE}")
+    deck = env["dir"] / f"model_{body}.sp"
+    deck.write_text("\n".join(lines) + "\n" + source.read_text())
+    return deck
+
+
+def run_deck(deck):
+    """Run one deck in its folder; returns its log text. A non-zero exit or an error line raises."""
+    log = deck.with_suffix(".log")
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out,
+                                stderr=subprocess.STDOUT).returncode
+    text = log.read_text()
+    if status != 0:
+        raise BlockError(f"{deck.name}: ngspice exited {status} (see {log})")
+    bad = [line.strip() for line in text.splitlines() if FAILED_LINE.search(line)]
+    if bad:
+        raise BlockError(f"{deck.name}: {bad[0]} (see {log})")
+    return text
+
+
+def echoed(text, name):
+    """The one value a deck printed as 'name = number'."""
+    found = re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", text)
+    if len(found) != 1:
+        raise BlockError(f"'{name}' printed {len(found)} times, once expected")
+    return _number(found[0], name)
+
+
+def read_table(path, columns):
+    """Columns of a wrdata file (first line the vector names) as a {name: array} dict."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"no {path.name}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise BlockError(f"{path.name} holds no data")
+    names = [name.lower() for name in lines[0].split()]
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise BlockError(f"{path.name}: a value is not a number") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise BlockError(f"{path.name}: garbled columns")
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise BlockError(f"{path.name} lacks {', '.join(missing)}")
+    return {name: data[:, names.index(name)] for name in columns}
+
+
+# ---- array ---------------------------------------------------------------------------------------
+
+def array_couplings(text):
+    """{net: {top: farads}} of every bottom plate to each top plate of the array alone."""
+    found = {}
+    for net in ARRAY_NETS:
+        found[net] = {}
+        for top in ARRAY_TOPS:
+            values = re.findall(rf"(?m)^{net} {top} ({NUMBER})\s*$", text)
+            if len(values) != 1:
+                raise BlockError(f"array: '{net} {top}' printed {len(values)} times, once expected")
+            found[net][top] = _number(values[0], f"{net} {top}")
+    for j in range(BITS):
+        for side, top in (("p", "topp"), ("n", "topn")):
+            if not found[f"b{side}{j}"][top] > 0:
+                raise BlockError(f"array: plate b{side}{j} does not couple to {top}")
+    return found
+
+
+# ---- core ----------------------------------------------------------------------------------------
+
+def core_figures(text, folder, vdrv_step):
+    """Top-plate capacitances (normal and test mode) and the VDRV step response of the held core."""
+    figures = {name: echoed(text, name) for name in ("ctp_normal", "ctn_normal", "ctp_test", "ctn_test")}
+    for name, value in figures.items():
+        if not 1e-12 < value < 1e-10:
+            raise BlockError(f"core: {name} = {value:g} F lies outside any sane top plate")
+    if not (figures["ctp_test"] > figures["ctp_normal"] and figures["ctn_test"] > figures["ctn_normal"]):
+        raise BlockError("core: joining Ccal did not add to the top plates")
+
+    wave = read_table(folder / "model_coupling.txt", ("time", "v(xcore.topp)", "v(xcore.topn)", "v(vdrv)"))
+    time, vdrv = wave["time"], wave["v(vdrv)"]
+    diff = wave["v(xcore.topp)"] - wave["v(xcore.topn)"]
+    moved = np.flatnonzero(np.abs(vdrv - vdrv[0]) > 0.5 * vdrv_step)
+    if moved.size == 0:
+        raise BlockError("core: VDRV never stepped in the coupling run")
+    start = time[moved[0]]
+    before = diff[time < start - 0.5e-9]
+    if before.size == 0:
+        raise BlockError("core: no record before the VDRV step")
+    after = np.linspace(0, time[-1] - start, 41)
+    response = (np.interp(start + after, time, diff) - before[-1]) / vdrv_step
+    figures["coupling_t"] = after.tolist()
+    figures["coupling_v_per_v"] = response.tolist()
+    return figures
+
+
+# ---- sampler -------------------------------------------------------------------------------------
+
+def sampler_figures(text, folder, vcm):
+    """Held transfer, on-resistance table and hold leakage table of the sampler."""
+    figures = {"ctp_sampler": echoed(text, "ctp_sampler")}
+
+    ron = read_table(folder / "model_ron.txt", ("v-sweep", "ron"))
+    if not np.all(ron["ron"] > 0):
+        raise BlockError("sampler: an on-resistance is not positive")
+    figures["ron_vin"] = ron["v-sweep"].tolist()
+    figures["ron_ohm"] = ron["ron"].tolist()
+
+    leak = read_table(folder / "model_leak.txt", ("v(vinl)", "v(topl)", "leak"))
+    grid = np.round(np.arange(0, 1.2001, 0.1), 6)
+    table = np.full((grid.size, grid.size), np.nan)
+    for vin, vtop, current in zip(leak["v(vinl)"], leak["v(topl)"], leak["leak"]):
+        i, j = np.flatnonzero(np.isclose(grid, vin, atol=1e-6)), np.flatnonzero(np.isclose(grid, vtop, atol=1e-6))
+        if i.size and j.size:
+            table[i[0], j[0]] = current
+    if np.any(np.isnan(table)):
+        raise BlockError("sampler: the leakage sweep misses points of its 0..1.2 V grid")
+    figures["leak_grid_v"] = grid.tolist()
+    figures["leak_a"] = table.tolist()
+
+    wave = read_table(folder / "model_held.txt", ("time", "v(topp)", "v(topn)", "v(inp_src)", "v(inn_src)", "v(smp)"))
+    time, smp = wave["time"], wave["v(smp)"]
+    high = float(np.max(smp))
+    falls = np.flatnonzero((smp[:-1] > high / 2) & (smp[1:] <= high / 2))
+    if falls.size != HELD_INPUTS or high <= 0:
+        raise BlockError(f"sampler: {falls.size} sampling edges, {HELD_INPUTS} expected")
+    reads = time[falls] + HOLD_READ_DELAY
+    if reads[-1] > time[-1]:
+        raise BlockError("sampler: the record ends before the last hold is read")
+    vin = np.interp(reads, time, wave["v(inp_src)"] - wave["v(inn_src)"])
+    held = np.interp(reads, time, wave["v(topp)"] - wave["v(topn)"])
+    if np.any(np.diff(vin) <= 0) or np.any(np.diff(held) <= 0):
+        raise BlockError("sampler: the held transfer does not rise with the input")
+    figures["held_vin"] = vin.tolist()
+    figures["held_v"] = held.tolist()
+    figures["held_cm"] = (np.interp(reads, time, wave["v(topp)"] + wave["v(topn)"]) / 2 - vcm).tolist()
+    return figures
+
+
+# ---- comparator ----------------------------------------------------------------------------------
+
+def comparator_figures(text, vdd):
+    """Offset (threshold of TP - TN) by the deck's bisection, and the .noise estimate."""
+    figures = {name: echoed(text, name) for name in ("t_int", "noise_gain", "noise_v", "offset_v")}
+    steps = re.findall(rf"(?m)^offset_step ({NUMBER}) ({NUMBER})\s*$", text)
+    if len(steps) != OFFSET_STEPS:
+        raise BlockError(f"comparator: {len(steps)} offset steps printed, {OFFSET_STEPS} expected")
+    decisions = []
+    for vd, out in steps:
+        out = _number(out, "offset step output")
+        if 0.3 * vdd < out < 0.7 * vdd:
+            raise BlockError(f"comparator: output {out:.3f} V between the levels at {vd} V")
+        decisions.append(out > vdd / 2)
+    if decisions[0] or not decisions[1]:
+        raise BlockError("comparator: the offset search's ends do not bracket the threshold")
+    if not 0 < figures["noise_v"] < 5e-3 or figures["noise_gain"] >= 0 or figures["t_int"] <= 0:
+        raise BlockError("comparator: the noise point is not the integration phase")
+    return figures
+
+
+# ---- plate settling ------------------------------------------------------------------------------
+
+def plate_figures(folder):
+    """For k = 256, 32, 16, 1: time constant (10-90 %) and the share of the step left at the strobe."""
+    names = [f"v(b{side}{k})" for k in PLATE_KS for side in "pn"]
+    wave = read_table(folder / "model_plates.txt", ("time", *names))
+    time = wave["time"]
+    edge = 5e-9
+    figures = {"plate_k": list(PLATE_KS), "plate_tau": [], "plate_left": []}
+    for k in PLATE_KS:
+        taus, lefts = [], []
+        for side in "pn":
+            v = wave[f"v(b{side}{k})"]
+            start, end = v[0], v[-1]
+            if abs(end - start) < 0.3:
+                raise BlockError(f"plates: b{side}{k} did not move")
+            share = (v - start) / (end - start)
+            t10, t90 = time[np.argmax(share > 0.1)], time[np.argmax(share > 0.9)]
+            if not t90 > t10 > edge:
+                raise BlockError(f"plates: no 10-90 % crossing on b{side}{k}")
+            taus.append((t90 - t10) / math.log(9))
+            lefts.append(abs(1 - float(np.interp(edge + STROBE_AFTER_EN, time, share))))
+        figures["plate_tau"].append(max(taus))
+        figures["plate_left"].append(max(lefts))
+    return figures
+
+
+# ---- all blocks ----------------------------------------------------------------------------------
+
+VDRV_STEP = 0.05   # core.sp's dstep
+
+
+def measure(env):
+    """Run every block deck at this corner and draw; returns the figures the model uses."""
+    folder = env["dir"]
+    figures = {"corner": env["corner"], "draw": env["seed"], "vdd": env["vdd"], "temp": env["temp"],
+               "vref": env["vref"], "vcm": env["vcm"]}
+
+    text = run_deck(write_deck(env, "array"))
+    figures["array"] = array_couplings(text)
+
+    text = run_deck(write_deck(env, "core", kit=True, core=True))
+    figures.update(core_figures(text, folder, VDRV_STEP))
+
+    text = run_deck(write_deck(env, "sampler", kit=True))
+    figures.update(sampler_figures(text, folder, env["vcm"]))
+
+    text = run_deck(write_deck(env, "comp", kit=True))
+    figures.update(comparator_figures(text, env["vdd"]))
+
+    run_deck(write_deck(env, "plates", kit=True))
+    figures.update(plate_figures(folder))
+    return figures
