@@ -100,6 +100,22 @@ signoff-run: logic
 
 test: pytest signoff-run
 
+# model sweep: 100 mismatch draws at each corner, outside CI; each corner's log is
+# build/sweep/CORNER.log and its runs and row table are in build/sweep/CORNER/
+SWEEP_CORNERS := tt_1v80_27C ss_1v62_m40C ff_1v98_85C
+SWEEP_DRAWS   ?= 100
+SWEEP_JOBS    ?= 2
+
+.PHONY: sweep
+sweep: layout
+	@mkdir -p $(BUILD)/sweep
+	@status=0; for corner in $(SWEEP_CORNERS); do \
+	    echo "== model sweep at $$corner, $(SWEEP_DRAWS) draws"; \
+	    ( cd $(ROOT) && signoff sim -j $(SWEEP_JOBS) --out build/sweep/$$corner signoff/sadc.toml model \
+	        --corner $$corner --samples $(SWEEP_DRAWS) ) > $(BUILD)/sweep/$$corner.log 2>&1 || status=1; \
+	    cat $(BUILD)/sweep/$$corner.log; \
+	done; exit $$status
+
 # ---- crossings -----------------------------------------------------------------------------------
 # Each block's shortest benches at the crossings of crossings/crossings.toml, outside CI, two
 # simulations at a time: `make crossings` runs every block, `make crossings-block BLOCK=sadc_comp`

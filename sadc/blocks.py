@@ -240,13 +240,18 @@ def comparator_figures(text, vdd):
     steps = re.findall(rf"(?m)^offset_step ({NUMBER}) ({NUMBER})\s*$", text)
     if len(steps) != OFFSET_STEPS:
         raise BlockError(f"comparator: {len(steps)} offset steps printed, {OFFSET_STEPS} expected")
-    decisions = []
-    for vd, out in steps:
+    # A step within microvolts of the threshold may leave the latch unresolved when it is read; only
+    # the ends must decide cleanly.
+    ends = []
+    for vd, out in steps[:2]:
         out = _number(out, "offset step output")
         if 0.3 * vdd < out < 0.7 * vdd:
             raise BlockError(f"comparator: output {out:.3f} V between the levels at {vd} V")
-        decisions.append(out > vdd / 2)
-    if decisions[0] or not decisions[1]:
+        ends.append(out > vdd / 2)
+    for vd, out in steps:
+        _number(vd, "offset step input")
+        _number(out, "offset step output")
+    if ends[0] or not ends[1]:
         raise BlockError("comparator: the offset search's ends do not bracket the threshold")
     if not 0 < figures["noise_v"] < 5e-3 or figures["noise_gain"] >= 0 or figures["t_int"] <= 0:
         raise BlockError("comparator: the noise point is not the integration phase")

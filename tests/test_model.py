@@ -234,3 +234,9 @@ def test_linearity_known_levels():
         measure.linearity([0.0, 2.0, 1.0, 3.0])
     with pytest.raises(measure.MeasureError):
         measure.linearity([0.0, float("nan"), 1.0])
+
+
+def test_comparator_unresolved_step_near_threshold():
+    # a step 1 uV from the threshold left the latch at 0.70 V when read: the search still stands
+    figures = blocks.comparator_figures((CASES / "model_comp_unresolved.log").read_text(), 1.62)
+    assert figures["offset_v"] == pytest.approx(-0.683e-3, abs=1e-6)
