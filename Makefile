@@ -102,7 +102,7 @@ test: pytest signoff-run
 
 # model sweep: 100 mismatch draws at each corner, outside CI; each corner's log is
 # build/sweep/CORNER.log and its runs and row table are in build/sweep/CORNER/
-SWEEP_CORNERS := tt_1v80_27C ss_1v62_m40C ff_1v98_85C
+SWEEP_CORNERS ?= tt_1v80_27C ss_1v62_m40C ff_1v98_85C
 SWEEP_DRAWS   ?= 100
 SWEEP_JOBS    ?= 2
 

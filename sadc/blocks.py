@@ -2,10 +2,8 @@
 # block runs of the converter for its model
 # ==================================================================================================
 
-# Each run is a deck body from benches/model/ written into $SIGNOFF_DIR behind signoff's header
-# (models, seed, temperature, vdd, vref, vcm) and netlist (the listed cells, the array extracted).
-# Every figure is parsed strictly: a missing, repeated or garbled one raises BlockError, and so does
-# an ngspice run that exits non-zero or prints an error.
+# A figure that is missing, repeated or garbled raises BlockError, as does an ngspice run that
+# exits non-zero or prints an error: ngspice's batch mode exits 0 after most of its own errors.
 
 import math
 import os

@@ -2,31 +2,21 @@
 # behavioural model of the converter from its block figures
 # ==================================================================================================
 
-# One conversion, for each comparison k = 0..9 (d9 first):
-#   v_res,k = v_s - sum_{j<k} D_j*(1 - r_j,k) + v_ripple(t_k) + v_droop(t_k) + v_os + n_k
-#   s_k     = 1 if v_res,k > 0 (TOPP above TOPN)
-#   v_s     = H(vin) - [(Ron(vinp) + Rs)*C_TP*dvinp/dt - (Ron(vinn) + Rs)*C_TN*dvinn/dt] + n_kTC
-# D_j is the differential top-plate step of the pair moved after decision j (pair 8 - j): with
-# s_j = 1 its P plate goes from VCM to VSS and its N plate to VREF, with s_j = 0 the reverse, and
-# each top plate moves by the plates' couplings over its whole capacitance (p included). r_j,k is the
-# share of that step still unsettled at strobe k. n_k ~ N(0, sigma_cmp), n_kTC ~ N(0, kT/C_TP +
-# kT/C_TN). Codes are offset binary, sum of s_k*2^(9-k).
-
 import hashlib
 import math
 
 import numpy as np
 
-BITS = 10
-PAIRS = 9
-LSB_V = 2.4 / 2**BITS
-TCLK = 62.5e-9
-TFRAME = 16 * TCLK
-SOURCE_OHM = 200.0          # the benches' input source, each side
-BOLTZMANN = 1.380649e-23
-RIPPLE_PP = 0.05            # the driver_ripple row's square on VDRV
+BITS          = 10
+PAIRS         = 9
+LSB_V         = 2.4 / 2**BITS
+TCLK          = 62.5e-9
+TFRAME        = 16 * TCLK
+SOURCE_OHM    = 200.0        # the benches' input source, each side
+BOLTZMANN     = 1.380649e-23
+RIPPLE_PP     = 0.05         # the driver_ripple row's square on VDRV
 RIPPLE_PERIOD = 200e-9
-RIPPLE_EDGE = 1e-9
+RIPPLE_EDGE   = 1e-9
 RIPPLE_PHASES = (0.0, 62.5e-9, 125e-9, 187.5e-9)
 
 REQUIRED = ("vref", "vcm", "temp", "array", "ctp_normal", "ctn_normal", "ctp_test", "ctn_test",
@@ -62,6 +52,17 @@ def _scalar(params, name):
         raise ModelError(f"{name} is not one number")
     return float(value)
 
+
+# ---- converter -----------------------------------------------------------------------------------
+# One conversion, for each comparison k = 0..9 (d9 first):
+#   v_res,k = v_s - sum_{j<k} D_j*(1 - r_j,k) + v_ripple(t_k) + v_droop(t_k) + v_os + n_k
+#   s_k     = 1 if v_res,k > 0 (TOPP above TOPN)
+#   v_s     = H(vin) - [(Ron(vinp) + Rs)*C_TP*dvinp/dt - (Ron(vinn) + Rs)*C_TN*dvinn/dt] + n_kTC
+# D_j is the differential top-plate step of the pair moved after decision j (pair 8 - j): with
+# s_j = 1 its P plate goes from VCM to VSS and its N plate to VREF, with s_j = 0 the reverse, and
+# each top plate moves by the plates' couplings over its whole capacitance (p included). r_j,k is the
+# share of that step still unsettled at strobe k. n_k ~ N(0, sigma_cmp), n_kTC ~ N(0, kT/C_TP +
+# kT/C_TN). Codes are offset binary, sum of s_k*2^(9-k).
 
 class Converter:
     """The converter at one corner and one mismatch draw, from its block figures."""

@@ -16,8 +16,8 @@ RCM   vcms vcm 50
 
 * ---- held transfer -------------------------------------------------------------------------------
 * Nine differential inputs from -96 % to +96 % of full scale, one every tpoint. SMP rises 2 ns after
-* each input is set, tracks for 50 ns and falls; the post script reads the hold 10 ns later.
-.param t0=20n tpoint=65n
+* each input is set and tracks for 219 ns, as in a conversion; the hold is read 10 ns after it falls.
+.param t0=20n tpoint=235n
 .param x0={-0.96*1.2} x1={-0.72*1.2} x2={-0.48*1.2} x3={-0.24*1.2} x4=0
 .param x5={0.24*1.2} x6={0.48*1.2} x7={0.72*1.2} x8={0.96*1.2}
 VINP inp_src 0 PWL(0 {vcm+x0/2}
@@ -32,7 +32,7 @@ VINN inn_src 0 PWL(0 {vcm-x0/2}
 + {t0+7*tpoint} {vcm-x6/2} {t0+7*tpoint+1n} {vcm-x7/2} {t0+8*tpoint} {vcm-x7/2} {t0+8*tpoint+1n} {vcm-x8/2})
 RINP inp_src vinp 200
 RINN inn_src vinn 200
-VSMPI smpi 0 PULSE(0 {vddl} {t0+2n} 0.2n 0.2n 50n {tpoint})
+VSMPI smpi 0 PULSE(0 {vddl} {t0+2n} 0.2n 0.2n 219n {tpoint})
 XBS   smpi 0 0 vddl vddl smp sky130_fd_sc_hd__buf_2
 XS vinp vinn topp topn smp avdd vref 0 sadc_sample
 XA topp topn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 sadc_cdac
@@ -84,6 +84,6 @@ wrdata model_leak.txt v(vinl) v(topl) leak
 
 * ---- held transfer -------------------------------------------------------------------------------
 * to t0 + 9*tpoint
-tran 50p 605n 0 1n
+tran 50p 2135n 0 2n
 wrdata model_held.txt v(topp) v(topn) v(inp_src) v(inn_src) v(smp)
 .endc
