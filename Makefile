@@ -122,6 +122,22 @@ sweep: layout
 	    cat $(BUILD)/sweep/$$corner.log; \
 	done; exit $$status
 
+# ---- datasheet curves ----------------------------------------------------------------------------
+# The runs behind the datasheet's plots, outside CI: dc and testmode at the three corners, the model
+# over ten draws a corner (the sndr row's), then doc/plots.py writes doc/img/sadc_*.png from them.
+# signoff sim exits 1 when a row misses (range_low at ff); the plots need the runs, not the verdict,
+# so its status is ignored here and doc/plots.py fails on any missing run or figure.
+PLOT_CORNERS := tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C
+
+.PHONY: plots
+plots: layout logic
+	-cd $(ROOT) && signoff sim -j 3 --out build/plots/dc signoff/sadc.toml dc --corner $(PLOT_CORNERS) --samples 0
+	-cd $(ROOT) && signoff sim -j 3 --out build/plots/testmode signoff/sadc.toml testmode \
+	    --corner $(PLOT_CORNERS) --samples 0
+	-cd $(ROOT) && signoff sim -j 4 --out build/plots/model signoff/sadc.toml model --corner $(PLOT_CORNERS) \
+	    --samples 10
+	cd $(ROOT) && $(PYTHON) doc/plots.py --runs build/plots --out doc/img
+
 # ---- crossings -----------------------------------------------------------------------------------
 # Each block's shortest benches at the crossings of crossings/crossings.toml, outside CI, two
 # simulations at a time: `make crossings` runs every block, `make crossings-block BLOCK=sadc_comp`

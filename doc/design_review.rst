@@ -40,7 +40,14 @@ was simulated on the schematic or on the extracted array.
        waveforms; listed in the design notes, section Sampler
    * - RUN pulse run
      - an Icarus run of rtl/sadc_logic.sv with RUN and TEST high for one cycle while idle, not
-       committed (the logic's self-checking bench is not built yet)
+       committed, made before the logic's self-checking bench
+   * - logic run
+     - ``signoff sim signoff/sadc.toml logic --corner tt_1v80_27C``: the logic's self-checking bench
+       and its reset test on the RTL and the gate netlist
+   * - model runs
+     - ``make plots``: the model bench over the nominal draw and ten mismatch draws a corner, and
+       ``signoff sim -j 3 signoff/sadc.toml model_dc --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C
+       --samples 0``; the fault checked by ``signoff sim`` of the model bench on a patched copy
    * - CI run
      - ``bash .ci/run`` on a clean clone with an empty HOME, 8 cores
 
@@ -112,8 +119,10 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
      - A fault aimed at the model would not fail sndr.
      - medium
      - The planted fault is the sampling switch's PMOS typed 100x narrow.
-     - The fault, with the model.
-     - Not built yet (the model). Listed in signoff/pending.
+     - The fault tests/faults/sampler_pmos_narrow.patch against the sndr row; the model reads the
+       sampler only through its block runs (Ron table, held transfer).
+     - Closed. Model runs on the patched copy at ss_1v62_m40C: sndr 20.2 to 34.9 dB against 56.6
+       to 60.8 dB clean, Ron up to 29.4 kohm against 388 ohm. The CI run catches the fault.
    * - R8
      - The CI time budget did not add up.
      - medium
@@ -151,9 +160,11 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
      - None needed in the logic: RUN is read at the rising edge that ends an idle cycle or a frame's
        last cycle, and a started frame finishes. Written into the README's pin and timing tables,
        with the tracking window counted from that edge.
-     - RUN pulse run; the check in the logic's self-checking bench.
-     - Already handled. RUN pulse run: sampling from the edge that read RUN for 3.5 cycles, then
-       D0, D+ and D- (tags 01, 10, 11). The bench check is not built yet, listed in signoff/pending.
+     - RUN pulse run; the checks of RUN (one pulse while idle, held high, dropped in a frame), of
+       TEST changing in a frame and of reset in a frame in the logic's self-checking bench.
+     - Closed. RUN pulse run: sampling from the edge that read RUN for 3.5 cycles, then D0, D+ and
+       D- (tags 01, 10, 11). Logic run: 0 failures of 29423 checks, the RUN, TEST and reset cases
+       included.
    * - X1
      - The reworked sampler misses -70 dBc of tracking THD at 8 of the 9 crossings it was run at,
        from -58.6 dBc at ss and -40 C to -69.3 dBc at ff with VDDL low (cap high or low moves tt by

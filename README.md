@@ -77,14 +77,16 @@ charge does not follow it (row hold).
 
 ## 4. Results
 
-The figures below are from transistor-level runs of the whole converter, with the logic in
-ngspice's d_cosim. The capacitor array is simulated from its extraction (`parasitics = "c"`) and the
-other analog blocks from their schematics. They come from the extracted runs, `signoff sim -j 3
-signoff/sadc.toml BENCH --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C` of each bench (with
-`--samples 2` for the mismatch rows, and the rows' `--at` settings), and from `signoff run
-signoff/sadc_cdac.toml` for the array alone. The corners are tt_1v80_27C, ss_1v62_m40C (res and cap
-high) and ff_1v98_85C (res and cap low). The mismatch rows use two fixed-seed draws a corner. The
-CI run (`bash .ci/run` on a clean clone, 11 minutes on 8 cores) gave the same figures.
+The figures below come from transistor-level runs of the whole converter, with the logic in
+ngspice's d_cosim, from the model of the converter, and from the logic's own benches and flow. The
+capacitor array is simulated from its extraction (`parasitics = "c"`) and the other analog blocks
+from their schematics. The transistor figures come from `signoff sim -j 3 signoff/sadc.toml BENCH
+--corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C` of each bench (with `--samples 2` for the mismatch
+rows, and the rows' `--at` settings), the model's from `make plots` (ten draws a corner) and the
+model_dc bench, the array's from `signoff run signoff/sadc_cdac.toml`, and the logic's from the
+logic and flow benches. The corners are tt_1v80_27C, ss_1v62_m40C (res and cap high) and
+ff_1v98_85C (res and cap low). The datasheet, [doc/datasheet.md](doc/datasheet.md), gives each
+figure at each corner with its run, and its curves are in doc/img/.
 
 | row | limit | figure (worst over the corners and draws) | status |
 |---|---|---|---|
@@ -98,6 +100,15 @@ CI run (`bash .ci/run` on a clean clone, 11 minutes on 8 cores) gave the same fi
 | test_step, (D+ - D-)/2 at three inputs | 29 to 35 LSB | 31.5 to 32 | met |
 | test_step_mismatch | 29 to 35 LSB | 31.5 to 32 | met |
 | power, AVDD + VDRV + CVDD + VREF + VCM at 1 MS/s, tt | at most 100 uW | 17.8 uW | met |
+| sndr, model, -1 dBFS tone, ten draws a corner | at least 56 dB | 56.60 dB (ss, tone near fs/2); 60.16 ff, 60.63 tt | met |
+| sndr_stretch (stretch) | at least 59 dB | 56.60 dB (ss) | not met |
+| model_agreement, model against transistors on the six DC codes | at most 1 LSB | 0 tt, 1 ss, 1 ff | met |
+| pass_window_low, pass_window_high (reported), model | | 31.5 to 32.5 LSB at every corner | reported |
+| logic_bench, failed checks of the self-checking bench | 0 | 0 of 29423 checks | met |
+| logic_reset, outputs unknown after reset (RTL and gates) | 0 | 0 | met |
+| flow_violations, after routing | 0 | 0 | met |
+| flow_setup, flow_hold, worst slack at slow and fast, 5 % derate | at least 0 | 1.17 ns, 0.155 ns | met |
+| logic_power (reported), routed netlist at 1 MS/s | | 69.3 uW | reported |
 | dc_2msps (stretch), tt | at most 2 LSB | 0.37 LSB | met |
 | cal_step, array alone (stand-in row cal_step_array) | 29 to 35 LSB | 32.005 to 32.025 | met; the locked row is open (signoff/pending) |
 | hold, code move with the input stepped across full scale after sampling | at most 1 LSB | 0 (0.02 LSB below one code) | met |
@@ -107,18 +118,17 @@ CI run (`bash .ci/run` on a clean clone, 11 minutes on 8 cores) gave the same fi
 | top_parasitic (reported), p in units | | 19.0 tt, 16.1 ss, 22.6 ff (3.7, 3.1, 4.4 %) | reported |
 | plate_tau, bottom-plate time constant at VDRV 1.98 V | at most 3 ns | 2.81 ns (ss, k = 16) | met |
 | race_plate, race_inject, wrong-way plate move | at most 1 mV | 0.017 mV, 0.029 mV | met |
-| sndr, model_agreement, sndr_stretch, pass_window_* | | not built (the model) | pending |
-| logic_bench, logic_reset, flow_*, logic_power | | not built (the logic's bench and flow) | pending |
 
 Power at tt by supply (power bench) is AVDD 1.16 uW, VDRV 2.92 uW, CVDD 9.63 uW, VREF 4.01 uW and
-VCM 0.10 uW (it sinks), 17.8 uW in all. The logic's output buffers on VDDL drew 0.65 uW in the bench,
-which is not counted, because the logic's power comes from its routed netlist. The drawn array is
-157.2 x 131.8 um (signoff run signoff/sadc_cdac.toml) and is pictured in doc/img/sadc_cdac.png.
+VCM 0.10 uW (it sinks), 17.8 uW in all. The routed logic adds 69.3 uW on VDDL at 1 MS/s. The drawn
+array is 157.2 x 131.8 um (signoff run signoff/sadc_cdac.toml) and is pictured in
+doc/img/sadc_cdac.png.
 
 Two rows of the project's own configuration are open. The sampler's tracking distortion at ss and
 -40 C, and the code range at ff, each missed after three recorded attempts (doc/design-notes.md).
-doc/design_review.rst holds the design review's findings and the crossings, each with the run that
-shows it. signoff/pending lists every row and part not met or not built.
+The same tracking distortion holds the model's SNDR at ss to 56.6 dB, which meets the sndr row but
+not its 59 dB stretch. doc/design_review.rst holds the design review's findings and the crossings,
+each with the run that shows it. signoff/pending lists every row and figure not met.
 
 ## 5. Use
 
@@ -131,6 +141,9 @@ The make targets are listed below.
     make crossings     # the block benches at the crossings (crossings/crossings.toml), outside CI;
                        # make crossings-block BLOCK=sadc_sample reruns one block
     make layout-png    # doc/img/sadc_cdac.png, with $PYTHON_EXE (the Python with klayout)
+    make flow          # the logic through the stock OpenROAD flow (FLOW_PERIOD_NS=31.25 for 2 MS/s)
+    make plots         # the datasheet's runs and curves (doc/img/sadc_*.png), outside CI
+    make sweep         # the model over 100 mismatch draws at each corner, outside CI
 
 CI runs `bash .ci/run`, which installs what the project uses and calls `make test`.
 
@@ -140,8 +153,9 @@ OPEN means that everything that failed is on the open list, signoff/pending; whi
 no release is cut.
 
 Also needed, as installed on the machine: ngspice 45 with d_cosim and `vlnggen`, Verilator, Yosys, Icarus
-Verilog, Magic, Netgen and KLayout (signoff's DRC, LVS and extraction), the sky130A kit under
-$PDK_ROOT, and python3 with NumPy, pytest and gdstk.
+Verilog, Magic, Netgen and KLayout (signoff's DRC, LVS and extraction), OpenROAD with
+OpenROAD-flow-scripts in $FLOW_HOME (the logic's flow), the sky130A kit under $PDK_ROOT, and python3
+with NumPy, pytest and gdstk. `make plots` also needs matplotlib, which CI does not use.
 
 ## 6. Repository
 
@@ -154,10 +168,17 @@ The repository holds the following folders.
 - benches/: plain ngspice decks (one shared include of sources, `sources.inc`, and the converter,
   `converter.inc`), and the post scripts `post.py` and `post_sampler.py`, which read codes and held
   samples from a run.
-- sadc/measure.py: code assembly, line fit, FFT SNDR and harmonics, and code statistics, with tests
-  in tests/.
+- benches/model/: the block decks of the model's runs; benches/model.py runs the command benches
+  model and model_dc.
+- benches/logic/: the logic's self-checking bench and reset test in Icarus, and run.sh, which the
+  command bench logic calls.
+- sadc/: the model of the converter (model.py), its block runs (blocks.py), and the measurement code
+  (measure.py: code assembly, line fit, FFT SNDR and harmonics, code statistics), with tests in
+  tests/ and their inputs in tests/cases/.
+- flow/: the logic's stock OpenROAD flow (run.sh), its constraints and its power bench.
 - signoff/: the locked limits (copies), the configurations `sadc.toml` (the converter) and
   `sadc_cdac.toml` (the drawn array), and the open items `pending`.
 - crossings/: the configuration of the crossings, run outside CI.
-- doc/: the design notes, the review table and the array's picture.
+- doc/: the datasheet (datasheet.md), the design notes, the review table, and the curves in img/
+  with their generator (plots.py).
 - tests/faults/: planted faults, each a patch that signoff applies to a copy of the project.

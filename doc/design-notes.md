@@ -217,3 +217,34 @@ whether a figure comes from the schematic or the extracted array, and name the r
   over-repairs.
 - **Empty ABC clock.** The flow's clock_period.txt stays empty unless ABC_CLOCK_PERIOD_IN_PS is set;
   flow/config.mk sets it from the clock period.
+
+## Model and its block runs
+
+- **A held transfer on the whole core was too slow.** Thirteen held inputs in the core took 32 CPU-s
+  at ss, because the plate drivers' 260 devices are solved at every step (KLU did not help). Fix: the
+  held transfer runs on the sampler and the extracted array alone, and its error is scaled onto the
+  core's top plate by the ratio of the two plates' capacitance. The bit weights moved to the array
+  alone (0.6 s against 6.5 s).
+- **ngspice's control language.** `alter @v$net[acmag]` reads `$net[acmag]` as a list index, so every
+  AC drive was zero; `if $mode = test` does not compare strings; and `let` vectors are lost when an
+  analysis opens a new plot. Fix: `alter v$net acmag = 1`, sequences written out, and `set`
+  variables to carry values across analyses.
+- **Ccal's current counted twice.** CALx_TOP was joined to TOPx through a 0 V source in series, so
+  the top plate's probe already carried Ccal's current. Fix: read only the top probe, and subtract
+  the Ccal probe for normal mode.
+- **The error filter refused good runs.** The core's operating point at tt and ff prints "Dynamic
+  gmin stepping failed" before true gmin stepping completes. Fix: gmin-stepping messages are
+  ignored; a failed source stepping, a transient operating point and every error line still fail
+  the run.
+- **The comparator's offset search refused two of ten draws at ss.** A step within microvolts of
+  the threshold leaves the latch at 0.70 V when read 6 ns after the strobe. Fix: only the search's
+  two end steps must decide cleanly.
+- **The sampler fault first crashed.** A PMOS of 0.4 um in two fingers has no model in the kit
+  ("could not find a valid modelname"), and a crash is no catch. Fix: one finger of 0.42 um, 95
+  times narrower than the design's.
+- **The held transfer tracked 50 ns.** The faulted sampler did not settle in that time, unlike in the
+  converter's 219 ns. Fix: the block run tracks for 219 ns; the clean sampler's table moved by
+  0.01 mV.
+- **SNDR at ss.** The model gives 56.6 dB at ss_1v62_m40C against 60.2 dB or more elsewhere. Its H3
+  (-61.7 dBc) agrees with the transistor tone run's (-62.3 dBc, sample_tone), so the loss is the
+  sampler's tracking distortion that the sample_tone row records, not a model term.
