@@ -1,0 +1,275 @@
+# sadc datasheet: 10-bit 1 MS/s SAR ADC for a MAPS column, SKY130
+
+## 1. Description
+
+sadc is a 10-bit, 1 MS/s fully differential successive-approximation converter on SKY130 (sky130A)
+for the column periphery of a monolithic active pixel sensor. It samples on the top plates of a
+binary array of cap_mim_m3_1 units and switches the array by merged capacitor switching, so the MSB
+is decided with no switching and every bottom plate starts at VCM. A dynamic latched comparator
+decides each bit, and the SAR and test-mode sequencer is SystemVerilog on sky130_fd_sc_hd. Full
+scale is 2.4 V peak-to-peak differential (one LSB is 2.34 mV), from a 1.2 V reference and a 0.6 V
+common mode. Nothing is trimmed.
+
+A test mode lets a production tester check every column without a precision source. The converter
+samples once and converts three times, while a calibration capacitor (Ccal, 32 units) on each half
+injects 0, then +32 LSB, then -32 LSB. The tester applies any input near mid-scale and checks that
+(D+ - D-)/2 lies in the pass window of section 6.
+
+The converter is shown below.
+
+```
+ VINP ─┬─[sadc_sample]─ TOPP ─┬──────────────┬──[sadc_comp]── CMPP ──► sadc_logic (SystemVerilog)
+ VINN ─┘  LVT TGs, AVDD       │  [sadc_cdac] │   CVDD, clock buffer   │  SMP CMPCLK EN[8:0] B[8:0]
+        drivers        TOPN ──┘  2 x 512 Cu  └── + 2 x 32 Cu Ccal     │  CAL_EN CAL_POS CAL_NEG
+                                 bottom plates                        ▼  DOUT[9:0] VALID TAG[1:0]
+              [sadc_plate_drv] x 9 ◄──── VDRV drivers ◄──── kit buf_2 cells on VDDL
+              [sadc_inject]    x 1 ◄──── Ccal plate switches, test-mode top switches
+        VREF 1.2 V, VCM 0.6 V (each from a 50 ohm source)      VSS: the one ground and substrate
+```
+
+The design has no feedback amplifier and no self-biased block: the comparator is clocked, the
+references come from outside, and every switch driver is a logic gate. No stability or start-up
+figure therefore applies.
+
+## 2. Pins
+
+The converter's pins are listed below. Logic pins swing between VSS and VDDL.
+
+| pin | direction | function |
+|---|---|---|
+| VINP, VINN | in | differential input, 0 to 1.2 V each about VCM; full scale 2.4 V peak-to-peak differential |
+| VREF | in | 1.2 V reference of the plate switches |
+| VCM | in | 0.6 V common mode of the plates and the input |
+| AVDD | supply | sampling switches' gate drivers and the test-mode top switches, 1.62 to 1.98 V |
+| VDRV | supply | bottom-plate drivers, 1.62 to 1.98 V |
+| CVDD | supply | comparator, 1.62 to 1.98 V |
+| VDDL | supply | logic, 1.62 to 1.98 V |
+| VSS | ground | the one ground and substrate, and the array's shield |
+| CLK | in | 16 MHz for 1 MS/s (32 MHz for 2 MS/s) |
+| RST_N | in | synchronous reset, active low; its release passes two flops |
+| RUN | in | read at the rising CLK edge that ends an idle cycle or a frame's last cycle; high there starts a frame at that edge. A started frame always finishes, so one high sample gives one frame and RUN held high gives back-to-back frames |
+| TEST | in | read at the same edge as RUN: high makes that frame a 48-cycle test frame. A change inside a frame takes effect at the next frame |
+| DOUT[9:0] | out | the code, offset binary (1023 at positive full scale); it changes only at the edge that raises VALID and holds until the next |
+| VALID | out | high for cycle 14 of each conversion slot, when DOUT holds a new code |
+| TAG[1:0] | out | the kind of code in DOUT, changing with it: 00 normal, 01 D0, 10 D+, 11 D- |
+
+## 3. Timing
+
+A normal frame is 16 cycles of CLK (1 us at 16 MHz). Cycle k starts at rising edge k, counted from
+the edge that read RUN (edge 0). The input is tracked from edge 0 and held at the falling edge in
+cycle 3. The comparator is strobed while CLK is high in cycles 4 to 13, and each decision is captured
+at the falling edge, which moves one plate pair. The code appears in DOUT at edge 14 with VALID.
+The diagram below shows a normal frame started by RUN high at edge 0. RUN is high again at edge
+16, which starts the next frame.
+
+```
+cycle    -1  0   1   2   3   4   5   ... 12  13  14  15  0
+CLK      ‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__    ‾‾__‾‾__‾‾__‾‾__‾‾__
+RUN      ‾‾‾‾________________________    ____________‾‾‾‾____
+SMP      ____‾‾‾‾‾‾‾‾‾‾‾‾‾‾__________    ________________‾‾‾‾
+CMPCLK   ____________________‾‾__‾‾__    ‾‾__‾‾______________
+EN8      ______________________‾‾‾‾‾‾    ‾‾‾‾‾‾‾‾‾‾__________
+EN0      ____________________________    __‾‾‾‾‾‾‾‾__________
+VALID    ____________________________    ________‾‾‾‾________
+DOUT,TAG ============================    ========X===new=====
+```
+
+A test frame is three slots of 16 cycles. Slot 0 samples with Ccal joined to the top plates and
+converts D0. Slots 1 and 2 do not sample: the Ccal plates move to +D or -D in cycle 0 and the slot
+converts D+ or D-. All plates return to VCM between slots. The diagram below shows one character a
+cycle (^ is one CMPCLK pulse).
+
+```
+slot     0               1               2
+cycle    0123456789012345012345678901234501234567890123450
+SMP      ‾‾‾‾_____________________________________________
+CAL_EN   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾__
+CAL_POS  ________________‾‾‾‾‾‾‾‾‾‾‾‾‾‾___________________
+CAL_NEG  ________________________________‾‾‾‾‾‾‾‾‾‾‾‾‾‾___
+CMPCLK   ____^^^^^^^^^^______^^^^^^^^^^______^^^^^^^^^^___
+VALID    ______________‾_______________‾_______________‾__
+TAG      ==============X01=============X10=============X11
+```
+
+A column controller must present its pixel voltage by edge 0 and hold it until the falling edge in
+cycle 3. The input may change after that edge, because the held charge does not follow it (section
+4, row hold).
+
+## 4. Electrical characteristics
+
+Every figure below names its source: transistors with the extracted array (the capacitor array from
+its layout extraction, every other analog block from its schematic, the logic in ngspice's d_cosim),
+or the model (section 7), whose terms come from block runs on the same netlists. The runs are listed
+below.
+
+| run | command |
+|---|---|
+| extracted runs | `signoff sim -j 3 signoff/sadc.toml BENCH --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C`, with `--samples 0` for the nominal figures and `--samples 2` for the mismatch rows, and each row's `--at` settings |
+| plot runs | `make plots`: dc and testmode as above with `--samples 0`, then the model over ten draws a corner (`signoff sim -j 4 --out build/plots/model signoff/sadc.toml model --corner ... --samples 10`) |
+| agreement run | `signoff sim -j 3 --out build/plots/model_dc signoff/sadc.toml model_dc --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C --samples 0` |
+| sweep | `make sweep` (section 7) |
+
+The corners are tt_1v80_27C, ss_1v62_m40C (resistors and capacitors high) and ff_1v98_85C (low).
+The static and sampling figures are given in the first table.
+
+| parameter | limit | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C | source |
+|---|---|---|---|---|---|
+| six DC codes from their fitted line | at most 2 LSB | 0.37 | 0.48 | 0.48 | extracted, dc (plot runs) |
+| the same, worst of two mismatch draws | at most 2 LSB | 0.48 | 0.59 | 0.48 | extracted, dc (extracted runs) |
+| offset of the fitted line | reported | 0.00 LSB | +0.17 LSB | -0.17 LSB | extracted, dc (plot runs) |
+| gain error against 2.4 V | reported | +6.20 % | +4.79 % | +7.89 % | extracted, dc (plot runs) |
+| code at -90 % and +90 % of full scale | 20 to 1003 | 22, 1001 | 29, 995 | 14, 1008 | extracted, dc (plot runs) |
+| top-plate parasitic p, in units of 512 | reported | 19.0 | 16.1 | 22.6 | extracted, topcap (extracted runs) |
+| code move, input stepped across full scale after sampling | at most 1 LSB | 0 | 0 | 0 | extracted, hold (extracted runs) |
+| tracking THD of a -1 dBFS tone near fs/2, held | at most -70 dBc | -71.8 | -59.0 | -71.5 | extracted, sample_tone (extracted runs) |
+| tracking H3, transistors | | -72.4 dBc | -62.3 dBc | -71.8 dBc | extracted, sample_tone (extracted runs) |
+| H3 of the model's spectrum, from sample_ron's Ron table | | -72.3 dBc | -61.7 dBc | -70.3 dBc | model, nominal draw (plot runs) |
+| bottom-plate time constant at VDRV 1.98 V | at most 3 ns | 2.09 ns | 2.81 ns | 1.65 ns | extracted, plate_settle (extracted runs) |
+| comparator noise, an estimate from .noise | at most 0.6 mV rms | 0.19 | 0.13 | 0.26 | schematic, cmp_noise (extracted runs) |
+| comparator offset over ten draws, untrimmed | reported | -1.6 to +7.6 mV | -2.4 to +6.8 mV | -2.4 to +8.1 mV | model's block run (plot runs) |
+| code move with 50 mV p-p 5 MHz ripple on VDRV | at most 1 LSB | 0 | 0 | 0 | extracted, ripple (extracted runs) |
+| six DC codes at 2 MS/s (32 MHz), fitted line | at most 2 LSB | 0.37 | not run | not run | extracted, dc_2ms (extracted runs) |
+
+The dynamic figures come from the model, with a -1 dBFS coherent tone of 4096 samples at 485 kHz
+(near fs/2) and at 24.7 kHz. Each range covers the nominal draw and the ten mismatch draws of the
+plot runs.
+
+| parameter | limit | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C | source |
+|---|---|---|---|---|---|
+| SNDR, 485 kHz | at least 56 dB (59 stretch) | 60.63 to 60.79 dB | 56.60 to 56.82 dB | 60.16 to 60.47 dB | model (plot runs) |
+| SNDR, 24.7 kHz | at least 56 dB (59 stretch) | 60.97 to 61.13 dB | 60.82 to 60.94 dB | 60.36 to 60.56 dB | model (plot runs) |
+| SFDR, 485 kHz | | 71.6 to 72.5 dB | 61.7 to 62.2 dB | 67.9 to 70.3 dB | model (plot runs) |
+| ENOB, from the lower SNDR (not scaled to full scale) | | 9.78 to 9.81 | 9.11 to 9.15 | 9.70 to 9.75 | model (plot runs) |
+| INL, largest magnitude | | 0.09 LSB | 0.24 LSB | 0.29 LSB | model (plot runs) |
+| DNL, largest magnitude | | 0.08 LSB | 0.07 LSB | 0.08 LSB | model (plot runs) |
+| model against transistors on the six DC codes | at most 1 LSB | 0 | 1 | 1 | model and extracted (agreement run) |
+
+The SNDR at ss_1v62_m40C is set by the sampler's tracking distortion: at 1.62 V and -40 C the
+sampling gate's Ron rises from 27 ohm at VCM to 388 ohm at 0.9 V of input, and the held tone's third and fifth
+harmonics reach -62 dBc. At the other corners the converter is within 1.5 dB of the ideal
+quantiser. The model's spectrum at the worst corner and draw is shown below.
+
+![Model spectrum at ss_1v62_m40C](img/sadc_model_spectrum.png)
+
+The transistor DC codes at the three corners are shown below against the ideal transfer. The
+slope is the gain error, which comes from the top-plate parasitic and the sampler's channel charge.
+
+![DC codes](img/sadc_dc_codes.png)
+
+The model's INL and DNL at the same corner and draw are shown below.
+
+![Model INL and DNL](img/sadc_model_inl_dnl.png)
+
+## 5. Power and figure of merit
+
+Power at tt_1v80_27C and 1 MS/s comes from the power bench of the extracted runs (four frames of
+mixed codes, transistors) and, for the logic, from the routed netlist (section 8). It is listed by
+supply below.
+
+| supply | power |
+|---|---|
+| AVDD (sampling gate drivers, test-mode top switches) | 1.16 uW |
+| VDRV (bottom-plate drivers) | 2.92 uW |
+| CVDD (comparator) | 9.63 uW |
+| VREF | 4.01 uW |
+| VCM | 0.10 uW (it sinks) |
+| analog total, the power row (at most 100 uW) | 17.8 uW |
+| VDDL, the routed logic at 1 MS/s activity | 69.3 uW |
+| converter with its logic | 87.1 uW |
+
+The Walden figure of merit, P/(fs 2^ENOB), with the model's ENOB of 9.81 at tt (nominal draw), is
+19.9 fJ a conversion step for the analog supplies and 97 fJ with the logic. The logic's flops are
+clocked in every cycle, and its clock tree takes 39 % of the logic's power.
+
+## 6. Test mode and the pass window
+
+A test frame is started by TEST high at the edge that reads RUN (section 3). The injected step is a
+ratio of capacitors, Ccal over the unit, and does not depend on the top-plate parasitic, because
+Ccal's charge divides onto the same plate as the bits. The tester computes (D+ - D-)/2 from the three
+codes of one frame and compares it with the pass window below.
+
+| figure | limit | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C | source |
+|---|---|---|---|---|---|
+| (D+ - D-)/2 at three inputs near mid-scale | 29 to 35 LSB | 32 | 31.5 to 32 | 32 | extracted, testmode (plot runs) |
+| the same over two mismatch draws | 29 to 35 LSB | 32 | 31.5 to 32 | 32 | extracted, testmode (extracted runs) |
+| pass window: (D+ - D-)/2 over 64 inputs within +-10 % of full scale, lowest to highest | reported | 31.5 to 32.5 | 31.5 to 32.5 | 31.5 to 32.5 | model, eleven draws a corner (plot runs) |
+
+The window is half a code wide each way of 32 because each of D+ and D- is quantised, and the
+comparator's noise moves a code near its transition. A column whose step lies outside 29 to 35 LSB
+has a broken Ccal, array or switch. The model's step against D0 at ss_1v62_m40C, with the transistor
+steps of the testmode bench, is shown below.
+
+![Test-mode step](img/sadc_testmode.png)
+
+## 7. Model and sweeps
+
+The model (sadc/model.py) converts a record of inputs at one corner and one mismatch draw. Its terms
+come from short block runs that the command benches `model` and `model_dc` make at that corner and
+draw through signoff's header and netlist: the bit and Ccal couplings of the extracted array, the
+top-plate capacitance of the held core, the comparator's offset (a search) and its .noise estimate,
+the sampler's held transfer, Ron table and hold leakage, each plate's time constant and unsettled
+share at its next strobe, and the held differential's response to a VDRV step. Noise is drawn with
+fixed seeds named by corner, draw and purpose. One model run costs about 22 CPU-s.
+
+`make sweep` runs the model over 100 mismatch draws and the nominal draw at each corner (15 minutes
+of wall time and 84 CPU-min with `SWEEP_JOBS=6`). Its results are listed below, and every draw met
+the sndr row. The stretch row of 59 dB was missed by every draw at ss_1v62_m40C.
+
+| figure over 101 draws | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C |
+|---|---|---|---|
+| SNDR at 485 kHz, lowest and median | 60.56, 60.71 dB | 56.41, 56.65 dB | 60.14, 60.38 dB |
+| SNDR at 24.7 kHz, lowest and median | 60.90, 61.06 dB | 60.56, 60.87 dB | 60.33, 60.53 dB |
+| draws under 56 dB, under 59 dB | 0, 0 | 0, 101 | 0, 0 |
+| SFDR at 485 kHz, lowest | 70.7 dB | 61.4 dB | 67.5 dB |
+| ENOB, lowest | 9.77 | 9.08 | 9.70 |
+| pass window, lowest to highest | 31.5 to 32.5 LSB | 31.5 to 32.5 LSB | 31.5 to 32.5 LSB |
+| INL and DNL, largest magnitude | 0.13, 0.10 LSB | 0.28, 0.09 LSB | 0.33, 0.11 LSB |
+
+## 8. Logic
+
+The logic's figures come from the command benches `logic` and `flow` (`signoff sim
+signoff/sadc.toml logic --corner tt_1v80_27C` and the same for flow), and from `flow/run.sh 31.25`
+for the 32 MHz clock. The self-checking bench runs rtl/sadc_logic.sv in Icarus around a model of the
+array and comparator, with an ideal and a mismatched set of weights; benches/logic/README.md lists
+its checks. The flow is the kit's stock OpenROAD flow on sky130hd, repaired at the slow and fast
+corners with a 5 % derate; flow/README.md gives its constraints. The figures are listed below.
+
+| figure | limit | 16 MHz | 32 MHz |
+|---|---|---|---|
+| checks of the self-checking bench | | 29423 | not run |
+| failed checks | 0 | 0 | not run |
+| outputs unknown after reset, RTL and gate netlist | 0 | 0 and 0 | not run |
+| route violations | 0 | 0 | 0 |
+| worst setup slack, slow and fast corners, derated | at least 0 | 1.17 ns | 1.16 ns |
+| worst hold slack, slow and fast corners, derated | at least 0 | 0.155 ns | 0.158 ns |
+| power at the typical corner, from a gate-level VCD | reported | 69.3 uW | 140.5 uW |
+| core area | | 4817 um² | 4817 um² |
+| cells, without taps and fillers | | 293 | 293 |
+
+The flow takes about 90 s of wall time and 110 CPU-s.
+
+## 9. Layout
+
+The capacitor array is drawn by layout/sadc_cdac.py: one common-centroid array of 36 by 34 units
+holding both halves and both Ccal groups inside a ring of dummies, with top-plate straps on met4
+under a met5 shield on VSS. It measures 157.2 by 131.8 um, passes the kit's DRC and matches its
+netlist in LVS (`signoff run signoff/sadc_cdac.toml`). The array is shown below.
+
+![Drawn array](img/sadc_cdac.png)
+
+## 10. What was not run
+
+The following were not run or are not met:
+- The sampler's tracking THD at ss_1v62_m40C (-59.0 dBc against -70) and the code range at
+  ff_1v98_85C (14 and 1008 against 20 and 1003) are not met after three recorded attempts each
+  (doc/design-notes.md). The SNDR stretch row (59 dB) is not met at ss_1v62_m40C for the same reason
+  as the tracking THD.
+- The converter benches were not run at the crossings of supply and temperature; only each block's
+  shortest bench was (`make crossings`, doc/design_review.rst).
+- Only the array is drawn. The sampler, drivers, comparator and injection network are simulated from
+  their schematics with estimated wire loads, and the logic's routed layout was not put through DRC
+  or LVS.
+- ngspice has no periodic noise analysis: the comparator's noise is an estimate from .noise at the
+  integration phase, and the transient runs are noiseless.
+- The 2 MS/s clock was run at typical only on transistors (dc_2ms), and not through the model.
+- Glitch power of the logic is not counted: its power comes from a zero-delay gate-level simulation.
