@@ -145,8 +145,8 @@ plot runs.
 | model against transistors on the six DC codes | at most 1 LSB | 0 | 1 | 1 | model and extracted (agreement run) |
 
 The SNDR at ss_1v62_m40C is set by the sampler's tracking distortion: at 1.62 V and -40 C the
-sampling gate's Ron rises from 27 ohm at VCM to 388 ohm at 0.9 V of input, and the held tone's third and fifth
-harmonics reach -62 dBc. At the other corners the converter is within 1.5 dB of the ideal
+sampling gate's Ron rises from 27 ohm at VCM to 388 ohm at 0.9 V of input, and the held tone's third
+and fifth harmonics reach -62 dBc. At the other corners the converter is within 1.5 dB of the ideal
 quantiser. The model's spectrum at the worst corner and draw is shown below.
 
 ![Model spectrum at ss_1v62_m40C](img/sadc_model_spectrum.png)
