@@ -136,10 +136,9 @@ def testmode(runs, folder, out):
     axes.plot(d0, [(p - m) / 2 for p, m in zip(dplus, dminus)], ".",
               ms=3, label=f"model, {folder.name}")
     for corner in CORNERS:
-        steps = [value for name, value in figures(run_folder(runs, "testmode", corner) / "post.log")
-                 if name == "step_lsb"]
-        d0s = [value for name, value in figures(run_folder(runs, "testmode", corner) / "post.log")
-               if name == "d0"]
+        printed = figures(run_folder(runs, "testmode", corner) / "post.log")
+        steps = [value for name, value in printed if name == "step_lsb"]
+        d0s = [value for name, value in printed if name == "d0"]
         if not steps or len(steps) != len(d0s):
             raise PlotError(f"testmode at {corner}: no step_lsb, or not one a D0")
         axes.plot(d0s, steps, "s", label=f"transistors, {corner}")
