@@ -122,14 +122,16 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
      - The fault tests/faults/sampler_pmos_narrow.patch against the sndr row; the model reads the
        sampler only through its block runs (Ron table, held transfer).
      - Closed. Model runs on the patched copy at ss_1v62_m40C: sndr 20.2 to 34.9 dB against 56.6
-       to 60.8 dB clean, Ron up to 29.4 kohm against 388 ohm. The CI run catches the fault.
+       to 60.8 dB clean, Ron up to 29.4 kohm against 388 ohm. CI run: caught by sndr, 19.9 dB at
+       ss_1v62_m40C (draw 9).
    * - R8
      - The CI time budget did not add up.
      - medium
      - Two mismatch draws a corner; whole-converter runs under 25 CPU-s per simulated us.
      - Cost of the dc and testmode benches at ss on the extracted array; the CI run.
-     - Closed. 18.0 and 18.2 CPU-s a simulated us, under the 25 of the budget. The CI run took
-       11.0 minutes on 8 cores (section 4).
+     - Closed. 18.0 and 18.2 CPU-s a simulated us, under the 25 of the budget. The CI run, with
+       the model, the logic's bench and flow and four faults, took 17.5 minutes on 8 cores
+       (section 4).
    * - R9
      - A 3.2 um unit pitch breaks capm.2b (1.2 um between bottom plates of different nets).
      - high
@@ -505,11 +507,17 @@ an idle machine, by ``/usr/bin/time signoff sim signoff/sadc.toml BENCH --corner
        layout fault)
      - about 16 s
      - 8 s of wall time
-   * - CI run, the power fault and the layout fault included
-     - 72 CPU-min (4317 s user, 33 s system)
-     - 11 min 0 s of wall time on 8 cores
+   * - model bench, one run at ss_1v62_m40C (block runs and the model)
+     - about 22 s
+     - not a transient of the converter
+   * - logic flow (flow bench)
+     - 110 s
+     - 90 s of wall time on 2 threads
+   * - CI run, the four faults included
+     - 107 CPU-min (6296 s user, 129 s system)
+     - 17 min 28 s of wall time on 8 cores
 
 signoff sim skips the kit's .lib load of about 12 s a run that a plain ngspice run of the same deck
 pays. The first cut, with its schematic array, cost 20.8 CPU-s a simulated us (first-cut cost
-runs). On 2 cores the CI run would take about 36 minutes (72 CPU-min over two), which
+runs). On 2 cores the CI run would take about 54 minutes (107 CPU-min over two), which
 was not measured.
