@@ -49,7 +49,7 @@ def table(path, columns):
     if len(rows) < 2:
         raise PlotError(f"{path} holds no rows")
     try:
-        # an empty cell is a figure with no value (the DNL of the first code)
+        # an empty cell is a figure with no value (the DNL of the last code)
         data = [[float(value) if value else float("nan") for value in row[:columns]] for row in rows[1:] if row]
     except ValueError as error:
         raise PlotError(f"{path}: {error}") from None
