@@ -5,10 +5,25 @@
 PDK_ROOT ?= /opt/pdk
 ROOT     := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 BUILD    := $(ROOT)/build
-PYTHON   ?= python3
+# the Python that builds the project's environment; every Python step runs in the environment
+BASE_PYTHON ?= python3
+VENV        := $(BUILD)/venv
+PYTHON      := $(VENV)/bin/python
 
 .PHONY: all
 all: main
+
+# ---- Python environment --------------------------------------------------------------------------
+# build/venv from requirements.txt, remade when that file changes. The signoff configurations name
+# build/venv/bin/python in their post scripts and command benches.
+.PHONY: venv
+venv: $(VENV)/installed
+
+$(VENV)/installed: $(ROOT)/requirements.txt
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r $(ROOT)/requirements.txt
+	touch $@
 
 # ---- logic ---------------------------------------------------------------------------------------
 LOGIC_RTL   := $(ROOT)/rtl/sadc_logic.sv
@@ -66,13 +81,13 @@ logic-clean:
 # The stock OpenROAD flow in build/flow/, with its timing and power; FLOW_PERIOD_NS=31.25 runs the
 # 2 MS/s clock.
 FLOW_PERIOD_NS ?= 62.5
-flow: $(LOGIC_RTL)
+flow: $(LOGIC_RTL) venv
 	cd $(ROOT) && flow/run.sh $(FLOW_PERIOD_NS)
 
 # ---- layout --------------------------------------------------------------------------------------
 # The array's GDS is written before any bench: the converter's rows simulate its extraction.
 .PHONY: layout
-layout:
+layout: venv
 	cd $(ROOT) && $(PYTHON) layout/sadc_cdac.py
 
 main signoff-run: layout
@@ -86,15 +101,15 @@ layout-png: layout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard $(ROOT)/signoff/*.toml))
 
 .PHONY: main test pytest signoff-run
-main: logic
+main: logic venv
 	cd $(ROOT) && signoff sim signoff/sadc.toml dc --corner tt_1v80_27C --samples 0
 
-pytest:
+pytest: venv
 	cd $(ROOT) && $(PYTHON) -m pytest -q tests
 
 # Every configuration runs whole. The open items are printed whatever the verdicts, and a failed
 # run fails the target.
-signoff-run: logic
+signoff-run: logic venv
 	@cd $(ROOT) && status=0; \
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $${config#$(ROOT)/}"; \
@@ -113,7 +128,7 @@ SWEEP_DRAWS   ?= 100
 SWEEP_JOBS    ?= 2
 
 .PHONY: sweep
-sweep: layout
+sweep: layout venv
 	@mkdir -p $(BUILD)/sweep
 	@status=0; for corner in $(SWEEP_CORNERS); do \
 	    echo "== model sweep at $$corner, $(SWEEP_DRAWS) draws"; \
@@ -130,7 +145,7 @@ sweep: layout
 PLOT_CORNERS := tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C
 
 .PHONY: plots
-plots: layout logic
+plots: layout logic venv
 	-cd $(ROOT) && signoff sim -j 3 --out build/plots/dc signoff/sadc.toml dc --corner $(PLOT_CORNERS) --samples 0
 	-cd $(ROOT) && signoff sim -j 3 --out build/plots/testmode signoff/sadc.toml testmode \
 	    --corner $(PLOT_CORNERS) --samples 0
@@ -167,13 +182,13 @@ cross_comma := ,
 cross_list   = $(subst $(cross_space),$(cross_comma),$(strip $(1)))
 
 .PHONY: crossings crossings-block
-crossings: logic
+crossings: logic venv
 	@status=0; for block in $(CROSS_BLOCKS); do \
 	    $(MAKE) --no-print-directory crossings-block BLOCK=$$block || status=1; \
 	done; exit $$status
 
 # the row table is build/crossings/BLOCK/spec/table.md, each run's log under spec/BENCH/CORNER/
-crossings-block: logic
+crossings-block: logic venv
 	@test -n "$(CROSS_BENCHES_$(BLOCK))" \
 	    || { echo "crossings: no block '$(BLOCK)' (one of $(CROSS_BLOCKS))"; exit 1; }
 	@echo "== crossings of $(BLOCK): $(CROSS_BENCHES_$(BLOCK))"

@@ -25,7 +25,7 @@ fail() {
 
 # a metric of the flow's JSON logs; a missing one stops the run
 metric() {
-    python3 -c 'import json, sys; print(json.load(open(sys.argv[1]))[sys.argv[2]])' \
+    build/venv/bin/python -c 'import json, sys; print(json.load(open(sys.argv[1]))[sys.argv[2]])' \
         "$LOGS/$1.json" "$2" || fail "no $2 in $LOGS/$1.json"
 }
 
