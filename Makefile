@@ -140,7 +140,7 @@ sweep: layout venv
 # ---- datasheet curves ----------------------------------------------------------------------------
 # The runs behind the datasheet's plots, outside CI: dc and testmode at the three corners, the model
 # over ten draws a corner (the sndr row's), then doc/plots.py writes doc/img/sadc_*.png from them.
-# signoff sim exits 1 when a row misses (range_low at ff); the plots need the runs, not the verdict,
+# signoff sim exits 1 when any row it runs misses; the plots need the runs, not the verdict,
 # so its status is ignored here and doc/plots.py fails on any missing run or figure.
 PLOT_CORNERS := tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C
 
@@ -152,6 +152,18 @@ plots: layout logic venv
 	-cd $(ROOT) && signoff sim -j 4 --out build/plots/model signoff/sadc.toml model --corner $(PLOT_CORNERS) \
 	    --samples 10
 	cd $(ROOT) && $(PYTHON) doc/plots.py --runs build/plots --out doc/img
+
+# ---- transistor tones ----------------------------------------------------------------------------
+# The whole converter on 64 frames of a -1 dBFS tone near fs/2 and of a slow one, at the three
+# corners, each run beside the model on the same sampled inputs (tone/tone.toml), outside CI: more
+# than 90 minutes of one core a run at reltol 1e-5, six runs side by side. The table is
+# build/tone/spec/table.md and the runs' records are build/tone/spec/tone_*/CORNER/tone_record.csv.
+TONE_JOBS ?= 6
+
+.PHONY: tone
+tone: layout logic venv
+	cd $(ROOT) && signoff sim -j $(TONE_JOBS) --out build/tone tone/tone.toml tone_high tone_low \
+	    --corner $(PLOT_CORNERS) --samples 0
 
 # ---- crossings -----------------------------------------------------------------------------------
 # Each block's shortest benches at the crossings of crossings/crossings.toml, outside CI, two
@@ -167,7 +179,7 @@ CROSS_BLOCKS  := sadc_comp sadc_plate_drv sadc_inject sadc_sample logic_io
 CROSS_BENCHES_sadc_comp      := cmp_decide cmp_noise
 CROSS_BENCHES_sadc_plate_drv := plate_settle race_plate
 CROSS_BENCHES_sadc_inject    := race_inject
-CROSS_BENCHES_sadc_sample    := sample_ron sample_tone
+CROSS_BENCHES_sadc_sample    := sample_ron sample_tone sample_body
 CROSS_BENCHES_logic_io       := logic_demo
 CROSS_CORNERS_sadc_comp      := $(CROSS_CORNERS)
 CROSS_CORNERS_sadc_plate_drv := $(CROSS_CORNERS)

@@ -7,15 +7,17 @@
 * ---- input ---------------------------------------------------------------------------------------
 * Frames 0 and 2 convert -90 % and +90 % of full scale with the source held. Frames 1 and 3 sample the
 * same inputs, then the source steps across full scale tstep after the sampling clock edge and stays
-* there through the conversion.
-.param vstep={0.90*1.2/2} tstep=2n
+* there through the conversion. The step starts 4 ns after the clock edge: the NMOS gates fall about
+* 1 ns after the PMOS gates, and the switch is open some 3.2 ns after the edge at ss_1v62_m40C.
+.param vstep={0.90*1.2/2} tstep=4n
 .param tup={t0 + tframe + 3.5*tclk + tstep} tdown={t0 + 3*tframe + 3.5*tclk + tstep}
 VINP INP_SRC 0 PWL(0 {vcm-vstep} {tup} {vcm-vstep} {tup+1n} {vcm+vstep} {tdown} {vcm+vstep} {tdown+1n} {vcm-vstep})
 VINN INN_SRC 0 PWL(0 {vcm+vstep} {tup} {vcm+vstep} {tup+1n} {vcm-vstep} {tdown} {vcm-vstep} {tdown+1n} {vcm+vstep})
 
 * ---- analysis ------------------------------------------------------------------------------------
 .save v(valid) v(tag1) v(tag0) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2)
-+ v(dout1) v(dout0) v(smp) v(inp_src) v(xcore.topp) v(xcore.topn) v(xcore.xsmp.gn) v(xcore.xsmp.gp)
++ v(dout1) v(dout0) v(smp) v(inp_src) v(xcore.topp) v(xcore.topn) v(xcore.xsmp.gnp) v(xcore.xsmp.gnn)
++ v(xcore.xsmp.gp)
 .tran 0.5n {t0+4*tframe+tclk} 0 2n
 
 .control
@@ -26,7 +28,7 @@ set numdgt=12
 run
 
 * sampling gates at the simulator's own points, to time the step against the switch opening
-wrdata hold_gates.txt v(smp) v(inp_src) v(xcore.xsmp.gn) v(xcore.xsmp.gp)
+wrdata hold_gates.txt v(smp) v(inp_src) v(xcore.xsmp.gnp) v(xcore.xsmp.gnn) v(xcore.xsmp.gp)
 
 * codes on a regular grid
 linearize v(valid) v(tag1) v(tag0) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xcore.topp) v(xcore.topn)

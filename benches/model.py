@@ -92,6 +92,11 @@ def model_bench(env, params):
 
 
 # ---- model_dc bench ------------------------------------------------------------------------------
+# The whole-converter transients that the model is compared with run at a tenfold tighter relative
+# tolerance than sources.inc: at reltol 1e-4 the comparator decided against the top plates' residue
+# for residues up to 0.65 mV at ss_1v62_m40C, which is a code off near a transition (benches/tone.sp).
+TOLERANCE = ".option reltol=1e-5"
+
 
 def inline(path, root):
     """A bench file's text with its includes resolved: bench includes inlined, cells by absolute
@@ -120,7 +125,8 @@ def dc_bench(env, params):
         f".include {env['header']}",
         f".include {env['netlist']}",
         f".include {env['kit_cells']}",
-        inline(ROOT / "benches" / "dc.sp", ROOT)]) + "\n")
+        inline(ROOT / "benches" / "dc.sp", ROOT),
+        TOLERANCE]) + "\n")
     blocks.run_deck(deck)
 
     found = post.frames(folder / "dc_wave.txt", env["vdd"], ("v(vin_diff)",))
@@ -139,16 +145,97 @@ def dc_bench(env, params):
     return params
 
 
+# ---- tone bench ----------------------------------------------------------------------------------
+# The whole converter on a coherent tone, then the model on the same record: the input at each fall
+# of SMP, its slope, and the input waveform for the hold leakage, with noise and ripple off.
+
+SLOPE_SPAN = 1e-9           # each side of a sampling instant, for the input's slope
+
+
+def falling_edges(wave, name, level):
+    """Times at which a waveform falls through `level`, interpolated between its time points."""
+    if name not in wave:
+        raise blocks.BlockError(f"the record lacks {name}")
+    time, v = wave["time"], wave[name]
+    index = np.flatnonzero((v[:-1] > level) & (v[1:] <= level))
+    share = (v[index] - level) / (v[index] - v[index + 1])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def tone_bench(env, params, cycles, samples):
+    folder = env["dir"]
+    deck = folder / "model_tone_transient.sp"
+    deck.write_text("\n".join([
+        f"* whole-converter tone of {cycles} cycles in {samples} frames, {env['corner']}, draw {env['seed']}",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {env['kit_cells']}",
+        inline(ROOT / "benches" / "tone.sp", ROOT),
+        f".param samples={samples} cycles={cycles}"]) + "\n")
+    blocks.run_deck(deck)
+
+    # ---- transistors -----------------------------------------------------------------------------
+    path = folder / "tone_wave.txt"
+    found = post.frames(path, env["vdd"])
+    if len(found) != samples or any(tag != 0 for _, tag, _ in found):
+        raise blocks.BlockError(f"{samples} normal frames expected, found {len(found)} with tags "
+                                f"{sorted({tag for _, tag, _ in found})}")
+    codes = np.array([code for code, _, _ in found])
+    wave = post.read_wave(path)
+    time = wave["time"]
+    falls = falling_edges(post.read_wave(folder / "tone_smp.txt"), "v(smp)", env["vdd"] / 2)
+    if falls.size != samples:
+        raise blocks.BlockError(f"{falls.size} sampling edges in the record, {samples} frames")
+
+    def source(t):
+        return np.interp(t, time, wave["v(inp_src)"]), np.interp(t, time, wave["v(inn_src)"])
+
+    vinp, vinn = source(falls)
+    (p_late, n_late), (p_early, n_early) = source(falls + SLOPE_SPAN), source(falls - SLOPE_SPAN)
+    slope_p, slope_n = (p_late - p_early) / (2 * SLOPE_SPAN), (n_late - n_early) / (2 * SLOPE_SPAN)
+
+    # ---- model on the same record ----------------------------------------------------------------
+    converter = sadc_model.Converter(params, noise=False, ripple=False)
+    predicted = converter.convert(vinp, vinn, slope_p, slope_n, source=source, t0=falls)
+
+    for name, record in (("", codes), ("model_", predicted)):
+        figures = measure.distortion(record, cycles, harmonics=range(2, 6))
+        print(f"{name}sndr_db = {measure.sndr_db(record, signal_bin=cycles):.2f}")
+        print(f"{name}sfdr_db = {measure.sfdr_db(record, cycles):.2f}")
+        for harmonic in ("h2_dbc", "h3_dbc", "h5_dbc"):
+            print(f"{name}{harmonic} = {figures[harmonic]:.2f}")
+    gap = measure.sndr_db(predicted, signal_bin=cycles) - measure.sndr_db(codes, signal_bin=cycles)
+    print(f"sndr_gap_db = {abs(gap):.2f}")
+    print(f"codes_apart = {int(np.count_nonzero(predicted != codes))}")
+    print(f"code_err_max_lsb = {int(np.max(np.abs(predicted - codes)))}")
+
+    with open(folder / "tone_record.csv", "w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(["t_sample_s", "vinp_v", "vinn_v", "code", "code_model"])
+        for row in zip(falls, vinp, vinn, codes, predicted):
+            writer.writerow([f"{row[0]:.12g}", f"{row[1]:.7f}", f"{row[2]:.7f}", row[3], row[4]])
+    params["tone_codes_transistors"] = codes.tolist()
+    params["tone_codes_model"] = predicted.tolist()
+    return params
+
+
 # ---- entry ---------------------------------------------------------------------------------------
 
 def main():
-    bench = sys.argv[1] if len(sys.argv) == 2 else ""
-    if bench not in ("model", "dc"):
-        sys.exit("usage: model.py model|dc")
+    bench = sys.argv[1] if len(sys.argv) > 1 else ""
+    numbers = sys.argv[2:]
+    if not (bench in ("model", "dc") and not numbers
+            or bench == "tone" and len(numbers) == 2 and all(n.isdigit() for n in numbers)):
+        sys.exit("usage: model.py model|dc|tone CYCLES SAMPLES")
     try:
         env = blocks.environment()
         params = blocks.measure(env)
-        params = model_bench(env, params) if bench == "model" else dc_bench(env, params)
+        if bench == "model":
+            params = model_bench(env, params)
+        elif bench == "dc":
+            params = dc_bench(env, params)
+        else:
+            params = tone_bench(env, params, int(numbers[0]), int(numbers[1]))
     except (blocks.BlockError, sadc_model.ModelError, measure.MeasureError) as error:
         sys.exit(f"model: {error}")
     (env["dir"] / "model_params.json").write_text(json.dumps(params, indent=1))

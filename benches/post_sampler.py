@@ -59,9 +59,10 @@ def sample_tone(folder):
 
 # ---- hold ----------------------------------------------------------------------------------------
 
-def switch_off_time(time, gn, gp, after, avdd):
-    """First time after `after` at which the NMOS gate is low and the PMOS gate high."""
-    off = (time > after) & (gn < SWITCH_OFF_SHARE * avdd) & (gp > (1 - SWITCH_OFF_SHARE) * avdd)
+def switch_off_time(time, gates_n, gp, after, avdd):
+    """First time after `after` at which both NMOS gates are low and the PMOS gate high."""
+    low = np.all([gate < SWITCH_OFF_SHARE * avdd for gate in gates_n], axis=0)
+    off = (time > after) & low & (gp > (1 - SWITCH_OFF_SHARE) * avdd)
     if not np.any(off):
         raise measure.MeasureError(f"the sampling switch never opened after {after:g} s")
     return float(time[np.argmax(off)])
@@ -80,7 +81,7 @@ def hold(folder, vdd):
     # The input must start to move only once the switch is open.
     path = folder / "hold_gates.txt"
     wave = post.read_wave(path)
-    names = ("v(smp)", "v(inp_src)", "v(xcore.xsmp.gn)", "v(xcore.xsmp.gp)")
+    names = ("v(smp)", "v(inp_src)", "v(xcore.xsmp.gnp)", "v(xcore.xsmp.gnn)", "v(xcore.xsmp.gp)")
     missing = [name for name in names if name not in wave]
     if missing:
         raise measure.MeasureError(f"{path.name} lacks {', '.join(missing)}")
@@ -91,7 +92,8 @@ def hold(folder, vdd):
         raise measure.MeasureError(f"four sampling edges expected, found {len(edges)}")
     margins = []
     for frame in (1, 3):
-        opened = switch_off_time(time, wave["v(xcore.xsmp.gn)"], wave["v(xcore.xsmp.gp)"], edges[frame], avdd)
+        gates_n = (wave["v(xcore.xsmp.gnp)"], wave["v(xcore.xsmp.gnn)"])
+        opened = switch_off_time(time, gates_n, wave["v(xcore.xsmp.gp)"], edges[frame], avdd)
         held = np.interp(edges[frame], time, source)
         moved = (time > edges[frame]) & (np.abs(source - held) > STEP_START_V)
         if not np.any(moved):

@@ -13,10 +13,11 @@
 .option reltol=1e-5 abstol=1e-13 vntol=1e-7
 
 * ---- supplies and SMP ----------------------------------------------------------------------------
-* SMP starts high, then falls every tframe after ttrack of tracking (the converter's timing)
+* SMP tracks for ttrack and falls every tframe (the converter's timing). It starts low, as after a
+* reset, so that the bootstrap capacitors hold their charge before the first frame.
 VAV   avdd 0 {avdd}
 VDL   vddl 0 {vddl}
-VSMPI smpi 0 PULSE({vddl} 0 {ttrack} 0.2n 0.2n {tframe-ttrack-0.2n} {tframe})
+VSMPI smpi 0 PULSE(0 {vddl} {tframe-ttrack} 0.2n 0.2n {ttrack-0.2n} {tframe})
 XBS   smpi 0 0 vddl vddl smp sky130_fd_sc_hd__buf_2
 
 * ---- tone ----------------------------------------------------------------------------------------
@@ -38,7 +39,7 @@ XA topp topn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm
 * ---- analysis ------------------------------------------------------------------------------------
 * The post script reads the held differential 10 ns after each falling edge of SMP.
 .save v(smp) v(topp) v(topn)
-.tran 1n {(samples - 1)*tframe + ttrack + 20n} 0 2n
+.tran 1n {samples*tframe + 20n} 0 2n
 
 .control
 set num_threads=1

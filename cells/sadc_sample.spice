@@ -1,11 +1,11 @@
 * ==== sadc_sample.spice ===========================================================================
-* top-plate sampling switches and their gate drivers
+* top-plate sampling switches, bootstrapped NMOS gates, drivers
 * ==================================================================================================
 
 * Junction areas of nf fingers of W/nf, drain on the inner stripes: drain floor((nf+1)/2) stripes,
-* source floor((nf+2)/2), each 0.29 um long.
+* source floor((nf+2)/2), each 0.29 um long. One finger: as = ad = 0.29*W, ps = pd = 2*(W + 0.29).
 
-* ---- gate-driver inverters -----------------------------------------------------------------------
+* ---- logic on AVDD -------------------------------------------------------------------------------
 * one finger, regular devices
 .subckt sadc_smp_inv A Y VP VN params: wn=0.42 wp=0.84
 XN Y A VN VN sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)} nf=1
@@ -27,14 +27,94 @@ XP Y A VP VP sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={nf} ad={floor((nf+1)/2)*w
 + pd={2*floor((nf+1)/2)*(wp/nf+0.29)} ps={2*floor((nf+2)/2)*(wp/nf+0.29)}
 .ends sadc_smp_invf
 
+* delay: a current-starved inverter. Minimum switching devices, so that the input edge couples
+* little onto Y; a long device a side, gated by the rail, sets the current; a MOS capacitor loads Y.
+* Long switching devices kicked their output 0.1 to 0.2 V past the rails.
+.subckt sadc_smp_invs A Y VP VN params: length=0.5
+XN  Y A n VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XNL n VP VN VN sky130_fd_pr__nfet_01v8 w=0.42 l={length} as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XP  Y A p VP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
+XPL p VN VP VP sky130_fd_pr__pfet_01v8 w=0.84 l={length} as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
+XC  VN Y VN VN sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+.ends sadc_smp_invs
+
+* 2-input NOR, series PMOS
+.subckt sadc_smp_nor2 A B Y VP VN params: wn=0.42 wp=1.68
+XN1 Y A VN VN sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)} nf=1
+XN2 Y B VN VN sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)} nf=1
+XP1 m A VP VP sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)} nf=1
+XP2 Y B m VP sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)} nf=1
+.ends sadc_smp_nor2
+
+* 2-input NOR whose input A comes at VDDL levels (high-Vt PMOS, as in sadc_smp_invin)
+.subckt sadc_smp_nor2in A B Y VP VN params: wn=0.42 wp=1.68
+XN1 Y A VN VN sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)} nf=1
+XN2 Y B VN VN sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)} nf=1
+XP1 m A VP VP sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)} nf=1
+XP2 Y B m VP sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)} nf=1
+.ends sadc_smp_nor2in
+
+* slow fall, fast rise: a long NMOS, gated by the rail, starves the pull-down of a gate-oxide load;
+* the PMOS charges it at once. With the long NMOS switched by A, its gate charge kicked Y 0.24 V below
+* VSS at A's fall.
+.subckt sadc_smp_slowfall A Y VP VN params: nlength=1
+XN  Y A n VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XNL n VP VN VN sky130_fd_pr__nfet_01v8 w=0.42 l={nlength} as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XP  Y A VP VP sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+XC  VN Y VN VN sky130_fd_pr__nfet_01v8 w=8 l=3 as=2.32 ad=2.32 ps=16.58 pd=16.58 nf=1
+.ends sadc_smp_slowfall
+
+* ---- bootstrapped NMOS gate ----------------------------------------------------------------------
+* In hold the capacitor charges to AVDD between CT and CB. While tracking CB follows VIN and G
+* follows CT, so G - VIN stays near 0.85 AVDD. TRK is high while tracking, OFF from a little after
+* the PMOS gates rise, HB a gate after LIFT falls. LIFT/LIFTB join CB to VIN while tracking, never together
+* with HB. The PMOS wells sit on CT, the highest node of the cell.
+.subckt sadc_smp_boot VIN G TRK LIFT LIFTB OFF HB AVDD VSS
+* 25 x 25 um MIM, 1.27 pF: eight times the gate load
+XC     CT CB sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* charge in hold
+* 4 um: refills CT at the sampling edge before its junction to AVDD opens
+XCHG   CT G AVDD CT sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
+XHOLD  CB HB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+
+* CB to VIN while tracking
+XLIFTN CB LIFT VIN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+XLIFTP CB LIFTB VIN AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
+
+* G to CT while tracking
+* 0.7 um: wide enough that G follows CT up when LIFT lifts CB (at 0.42 um, ff_1v62_85C, G lagged, XXCT
+* lifted X to CT, XTOG shut and the tone's THD was -46 dBc), narrow enough that little of CT leaks
+* out through it while G is pulled down at the sampling edge (2 um: -68.8 dBc at ff_1v98_85C)
+XTOG   G X CT CT sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 as=0.203 ad=0.203 ps=1.98 pd=1.98 nf=1
+
+* X, the gate of XTOG: to CB from TRK, held there by G, back to CT once G falls
+* XKICK lifts X by about 1 V on OFF's edge, so XTOG is off before G starts down. Without it G
+* drew CT down with it and CB fell 0.3 V below VSS.
+* XXCAS, gate on AVDD, takes the drain of XXTRK: X reaches VIN + 1 V at OFF's edge, which put 2.17 V
+* from drain to gate across XXTRK alone
+XXCAS  X AVDD NX VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
+XXTRK  NX TRK CB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
+* XXG is weak on purpose: it must not fight XKICK at the sampling edge (1 um: -65.8 dBc at ss)
+XXG    X G CB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XXCT   X G CT CT sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+* 2 x 2 um MIM, 9 fF: a larger kick lifted X above CT
+XKICK  X OFF sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* turn-off, cascoded: G starts from up to VIN + AVDD
+XCAS   G AVDD Y VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58 nf=1
+XOFF   Y OFF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
+.ends sadc_smp_boot
+
 * ---- transmission gate ---------------------------------------------------------------------------
 * The PMOS well sits on VREF, which the input never passes, so that less body effect lets the PMOS
-* conduct from a lower input. With the well on AVDD the held tone's THD at tt was -67.6 dBc, not -71.7.
-.subckt sadc_smp_tg VIN TOP GN GP VREF VSS params: wn=75 nfn=4 wp=40 nfp=2
+* conduct from a lower input.
+.subckt sadc_smp_tg VIN TOP G GP VREF VSS params: wn=75 nfn=4 wp=10 nfp=2
 * 75/0.18 LVT in 4 fingers: off at ff_1v98_85C with 1.08 V across, 0.017 nA/um against 0.16 at l=0.15
-XN TOP GN VIN VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.18 nf={nfn} ad={floor((nfn+1)/2)*wn/nfn*0.29} as={floor((nfn+2)/2)*wn/nfn*0.29}
+XN TOP G VIN VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.18 nf={nfn} ad={floor((nfn+1)/2)*wn/nfn*0.29} as={floor((nfn+2)/2)*wn/nfn*0.29}
 + pd={2*floor((nfn+1)/2)*(wn/nfn+0.29)} ps={2*floor((nfn+2)/2)*(wn/nfn+0.29)}
-* 40/0.35 LVT in 2 fingers: wider raises the injection kink at ff, narrower the Ron hump at ss
+* 10/0.35 LVT in 2 fingers: the bootstrapped NMOS carries the range. A wider PMOS releases more
+* kinked channel charge as it turns off, which the NMOS has only about 0.5 ns to take back.
 XP TOP GP VIN VREF sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 nf={nfp} ad={floor((nfp+1)/2)*wp/nfp*0.29} as={floor((nfp+2)/2)*wp/nfp*0.29}
 + pd={2*floor((nfp+1)/2)*(wp/nfp+0.29)} ps={2*floor((nfp+2)/2)*(wp/nfp+0.29)}
 .ends sadc_smp_tg
@@ -47,15 +127,29 @@ XP TOP GP VIN VREF sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 nf={nfp} ad={floor(
 XI1 SMP s1 AVDD VSS sadc_smp_invin wn=2 wp=4
 XI2 s1 s2 AVDD VSS sadc_smp_inv wn=2 wp=4
 
-* gate drivers
-* The NMOS gates fall one stage before the PMOS gates rise. Keep this order: with simultaneous ideal
-* edges the held tone's THD was -55 dBc at ff and -64 dBc at tt, against -71 and -72 dBc here.
-* 0.3 pF of NMOS gates: 8 um pull-down for a 0.1 ns edge
-XGN s1 gn AVDD VSS sadc_smp_invf wn=8 wp=16 nf=2
+* PMOS gate driver
 * 0.3 pF of PMOS gates: 16 um pull-up for a 0.1 ns edge
 XGP s2 gp AVDD VSS sadc_smp_invf wn=8 wp=16 nf=2
 
-* switches, sharing the gate nodes so that both sides open together
-XTP VINP TOPP gn gp VREF VSS sadc_smp_tg
-XTN VINN TOPN gn gp VREF VSS sadc_smp_tg
+* bootstrap timing
+* The PMOS gates rise first and the NMOS gates fall 0.7 to 1.1 ns later, so that the NMOS takes back
+* the PMOS's channel charge before it samples: OFF is SMP's fall delayed by XD1, whose starving length
+* sample_tone at ff set (-70.1 dBc at 0.2 um, -70.7 at 0.5, -71.3 at 0.8, -71.8 at 1.2). LIFT falls
+* with OFF and HB rises a gate later; the cross-coupled NORs keep LIFT and HB apart, and HB grounds CB
+* while G falls, so that CT does not stay at VIN + AVDD over G at 0 V. When tracking starts OFF lets
+* go with SMP, and the starved XL1 holds HB, and so LIFT, back by about 25 ns, while G charges from CT.
+XD1 s2 dl1 AVDD VSS sadc_smp_invs length=1.2
+XD2 dl1 dl2 AVDD VSS sadc_smp_inv wn=1 wp=2
+XOF SMP dl2 off AVDD VSS sadc_smp_nor2in wn=4 wp=8
+XL1 s2 lb AVDD VSS sadc_smp_slowfall nlength=10
+XL2 lb lbb AVDD VSS sadc_smp_inv
+XL3 lbb lift hb AVDD VSS sadc_smp_nor2 wn=1 wp=4
+XL4 off hb lift AVDD VSS sadc_smp_nor2 wn=1 wp=4
+XL5 lift liftb AVDD VSS sadc_smp_inv wn=1 wp=2
+
+* switches, one bootstrap a side
+XBP VINP gnp s2 lift liftb off hb AVDD VSS sadc_smp_boot
+XBN VINN gnn s2 lift liftb off hb AVDD VSS sadc_smp_boot
+XTP VINP TOPP gnp gp VREF VSS sadc_smp_tg
+XTN VINN TOPN gnn gp VREF VSS sadc_smp_tg
 .ends sadc_sample

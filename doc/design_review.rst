@@ -6,7 +6,9 @@ sadc design review table
 =======
 
 The design review of the plan reported faults R1 to R10, the review of the first cut added R11, and
-a second review of the plan added the case of the RUN pin. Each is listed in section 2 with the
+a second review of the plan added the case of the RUN pin. The review of the built specification
+reported R12 and R13, and the review of the plan's second phase R14 to R18. The crossing runs added
+X1 and X2, and the hold runs of the bootstrapped sampler X3. Each is listed in section 2 with the
 test or run that covers it. The figures come from the runs below, and each figure says whether it
 was simulated on the schematic or on the extracted array.
 
@@ -48,6 +50,22 @@ was simulated on the schematic or on the extracted array.
      - ``make plots``: the model bench over the nominal draw and ten mismatch draws a corner, and
        ``signoff sim -j 3 signoff/sadc.toml model_dc --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C
        --samples 0``; the fault checked by ``signoff sim`` of the model bench on a patched copy
+   * - sign-off run
+     - ``signoff run signoff/sadc.toml`` on the working tree with the bootstrapped sampler, before
+       the CI run, every row at its corners and draws and the faults
+   * - sampler runs
+     - ``signoff sim signoff/sadc.toml sample_tone sample_body sample_stress hold --corner
+       tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C --samples 0``, and scratch copies of sample_tone,
+       sample_body and sample_stress on candidate cells; listed in the design notes, section
+       Sampler: a bootstrapped NMOS
+   * - tone runs
+     - ``make tone``: tone/tone.toml, the whole converter on 64 frames of a -1 dBFS tone at 31/64 and
+       3/64 of fs at the three corners, each beside the model on the same sampled inputs
+   * - sweep
+     - ``make sweep SWEEP_CORNERS=ss_1v62_m40C``: the model over the nominal and 100 mismatch draws
+   * - set-up run
+     - ``make``, then ``make test``, on a clean clone with an empty HOME and a Python with no
+       packages (``BASE_PYTHON``)
    * - CI run
      - ``bash .ci/run`` on a clean clone with an empty HOME, 8 cores
 
@@ -80,12 +98,13 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
      - The sampler's Ron hump does not cancel between the halves: C*dRon*dv/dt distorts a tone
        near fs/2 (H3 -64 dBc at ss in a whole-converter tone run).
      - high
-     - Sampler reworked in three recorded attempts (NMOS 75/0.18 um, PMOS 40/0.35 um with its well
-       on VREF). At 1.62 V and -40 C only the PMOS conducts near 0.9 V, and a PMOS wide enough to
-       flatten the hump injects as much distortion as it removes.
-     - sample_tone row (THD at most -70 dBc at every corner); sample_ron.
-     - Open at ss. Extracted runs: THD -71.8 dBc tt, -59.0 dBc ss, -71.5 dBc ff (H3 -72.4, -62.3,
-       -71.8). Listed in signoff/pending with its best figure.
+     - The plain gate's three recorded attempts left -59.0 dBc at ss. Then, in three attempts of
+       their own (design notes, section Sampler: a bootstrapped NMOS), the NMOS's gate is
+       bootstrapped to a constant Vgs while tracking, beside a 10/0.35 um PMOS with its well on
+       VREF, so Ron no longer follows the input.
+     - sample_tone row (THD at most -70 dBc at every corner); sample_ron; the sampler's crossings.
+     - Closed. Sign-off run: THD -87.4 dBc tt, -73.4 dBc ss, -71.8 dBc ff. Sampler crossing runs:
+       -71.8 dBc at worst (sf_1v62_m40C).
    * - R3
      - cmp_noise had no valid operating point.
      - medium
@@ -118,12 +137,12 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
    * - R7
      - A fault aimed at the model would not fail sndr.
      - medium
-     - The planted fault is the sampling switch's PMOS typed 100x narrow.
-     - The fault tests/faults/sampler_pmos_narrow.patch against the sndr row; the model reads the
+     - The planted fault is the sampling NMOS typed one finger of 0.75 um instead of four of
+       18.75 um (with the bootstrapped gate the NMOS carries the input; the PMOS is 10 um).
+     - The fault tests/faults/sampler_nmos_narrow.patch against the sndr row; the model reads the
        sampler only through its block runs (Ron table, held transfer).
-     - Closed. Model runs on the patched copy at ss_1v62_m40C: sndr 20.2 to 34.9 dB against 56.6
-       to 60.8 dB clean, Ron up to 29.4 kohm against 388 ohm. CI run: caught by sndr, 19.9 dB at
-       ss_1v62_m40C (draw 9).
+     - Closed. Sign-off run: caught by sndr, 50.85 dB at ss_1v62_m40C (draw 4), 10 of 60 values
+       under 56 dB, against 60.20 dB at worst clean. CI run: @CI_FAULT@.
    * - R8
      - The CI time budget did not add up.
      - medium
@@ -145,16 +164,72 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
        The parasitic p is within 5 %, but the sampler's channel charge adds about 3.3 % of gain at
        ff, which p alone does not count.
      - topcap (p in units), rows range_low, range_high, their mismatch rows and tone_unclipped.
-     - p met: 19.0 units tt, 16.1 ss, 22.6 ff (3.7, 3.1, 4.4 %) in the extracted runs. Codes of the
-       -90 % and +90 % inputs: 22 and 1001 tt, 29 and 995 ss, 14 and 1008 ff: open at ff, listed in
-       signoff/pending. tone_unclipped met, 0.962 at most.
+     - Closed. Sign-off run: p 18.1 units tt, 15.3 ss, 21.6 ff (3.5, 3.0, 4.2 %); gain error
+       +3.62, +3.14, +4.38 %, so the sampler's injection is now +0.1 to +0.2 %; codes of the -90 %
+       and +90 % inputs 34 and 989 tt, 36 and 986 ss, 30 and 992 ff, 31 and 995 at worst over the
+       draws. tone_unclipped 0.931 at most.
    * - R11
      - The off LVT NMOS leaks the held charge at ff_1v98_85C when the input moves after sampling.
      - high
      - NMOS length 0.18 um (leak 0.017 against 0.16 nA/um); injection switches 2 um wide.
      - hold row (code move at most 1 LSB); hold_fine reports the move below one code.
-     - Closed. Extracted runs: code move 0 at every corner, fine move 0.02 LSB at most; the
-       residue moved 0.02 mV at ff against 1.96 mV before the fix.
+     - Closed. Extracted runs with the plain gate: code move 0 at every corner, the residue moved
+       0.02 mV at ff against 1.96 mV before the fix. Sign-off run with the bootstrapped NMOS: code
+       move 0 tt, 1 ss, 1 ff (met), most of it the previous frame's memory (X3), not the step.
+   * - R12
+     - The model misses a static error that the whole converter shows, and the main figure at ss is
+       below 56 dB on transistors (55.83 dB near fs/2, 58.84 dB at a slow tone, against the model's
+       56.60 and 60.82 dB).
+     - high
+     - The sampler's bootstrapped NMOS for the fast part (R2). The static part was mostly the
+       converter benches' transient tolerance, under which the comparator decided against residues
+       of up to 0.6 mV at ss; the tone bench and model_dc run at ``reltol=1e-5``. The model gained
+       the top plates' coupling, the whole core's held gain and lag, and the top plates' nonlinear
+       charge, each from a block run on the whole core at the corner (design notes, section Model).
+     - tone runs: ``make tone``, each bench against the model on the same sampled inputs; then the
+       sndr row and the sweep.
+     - @TONE_STATUS@
+   * - R13
+     - The README's first command stops on a fresh machine (no module gdstk).
+     - medium
+     - build/venv from requirements.txt with pinned versions; every Python step of make, of the
+       post scripts and of the command benches runs in it; .ci/run installs python3-venv.
+     - set-up run: ``make`` and ``make test`` on a clean clone, empty HOME, a bare Python.
+     - @SETUP_STATUS@
+   * - R14
+     - A drawn comparator cannot run its noise row: an extracted sadc_comp is flat and joins the tail
+       and reset gates.
+     - high
+     - The drawn leaf will be sadc_comp_core with TAILG and RSTG as pins.
+     - comparator_noise and sndr with the drawn latch stage.
+     - Open: bears on the drawn comparator, which is later work. Nothing is drawn but the array.
+   * - R15
+     - Gated SAR clocks miss reset, and gating to cycles 4-14 saves little.
+     - high
+     - Every gate open while reset is asserted; each bit clocked at its own decision and the clear.
+     - logic_reset, logic_bench, the flow's slacks and power.
+     - Open: bears on the logic's power work, which is later work. The logic is unchanged.
+   * - R16
+     - Body following forward-biases the switch when tracking starts.
+     - medium
+     - Body following was not built: its best case, bodies tied to the input, gave -63.1 dBc at ss
+       against -70 (design notes, section Sampler: a bootstrapped NMOS). The switch is a
+       bootstrapped NMOS beside a 10 um PMOS, whose bodies stay on VSS and VREF.
+     - sample_body row: the largest forward bias of every junction of the sampler, inputs a full
+       swing apart, at every corner; sample_stress row at AVDD 1.98 V.
+     - @R16_STATUS@
+   * - R17
+     - The 2 MS/s settling budget misses the slowest plate (k = 16, 2.81 ns against 1.26 ns).
+     - medium
+     - Every plate sized on its extracted load, or more time in the logic.
+     - plate_tau at 2 MS/s; dc at 2 MS/s at every corner.
+     - Open: bears on 2 MS/s at every corner, which is later work.
+   * - R18
+     - A 1 % match of DP and DN allows twice the offset budget.
+     - medium
+     - DP/DN and QP/QN matched within 0.45 % in the drawn comparator.
+     - The extracted C of DP, DN, QP and QN; the drawn comparator's offset.
+     - Open: bears on the drawn comparator, which is later work.
    * - RUN
      - RUN appears only in the pin list, so a one-cycle RUN pulse could start no frame, a whole frame
        or be missed, and the tracking window is not placed against RUN.
@@ -168,13 +243,31 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
        D- (tags 01, 10, 11). Logic run: 0 failures of 29423 checks, the RUN, TEST and reset cases
        included.
    * - X1
-     - The reworked sampler misses -70 dBc of tracking THD at 8 of the 9 crossings it was run at,
-       from -58.6 dBc at ss and -40 C to -69.3 dBc at ff with VDDL low (cap high or low moves tt by
-       0.3 dB about -70 dBc), and dRon*C misses 0.4 ns at 8 of 9.
+     - The reworked sampler missed -70 dBc of tracking THD at 8 of the 9 crossings it was run at,
+       from -58.6 dBc at ss and -40 C to -69.3 dBc at ff with VDDL low, and dRon*C missed 0.4 ns at
+       8 of 9.
      - high
-     - As R2.
+     - As R2: the bootstrapped NMOS gate.
      - sample_ron and sample_tone at the crossings (section 3).
-     - Open with R2.
+     - Closed. Sampler crossing runs: THD -71.8 dBc at worst (sf_1v62_m40C), dRon*C 0.015 ns at
+       most, Ron 20.1 ohm at most.
+   * - X2
+     - The bootstrap's charging PMOS has its well on CT, which droops below AVDD when CB is grounded
+       at the sampling edge: its AVDD-side junction is 0.33 V forward at sf_1v62_m40C.
+     - low
+     - None yet: a larger bootstrap capacitor or a wider charging PMOS lowers the droop (8 um: 0.31
+       to 0.25 V at ff) but cost 0.9 dB of THD at ff_1v98_85C, where the margin is 1.8 dB.
+     - sample_body at the crossings (section 3); the sample_body_forward row at the three corners.
+     - Open at one crossing (0.33 V against 0.3 at sf_1v62_m40C); the row is met at the three
+       corners (sign-off run). Listed in signoff/pending.
+
+   * - X3
+     - The bootstrapped sampler keeps about 3e-4 of the previous frame's input (hold bench, 0.5 to
+       0.7 mV between a frame after -90 % and one after +90 %), which the model leaves out.
+     - low
+     - None yet: the cause was not found.
+     - hold bench (frames 2 and 3), the tone runs' codes against the model's.
+     - Open. The hold row stays met (1 LSB at ss and ff, 0 at tt).
 
 3. Crossings
 ============
@@ -244,7 +337,7 @@ most static current. VDDL above them is run slow and cold, where the drivers and
 slowest against the logic. The skewed processes are run for the sampler alone.
 
 The figures in the next table come from the crossing runs on the schematic. The sampler's rows
-come from ``make crossings-block BLOCK=sadc_sample`` on the reworked sampler; the other blocks were
+come from ``make crossings-block BLOCK=sadc_sample`` on the bootstrapped sampler; the other blocks were
 run as they are now, except the injection network, whose top switches were made smaller after its
 run (they are off in every bench of its block). Each verdict is that of the rows of
 ``crossings/crossings.toml``.
@@ -280,9 +373,10 @@ run (they are off in every bench of its block). Each verdict is that of the rows
      - race adds 0.068 mV of wrong-way move, margin 0.833 ns
      - pass
    * - ss_1v62_m40C_vdrv_1v98
-     - sample_ron, sample_tone
-     - dRon*C 2.21 ns, Ron 388 ohm at most; sample_tone THD -58.6 dBc, H3 -61.3 dBc
-     - missed against -70 dBc and 0.4 ns (X1)
+     - sample_ron, sample_tone, sample_body
+     - dRon*C 0.011 ns, Ron 12.9 ohm at most; sample_tone THD -72.6 dBc, H3
+       -74.8 dBc; largest junction forward bias 0.23 V
+     - pass
    * - ss_1v62_m40C_vdrv_1v98
      - logic_demo
      - codes and tags right, no strobe when idle, CMPCLK high 1.62 V, rise 0.28 ns
@@ -310,9 +404,10 @@ run (they are off in every bench of its block). Each verdict is that of the rows
      - race adds 0.017 mV of wrong-way move, margin 1.13 ns
      - pass
    * - ff_1v62_85C
-     - sample_ron, sample_tone
-     - dRon*C 0.99 ns, Ron 182 ohm at most; sample_tone THD -68.2 dBc, H3 -68.4 dBc
-     - missed against -70 dBc and 0.4 ns (X1)
+     - sample_ron, sample_tone, sample_body
+     - dRon*C 0.013 ns, Ron 17.6 ohm at most; sample_tone THD -77.6 dBc, H3
+       -78.1 dBc; largest junction forward bias 0.24 V
+     - pass
    * - ff_1v62_85C
      - logic_demo
      - codes and tags right, no strobe when idle, CMPCLK high 1.62 V, rise 0.18 ns
@@ -340,9 +435,10 @@ run (they are off in every bench of its block). Each verdict is that of the rows
      - race adds 0.042 mV of wrong-way move, margin 0.989 ns
      - pass
    * - tt_1v80_27C_rc_high
-     - sample_ron, sample_tone
-     - dRon*C 0.91 ns, Ron 167 ohm at most; sample_tone THD -69.7 dBc, H3 -70.0 dBc
-     - missed against -70 dBc and 0.4 ns (X1)
+     - sample_ron, sample_tone, sample_body
+     - dRon*C 0.008 ns, Ron 13.4 ohm at most; sample_tone THD -81.5 dBc, H3
+       -82.6 dBc; largest junction forward bias 0.23 V
+     - pass
    * - tt_1v80_27C_rc_high
      - logic_demo
      - codes and tags right, no strobe when idle, CMPCLK high 1.8 V, rise 0.17 ns
@@ -370,9 +466,10 @@ run (they are off in every bench of its block). Each verdict is that of the rows
      - race adds 0.041 mV of wrong-way move, margin 0.989 ns
      - pass
    * - tt_1v80_27C_rc_low
-     - sample_ron, sample_tone
-     - dRon*C 0.91 ns, Ron 167 ohm at most; sample_tone THD -70.0 dBc, H3 -70.3 dBc
-     - THD met, dRon*C missed against 0.4 ns (X1)
+     - sample_ron, sample_tone, sample_body
+     - dRon*C 0.008 ns, Ron 13.7 ohm at most; sample_tone THD -83.1 dBc, H3
+       -85.5 dBc; largest junction forward bias 0.28 V
+     - pass
    * - tt_1v80_27C_rc_low
      - logic_demo
      - codes and tags right, no strobe when idle, CMPCLK high 1.8 V, rise 0.17 ns
@@ -400,9 +497,10 @@ run (they are off in every bench of its block). Each verdict is that of the rows
      - race adds 0.053 mV of wrong-way move, margin 0.776 ns
      - pass
    * - ff_1v98_85C_vddl_1v62
-     - sample_ron, sample_tone
-     - dRon*C 0.31 ns, Ron 65 ohm at most; sample_tone THD -69.3 dBc, H3 -69.4 dBc
-     - missed against -70 dBc and 0.4 ns (X1)
+     - sample_ron, sample_tone, sample_body
+     - dRon*C 0.007 ns, Ron 13.9 ohm at most; sample_tone THD -72.1 dBc, H3
+       -72.2 dBc; largest junction forward bias 0.29 V
+     - pass
    * - ff_1v98_85C_vddl_1v62
      - logic_demo
      - codes and tags right, no strobe when idle, CMPCLK high 1.62 V, rise 0.18 ns
@@ -430,9 +528,10 @@ run (they are off in every bench of its block). Each verdict is that of the rows
      - race adds 0.0099 mV of wrong-way move, margin 1.45 ns
      - pass
    * - ss_1v62_m40C_vddl_1v98
-     - sample_ron, sample_tone
-     - dRon*C 2.21 ns, Ron 388 ohm at most; sample_tone THD -58.6 dBc, H3 -61.3 dBc
-     - missed against -70 dBc and 0.4 ns (X1)
+     - sample_ron, sample_tone, sample_body
+     - dRon*C 0.011 ns, Ron 12.9 ohm at most; sample_tone THD -72.6 dBc, H3
+       -74.8 dBc; largest junction forward bias 0.26 V
+     - pass
    * - ss_1v62_m40C_vddl_1v98
      - logic_demo
      - codes and tags right, no strobe when idle, CMPCLK high 1.98 V, rise 0.18 ns
@@ -460,24 +559,28 @@ run (they are off in every bench of its block). Each verdict is that of the rows
      - race adds 0.045 mV of wrong-way move, margin 1.44 ns
      - pass
    * - ss_1v62_85C
-     - sample_ron, sample_tone
-     - dRon*C 1.43 ns, Ron 261 ohm at most; sample_tone THD -63.6 dBc, H3 -64.4 dBc
-     - missed against -70 dBc and 0.4 ns (X1)
+     - sample_ron, sample_tone, sample_body
+     - dRon*C 0.014 ns, Ron 20.1 ohm at most; sample_tone THD -85.3 dBc, H3
+       -90.4 dBc; largest junction forward bias 0.22 V
+     - pass
    * - ss_1v62_85C
      - logic_demo
      - codes and tags right, no strobe when idle, CMPCLK high 1.62 V, rise 0.23 ns
      - pass
    * - sf_1v62_m40C
-     - sample_ron, sample_tone
-     - dRon*C 1.80 ns, Ron 317 ohm at most; sample_tone THD -59.6 dBc, H3 -60.1 dBc
-     - missed against -70 dBc and 0.4 ns (X1)
+     - sample_ron, sample_tone, sample_body
+     - dRon*C 0.007 ns, Ron 11.1 ohm at most; sample_tone THD -71.8 dBc, H3
+       -72.9 dBc; largest junction forward bias 0.33 V
+     - forward bias missed against 0.3 V (X2)
    * - fs_1v62_m40C
-     - sample_ron, sample_tone
-     - dRon*C 1.26 ns, Ron 224 ohm at most; sample_tone THD -66.9 dBc, H3 -70.6 dBc
-     - missed against -70 dBc and 0.4 ns (X1)
+     - sample_ron, sample_tone, sample_body
+     - dRon*C 0.011 ns, Ron 12.8 ohm at most; sample_tone THD -80.4 dBc, H3
+       -83.5 dBc; largest junction forward bias 0.21 V
+     - pass
 
-The reworked sampler's hold bench was also run at sf_1v62_m40C, fs_1v62_m40C and ff_1v62_85C in a
-scratch configuration with those corners: the code moved by 0 LSB at all three.
+The plain gate's hold bench was run at sf_1v62_m40C, fs_1v62_m40C and ff_1v62_85C in a scratch
+configuration with those corners (the code moved by 0 LSB at all three). The bootstrapped sampler's
+hold bench was run at the three corners of the lock only.
 
 With VDDL 0.36 V below VDRV at ff and 85 C, a plate driver draws 268 nA from VDRV against 211 nA at
 equal supplies, and the comparator's late current rises from 0.54 uA to 0.65 uA. Both are leakage

@@ -21,7 +21,9 @@ KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BITS = 9                           # plate pairs 8..0
 TCLK = 62.5e-9
 HOLD_READ_DELAY = 10e-9            # after SMP falls, as the sampler's own benches read it
-HELD_INPUTS = 9                    # sampler.sp: -96 % to +96 % of full scale
+HELD_INPUTS = 9                    # held.sp: -96 % to +96 % of full scale
+RAMP_INPUTS = 5                    # held.sp: ramps through -72 % to +72 %
+SLOPE_SPAN = 1e-9                  # each side of a sampling instant, for the input's slope
 OFFSET_STEPS = 16                  # comp.sp's bisection, ends first
 STROBE_AFTER_EN = 31.25e-9         # a plate moves at CLK's fall; the next strobe is half a period on
 PLATE_KS = (256, 32, 16, 1)
@@ -162,13 +164,18 @@ def array_couplings(text):
 # ---- core ----------------------------------------------------------------------------------------
 
 def core_figures(text, folder, vdrv_step):
-    """Top-plate capacitances (normal and test mode) and the VDRV step response of the held core."""
+    """Top-plate capacitances and couplings (normal and test mode) and the VDRV step response of the
+    held core."""
     figures = {name: echoed(text, name) for name in ("ctp_normal", "ctn_normal", "ctp_test", "ctn_test")}
     for name, value in figures.items():
         if not 1e-12 < value < 1e-10:
             raise BlockError(f"core: {name} = {value:g} F lies outside any sane top plate")
     if not (figures["ctp_test"] > figures["ctp_normal"] and figures["ctn_test"] > figures["ctn_normal"]):
         raise BlockError("core: joining Ccal did not add to the top plates")
+    for name in ("sharep_normal", "sharen_normal", "sharep_test", "sharen_test"):
+        figures[name] = echoed(text, name)
+        if not 0 <= figures[name] < 0.05:
+            raise BlockError(f"core: {name} = {figures[name]:g} is no coupling between the top plates")
 
     wave = read_table(folder / "model_coupling.txt", ("time", "v(xcore.topp)", "v(xcore.topn)", "v(vdrv)"))
     time, vdrv = wave["time"], wave["v(vdrv)"]
@@ -187,17 +194,87 @@ def core_figures(text, folder, vdrv_step):
     return figures
 
 
+# ---- top-plate charge ----------------------------------------------------------------------------
+TOPCHARGE_GRID = np.round(np.linspace(-1.2, 1.2, 49), 6)    # differential plate voltage, V
+
+
+def topcharge_figures(folder):
+    """The held core's nonlinear top-plate charge as the plates move apart, as a differential
+    voltage: e(x) = [N_P(x) - N_N(x)] / C, where N is each plate's charge less its line through x = 0
+    (the part that the plates' capacitance at VCM already counts) and C the mean plate capacitance."""
+    wave = read_table(folder / "model_topcharge.txt", ("time", "v(xcore.topp)", "v(xcore.topn)", "i(vtp)", "i(vtn)"))
+    time = wave["time"]
+    x = wave["v(xcore.topp)"] - wave["v(xcore.topn)"]
+    ramp = np.flatnonzero(np.diff(x) > 0)
+    if ramp.size < 50 or x[ramp[0]] > TOPCHARGE_GRID[0] + 1e-3 or x[ramp[-1] + 1] < TOPCHARGE_GRID[-1] - 1e-3:
+        raise BlockError("topcharge: the plates did not sweep the whole range")
+    span = slice(ramp[0], ramp[-1] + 2)
+    time, x = time[span], x[span]
+
+    # charge into each plate from its source (a source's current flows out of its + node)
+    charge = {}
+    for side, name in (("p", "i(vtp)"), ("n", "i(vtn)")):
+        current = -wave[name][span]
+        charge[side] = np.concatenate([[0.0], np.cumsum((current[1:] + current[:-1]) / 2 * np.diff(time))])
+    differential = charge["p"] - charge["n"]
+
+    near = np.abs(x) < 0.05
+    if np.count_nonzero(near) < 3:
+        raise BlockError("topcharge: too few points near VCM for the plates' capacitance")
+    slope, intercept = np.polyfit(x[near], differential[near], 1)
+    capacitance = slope               # d(Q_P - Q_N)/dx = (C_P + C_N)/2
+    if not 1e-12 < capacitance < 1e-10:
+        raise BlockError(f"topcharge: plate capacitance {capacitance:g} F lies outside any sane top plate")
+    error = (differential - intercept - slope * x) / capacitance
+    return {"topcharge_x": TOPCHARGE_GRID.tolist(),
+            "topcharge_v": np.interp(TOPCHARGE_GRID, x, error).tolist()}
+
+
+# ---- held core -----------------------------------------------------------------------------------
+
+def held_figures(folder, vcm):
+    """Held transfer and tracking lag of the whole core. The held inputs give H(x); each ramp's held
+    value, below H at the input that the ramp reached as SMP fell, over the ramp's slope, is the lag."""
+    wave = read_table(folder / "model_held.txt", ("time", "v(xcore.topp)", "v(xcore.topn)", "v(inp_src)", "v(inn_src)", "v(smp)"))
+    time, smp = wave["time"], wave["v(smp)"]
+    vin_wave = wave["v(inp_src)"] - wave["v(inn_src)"]
+    held_wave = wave["v(xcore.topp)"] - wave["v(xcore.topn)"]
+    high = float(np.max(smp))
+    if high <= 0:
+        raise BlockError("held: SMP never rose")
+    index = np.flatnonzero((smp[:-1] > high / 2) & (smp[1:] <= high / 2))
+    if index.size != HELD_INPUTS + RAMP_INPUTS:
+        raise BlockError(f"held: {index.size} sampling edges, {HELD_INPUTS + RAMP_INPUTS} expected")
+    falls = time[index] + (smp[index] - high / 2) / (smp[index] - smp[index + 1]) * (time[index + 1] - time[index])
+    if falls[-1] + HOLD_READ_DELAY > time[-1]:
+        raise BlockError("held: the record ends before the last hold is read")
+    vin = np.interp(falls, time, vin_wave)
+    held = np.interp(falls + HOLD_READ_DELAY, time, held_wave)
+
+    steady, ramps = slice(0, HELD_INPUTS), slice(HELD_INPUTS, None)
+    if np.any(np.diff(vin[steady]) <= 0) or np.any(np.diff(held[steady]) <= 0):
+        raise BlockError("held: the held transfer does not rise with the input")
+    slope = (np.interp(falls[ramps] + SLOPE_SPAN, time, vin_wave)
+             - np.interp(falls[ramps] - SLOPE_SPAN, time, vin_wave)) / (2 * SLOPE_SPAN)
+    if np.any(np.abs(slope) < 1e5):
+        raise BlockError("held: a ramp frame's input does not move")
+    lag = (np.interp(vin[ramps], vin[steady], held[steady]) - held[ramps]) / slope
+    if np.any(np.diff(vin[ramps]) <= 0) or not np.all((-5e-9 < lag) & (lag < 100e-9)):
+        raise BlockError("held: the ramps give no plausible tracking lag")
+    return {"held_vin": vin[steady].tolist(), "held_v": held[steady].tolist(),
+            "held_cm": (np.interp(falls[steady] + HOLD_READ_DELAY, time,
+                                  wave["v(xcore.topp)"] + wave["v(xcore.topn)"]) / 2 - vcm).tolist(),
+            "lag_x": vin[ramps].tolist(), "lag_s": lag.tolist()}
+
+
 # ---- sampler -------------------------------------------------------------------------------------
 
-def sampler_figures(text, folder, vcm):
-    """Held transfer, on-resistance table and hold leakage table of the sampler."""
-    figures = {"ctp_sampler": echoed(text, "ctp_sampler")}
-
-    ron = read_table(folder / "model_ron.txt", ("v-sweep", "ron"))
+def sampler_figures(folder):
+    """On-resistance table of the sampler, and its hold leakage against its input and its plate."""
+    ron = read_table(folder / "model_ron.txt", ("vin", "ron"))
     if not np.all(ron["ron"] > 0):
         raise BlockError("sampler: an on-resistance is not positive")
-    figures["ron_vin"] = ron["v-sweep"].tolist()
-    figures["ron_ohm"] = ron["ron"].tolist()
+    figures = {"ron_vin": ron["vin"].tolist(), "ron_ohm": ron["ron"].tolist()}
 
     leak = read_table(folder / "model_leak.txt", ("v(vinl)", "v(topl)", "leak"))
     grid = np.round(np.arange(0, 1.2001, 0.1), 6)
@@ -210,23 +287,6 @@ def sampler_figures(text, folder, vcm):
         raise BlockError("sampler: the leakage sweep misses points of its 0..1.2 V grid")
     figures["leak_grid_v"] = grid.tolist()
     figures["leak_a"] = table.tolist()
-
-    wave = read_table(folder / "model_held.txt", ("time", "v(topp)", "v(topn)", "v(inp_src)", "v(inn_src)", "v(smp)"))
-    time, smp = wave["time"], wave["v(smp)"]
-    high = float(np.max(smp))
-    falls = np.flatnonzero((smp[:-1] > high / 2) & (smp[1:] <= high / 2))
-    if falls.size != HELD_INPUTS or high <= 0:
-        raise BlockError(f"sampler: {falls.size} sampling edges, {HELD_INPUTS} expected")
-    reads = time[falls] + HOLD_READ_DELAY
-    if reads[-1] > time[-1]:
-        raise BlockError("sampler: the record ends before the last hold is read")
-    vin = np.interp(reads, time, wave["v(inp_src)"] - wave["v(inn_src)"])
-    held = np.interp(reads, time, wave["v(topp)"] - wave["v(topn)"])
-    if np.any(np.diff(vin) <= 0) or np.any(np.diff(held) <= 0):
-        raise BlockError("sampler: the held transfer does not rise with the input")
-    figures["held_vin"] = vin.tolist()
-    figures["held_v"] = held.tolist()
-    figures["held_cm"] = (np.interp(reads, time, wave["v(topp)"] + wave["v(topn)"]) / 2 - vcm).tolist()
     return figures
 
 
@@ -300,8 +360,14 @@ def measure(env):
     text = run_deck(write_deck(env, "core", kit=True, core=True))
     figures.update(core_figures(text, folder, VDRV_STEP))
 
-    text = run_deck(write_deck(env, "sampler", kit=True))
-    figures.update(sampler_figures(text, folder, env["vcm"]))
+    run_deck(write_deck(env, "topcharge", kit=True, core=True))
+    figures.update(topcharge_figures(folder))
+
+    run_deck(write_deck(env, "held", kit=True, core=True))
+    figures.update(held_figures(folder, env["vcm"]))
+
+    run_deck(write_deck(env, "sampler", kit=True))
+    figures.update(sampler_figures(folder))
 
     text = run_deck(write_deck(env, "comp", kit=True))
     figures.update(comparator_figures(text, env["vdd"]))

@@ -20,8 +20,9 @@ RIPPLE_EDGE   = 1e-9
 RIPPLE_PHASES = (0.0, 62.5e-9, 125e-9, 187.5e-9)
 
 REQUIRED = ("vref", "vcm", "temp", "array", "ctp_normal", "ctn_normal", "ctp_test", "ctn_test",
-            "coupling_t", "coupling_v_per_v", "ctp_sampler", "ron_vin", "ron_ohm", "leak_grid_v",
-            "leak_a", "held_vin", "held_v", "noise_v", "offset_v", "plate_k", "plate_tau", "plate_left")
+            "sharep_normal", "sharen_normal", "sharep_test", "sharen_test",
+            "coupling_t", "coupling_v_per_v", "ron_vin", "ron_ohm", "lag_x", "lag_s", "leak_grid_v",
+            "leak_a", "held_vin", "held_v", "topcharge_x", "topcharge_v", "noise_v", "offset_v", "plate_k", "plate_tau", "plate_left")
 
 
 class ModelError(ValueError):
@@ -57,12 +58,19 @@ def _scalar(params, name):
 # One conversion, for each comparison k = 0..9 (d9 first):
 #   v_res,k = v_s - sum_{j<k} D_j*(1 - r_j,k) + v_ripple(t_k) + v_droop(t_k) + v_os + n_k
 #   s_k     = 1 if v_res,k > 0 (TOPP above TOPN)
-#   v_s     = H(vin) - [(Ron(vinp) + Rs)*C_TP*dvinp/dt - (Ron(vinn) + Rs)*C_TN*dvinn/dt] + n_kTC
-# D_j is the differential top-plate step of the pair moved after decision j (pair 8 - j): with
-# s_j = 1 its P plate goes from VCM to VSS and its N plate to VREF, with s_j = 0 the reverse, and
-# each top plate moves by the plates' couplings over its whole capacitance (p included). r_j,k is the
-# share of that step still unsettled at strobe k. n_k ~ N(0, sigma_cmp), n_kTC ~ N(0, kT/C_TP +
-# kT/C_TN). Codes are offset binary, sum of s_k*2^(9-k).
+#   v_s     = H(vin) + S(vin) - [(Ron(vinp) + Rs)*C_TP*dvinp/dt - (Ron(vinn) + Rs)*C_TN*dvinn/dt]
+#             - T_0*(dvinp/dt - dvinn/dt) + n_kTC
+# H is the held core's transfer, taken on the whole core at the corner with vin = vinp - vinn. Each
+# plate lags its input by (Ron + Rs)*C, from the sampler's on-resistance at its input, and by T_0
+# more: the bottom plates' VCM switches in series with the array, less the gate drivers' delay,
+# which ramps through the held core give. S(vin) is the charge that the top plates'
+# nonlinear parasitics release as the plates move from the held input to VCM, over the plate
+# capacitance. D_j is the differential top-plate step of the pair moved after decision j (pair
+# 8 - j): with s_j = 1 its P plate goes from VCM to VSS and its N plate to VREF, with s_j = 0 the
+# reverse; each top plate moves by the plates' couplings over its whole capacitance (p included),
+# and takes a share of the other's move through the coupling between the two. r_j,k is the share
+# of that step still unsettled at strobe k. n_k ~ N(0, sigma_cmp), n_kTC ~ N(0, kT/C_TP + kT/C_TN).
+# Codes are offset binary, sum of s_k*2^(9-k).
 
 class Converter:
     """The converter at one corner and one mismatch draw, from its block figures."""
@@ -83,6 +91,16 @@ class Converter:
         for mode in ("normal", "test"):
             if not (self.ctp[mode] > 0 and self.ctn[mode] > 0):
                 raise ModelError(f"top-plate capacitance of {mode} mode is not positive")
+        # Each plate's capacitance with the other floating, and each plate's share of the other's
+        # voltage, give both plates' whole capacitance and the coupling C_PN between them.
+        self.plates = {}
+        for mode in ("normal", "test"):
+            share_p, share_n = _scalar(params, f"sharep_{mode}"), _scalar(params, f"sharen_{mode}")
+            if not (0 <= share_p < 0.05 and 0 <= share_n < 0.05):
+                raise ModelError(f"coupling between the top plates of {mode} mode out of range")
+            whole_p = self.ctp[mode] / (1 - share_p * share_n)
+            whole_n = self.ctn[mode] / (1 - share_p * share_n)
+            self.plates[mode] = np.array([[whole_p, -share_p * whole_n], [-share_n * whole_p, whole_n]])
         self.coupling = self._couplings(params["array"])
         # step[mode][s][m]: differential top-plate move when pair m moves after a decision s
         self.step = {mode: {s: np.array([self._move(f"bp{m}", f"bn{m}", s, mode) for m in range(PAIRS)])
@@ -96,14 +114,23 @@ class Converter:
         held = _array(params["held_v"], "held_v", self.held_vin.shape)
         if self.held_vin.size < 7 or np.any(np.diff(self.held_vin) <= 0):
             raise ModelError("the held transfer needs at least 7 rising inputs")
-        # The sampler bench's plate lacks the core's comparator and wiring: its channel charge
-        # divides onto the core's larger plate.
-        share = _scalar(params, "ctp_sampler") / self.ctp["normal"]
-        self.held_error = (held - self.held_vin) * share
+        self.held_error = held - self.held_vin
+        self.topcharge_x = _array(params["topcharge_x"], "topcharge_x")
+        self.topcharge_v = _array(params["topcharge_v"], "topcharge_v", self.topcharge_x.shape)
+        if self.topcharge_x.size < 7 or np.any(np.diff(self.topcharge_x) <= 0):
+            raise ModelError("the top-plate charge needs at least 7 rising plate voltages")
         self.ron_vin = _array(params["ron_vin"], "ron_vin")
         self.ron = _array(params["ron_ohm"], "ron_ohm", self.ron_vin.shape)
         if np.any(self.ron <= 0):
             raise ModelError("an on-resistance is not positive")
+        # T_0: each ramp's lag through the held core less what the plates' Ron lag explains
+        lag_x = _array(params["lag_x"], "lag_x")
+        lag_s = _array(params["lag_s"], "lag_s", lag_x.shape)
+        if lag_x.size < 3:
+            raise ModelError("the tracking lag needs at least 3 ramps")
+        vcm = self.vcm
+        self.lag_0 = float(np.mean(lag_s - ((self.ron_of(vcm + lag_x / 2) + SOURCE_OHM) * self.ctp["normal"]
+                                            + (self.ron_of(vcm - lag_x / 2) + SOURCE_OHM) * self.ctn["normal"]) / 2))
         self.leak_grid = _array(params["leak_grid_v"], "leak_grid_v")
         self.leak = _array(params["leak_a"], "leak_a", (self.leak_grid.size, self.leak_grid.size))
 
@@ -145,7 +172,8 @@ class Converter:
     def _move(self, net_p, net_n, decision, mode):
         """Differential top-plate move of a plate pair leaving VCM: decision 1 puts the P plate on
         VSS and the N plate on VREF, decision 0 the reverse. In normal mode Ccal's top plates are
-        held apart, so their couplings do not reach the top plates."""
+        held apart, so their couplings do not reach the top plates. Both top plates float, and each
+        takes a share of the other's move through the coupling between them."""
         down, up = -self.vcm, self.vref - self.vcm
         move_p, move_n = (down, up) if decision else (up, down)
 
@@ -155,15 +183,17 @@ class Converter:
                 c -= self.coupling[net]["calp_top" if top == "topp" else "caln_top"]
             return c
 
-        topp = (onto(net_p, "topp") * move_p + onto(net_n, "topp") * move_n) / self.ctp[mode]
-        topn = (onto(net_p, "topn") * move_p + onto(net_n, "topn") * move_n) / self.ctn[mode]
+        charge = np.array([onto(net_p, "topp") * move_p + onto(net_n, "topp") * move_n,
+                           onto(net_p, "topn") * move_p + onto(net_n, "topn") * move_n])
+        topp, topn = np.linalg.solve(self.plates[mode], charge)
         return topp - topn
 
     # ---- terms -----------------------------------------------------------------------------------
 
     def held(self, vin, mode="normal"):
-        """H(vin): the static held differential, the table's error extended flat past its ends."""
-        error = np.interp(vin, self.held_vin, self.held_error)
+        """H(vin) + S(vin): the static held differential with the top plates' nonlinear charge, each
+        table's error extended flat past its ends."""
+        error = np.interp(vin, self.held_vin, self.held_error) + np.interp(vin, self.topcharge_x, self.topcharge_v)
         if mode == "test":
             error = error * self.ctp["normal"] / self.ctp["test"]
         return vin + error
@@ -172,9 +202,10 @@ class Converter:
         return np.interp(v, self.ron_vin, self.ron)
 
     def tracking(self, vinp, vinn, slope_p, slope_n, mode="normal"):
-        """-(Ron + Rs)*C*dv/dt of each side, differential."""
-        return -((self.ron_of(vinp) + SOURCE_OHM) * self.ctp[mode] * slope_p
-                 - (self.ron_of(vinn) + SOURCE_OHM) * self.ctn[mode] * slope_n)
+        """-((Ron + Rs)*C + T_0)*dv/dt of each side, differential; T_0 grows with the plate in test mode."""
+        lag_0 = self.lag_0 * self.ctp[mode] / self.ctp["normal"]
+        return -(((self.ron_of(vinp) + SOURCE_OHM) * self.ctp[mode] + lag_0) * slope_p
+                 - ((self.ron_of(vinn) + SOURCE_OHM) * self.ctn[mode] + lag_0) * slope_n)
 
     def leak_of(self, vin, vtop):
         """Hold leakage into a top plate (A), bilinear on the 0..1.2 V grid."""

@@ -176,6 +176,44 @@ def test_sndr_counts_a_harmonic_as_distortion():
     assert m.sndr_db(x, signal_bin=k) == pytest.approx(40.0, abs=1e-6)
 
 
+def _short_record(cycles, phase=0.0):
+    """64 codes of an ideal 10-bit quantiser on a -1 dBFS tone, sampled as the tone bench samples:
+    frame k at 7.5 + 16 k clock cycles of 62.5 ns."""
+    t = (7.5 + 16 * np.arange(64)) * 62.5e-9
+    v = 1.2 * 10 ** (-1 / 20) * np.sin(2 * np.pi * cycles / (64e-6) * t + phase)
+    return np.clip(np.floor(v / (2.4 / 1024)) + 512, 0, 1023)
+
+
+def _fitted_sndr(x, cycles):
+    """SNDR by a least-squares sine of the known frequency: the residue is noise and distortion."""
+    k = np.arange(x.size)
+    basis = np.column_stack([np.sin(2 * np.pi * cycles * k / x.size), np.cos(2 * np.pi * cycles * k / x.size),
+                             np.ones(x.size)])
+    fit, *_ = np.linalg.lstsq(basis, x, rcond=None)
+    rest = x - basis @ fit
+    return 10 * math.log10((fit[0] ** 2 + fit[1] ** 2) / 2 / np.mean(rest**2))
+
+
+@pytest.mark.parametrize("cycles", [31, 3])
+def test_ideal_quantiser_on_a_64_sample_record(cycles):
+    # An ideal quantiser on 64 samples gives 59.7 to 62.6 dB over the tone's phase (200 phases),
+    # not the 61.0 dB of a long record, and its H3 and H5 reach about -66 dBc: the floor against
+    # which the converter's tone runs are read.
+    for phase in np.linspace(0, 2 * np.pi, 12, endpoint=False):
+        x = _short_record(cycles, phase)
+        sndr = m.sndr_db(x, signal_bin=cycles)
+        assert sndr == pytest.approx(_fitted_sndr(x, cycles), abs=0.01)
+        assert 59.5 < sndr < 62.7
+        figures = m.distortion(x, cycles, harmonics=range(2, 6))
+        assert figures["h3_dbc"] < -64 and figures["h5_dbc"] < -64
+
+
+def test_ideal_quantiser_on_the_tone_benches_records():
+    # the tone benches' phase (sources start at 0 V differential at time 0)
+    assert m.sndr_db(_short_record(31), signal_bin=31) == pytest.approx(61.05, abs=0.01)
+    assert m.sndr_db(_short_record(3), signal_bin=3) == pytest.approx(60.32, abs=0.01)
+
+
 def test_sndr_refuses_garbled():
     with pytest.raises(m.MeasureError):
         m.sndr_db([1.0] * 8)

@@ -91,6 +91,28 @@ def test_tracking_lags_a_rising_input(ideal):
         pytest.approx(+1.536e-3, rel=1e-6)
 
 
+def test_core_lag_beyond_ron_adds_to_tracking(ideal):
+    # ramps through the held core that lag 1 ns more than 300 ohm * 5.12 pF: T_0 = 1 ns, 1 mV more
+    # at 1 V/us differential
+    params = copy.deepcopy(ideal)
+    params["lag_s"] = [2.536e-9] * 3
+    slopes = (np.array([0.5e6]), np.array([-0.5e6]))
+    added = quiet(params).tracking(np.array([0.6]), np.array([0.6]), *slopes)[0] \
+        - quiet(ideal).tracking(np.array([0.6]), np.array([0.6]), *slopes)[0]
+    assert quiet(params).lag_0 == pytest.approx(1e-9, rel=1e-9)
+    assert added == pytest.approx(-1e-3, rel=1e-9)
+
+
+def test_coupled_top_plates_share_each_step(ideal):
+    # With C_PN = 1 % of each plate, each plate takes 1 % of the other's opposite move: every
+    # differential step shrinks by 1/1.01, and the whole capacitance C/(1 - 0.01^2) stands for C
+    params = copy.deepcopy(ideal)
+    for name in ("sharep_normal", "sharen_normal"):
+        params[name] = 0.01
+    plain, coupled = quiet(ideal).step["normal"][1], quiet(params).step["normal"][1]
+    assert np.allclose(coupled / plain, (1 - 0.01**2) / 1.01, rtol=1e-9)
+
+
 def test_tracking_moves_the_code(ideal):
     # 3 LSB of lag at 100.5 LSB: a swapped sign would give code 615
     converter = quiet(ideal)
@@ -100,12 +122,23 @@ def test_tracking_moves_the_code(ideal):
     assert code == 609
 
 
-def test_held_transfer_error_scales_to_the_core(ideal):
-    # a 10 mV error on the sampler's own 5.12 pF reads 10*5.12/6.4 = 8 mV on a 6.4 pF core plate
+def test_held_transfer_error_in_each_mode(ideal):
+    # a 10 mV error of the held core reads 10 mV in normal mode, and 10*5.12/6.4 = 8 mV with Ccal
+    # joined to a 6.4 pF plate
     params = copy.deepcopy(ideal)
     params["held_v"] = [v + 0.01 for v in params["held_vin"]]
-    params["ctp_normal"] = 6.4e-12
-    assert quiet(params).held(np.array([0.3]))[0] == pytest.approx(0.308, abs=1e-9)
+    params["ctp_test"] = params["ctn_test"] = 6.4e-12
+    assert quiet(params).held(np.array([0.3]))[0] == pytest.approx(0.31, abs=1e-9)
+    assert quiet(params).held(np.array([0.3]), mode="test")[0] == pytest.approx(0.308, abs=1e-9)
+
+
+def test_top_plate_charge_moves_the_code(ideal):
+    # 1.5 LSB of released charge at +0.2 V raises that input's code by one or two, and none at -0.2 V
+    params = copy.deepcopy(ideal)
+    params["topcharge_v"] = [1.5 * LSB if abs(x - 0.2) < 1e-9 else 0.0 for x in params["topcharge_x"]]
+    assert quiet(params).dc_codes([0.2])[0] - quiet(ideal).dc_codes([0.2])[0] in (1, 2)
+    assert quiet(params).dc_codes([-0.2])[0] == quiet(ideal).dc_codes([-0.2])[0]
+    assert quiet(params).held(np.array([0.2]))[0] == pytest.approx(0.2 + 1.5 * LSB, abs=1e-12)
 
 
 def test_leakage_droops_the_held_plate(ideal):
@@ -128,14 +161,16 @@ def test_test_mode_step_is_32(ideal):
 
 # ---- refused figures -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["held_v", "ron_ohm", "noise_v", "ctp_test", "array", "plate_tau"])
+@pytest.mark.parametrize("name", ["held_v", "ron_ohm", "lag_s", "noise_v", "ctp_test", "array", "plate_tau", "topcharge_v",
+                                  "sharep_test"])
 def test_missing_figure_fails(ideal, name):
     del ideal[name]
     with pytest.raises(sadc_model.ModelError):
         sadc_model.Converter(ideal)
 
 
-@pytest.mark.parametrize("name, value", [("held_v", [0.0] * 3), ("ron_ohm", [100.0, float("nan")]),
+@pytest.mark.parametrize("name, value", [("held_v", [0.0] * 3), ("lag_s", [1e-9, float("nan"), 1e-9]),
+                                         ("topcharge_x", [1.2, -1.2] + [0.0] * 11),
                                          ("offset_v", "1.2 mV"), ("ctp_normal", -1e-12)])
 def test_garbled_figure_fails(ideal, name, value):
     ideal[name] = value
@@ -189,6 +224,76 @@ def test_array_log_needs_every_coupling():
         blocks.array_couplings("\n".join(lines[1:]))
     with pytest.raises(blocks.BlockError):
         blocks.array_couplings("\n".join(lines).replace("bn4 topn 1e-14", "bn4 topn 0"))
+
+
+def _topcharge_table(folder, cubic, span=1.2, capacitance=6e-12):
+    """A plate sweep whose charges are Q = C*v + cubic*(v - VCM)^3 on each side."""
+    time = np.linspace(0, 1.1e-6, 221)
+    x = np.interp(time, [100e-9, 1.1e-6], [-span, span])
+    vp, vn = 0.6 + x / 2, 0.6 - x / 2
+    qp, qn = capacitance * vp + cubic * (vp - 0.6) ** 3, capacitance * vn + cubic * (vn - 0.6) ** 3
+    ip, in_ = -np.gradient(qp, time), -np.gradient(qn, time)
+    lines = ["time v(xcore.topp) v(xcore.topn) i(vtp) i(vtn)"]
+    lines += [f"{a:.12e} {b:.12e} {c:.12e} {d:.12e} {e:.12e}" for a, b, c, d, e in zip(time, vp, vn, ip, in_)]
+    (folder / "model_topcharge.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_top_plate_charge_known_cubic(tmp_path):
+    # Q_P - Q_N = C*x + cubic*x^3/4, so the released charge reads cubic*x^3/(4*C): 0.14 mV at 1.2 V
+    # for 2 fF/V^2 on 6 pF, odd in x
+    _topcharge_table(tmp_path, 2e-15)
+    figures = blocks.topcharge_figures(tmp_path)
+    x, v = np.array(figures["topcharge_x"]), np.array(figures["topcharge_v"])
+    assert np.interp(1.2, x, v) == pytest.approx(2e-15 * 1.2**3 / (4 * 6e-12), rel=0.02)
+    assert np.interp(-0.6, x, v) == pytest.approx(-2e-15 * 0.6**3 / (4 * 6e-12), rel=0.02)
+
+
+def test_top_plate_charge_refuses_a_short_sweep(tmp_path):
+    _topcharge_table(tmp_path, 2e-15, span=0.8)
+    with pytest.raises(blocks.BlockError):
+        blocks.topcharge_figures(tmp_path)
+
+
+def _held_table(folder, lag, frames=14):
+    """A held-core record: 9 held inputs with a +1 % gain, then 5 ramps of +-2 V/us held `lag` late."""
+    tpoint, step = 235e-9, 0.25e-9
+    time = np.arange(0, frames * tpoint + 20e-9, step)
+    falls = 20e-9 + np.arange(frames) * tpoint + 221.2e-9
+    steady = np.linspace(-0.96, 0.96, 9) * 1.2
+    ramps = [(-0.864, 2e6), (-0.432, -2e6), (0.0, 2e6), (0.432, -2e6), (0.864, 2e6)]
+    frame = np.clip(((time - 20e-9) // tpoint).astype(int), 0, frames - 1)
+    vin, held = np.zeros_like(time), np.zeros_like(time)
+    for k in range(frames):
+        now = frame == k
+        if k < 9:
+            vin[now], value = steady[k], 1.01 * steady[k]
+        else:
+            x, s = ramps[k - 9]
+            vin[now] = x + s * (time[now] - falls[k])
+            value = 1.01 * x - lag * s
+        tracking = now & (time < falls[k])
+        held[tracking], held[now & ~tracking] = 1.01 * vin[tracking], value
+    # SMP falls through half its level at each fall, along a 0.4 ns edge
+    smp = np.max([np.where(time > f - 219e-9, 1.8 * np.clip((f - time) / 0.4e-9 + 0.5, 0, 1), 0.0)
+                  for f in falls], axis=0)
+    lines = ["time v(xcore.topp) v(xcore.topn) v(inp_src) v(inn_src) v(smp)"]
+    lines += [f"{a:.12e} {0.6 + h / 2:.12e} {0.6 - h / 2:.12e} {0.6 + v / 2:.12e} {0.6 - v / 2:.12e} {s:.3f}"
+              for a, h, v, s in zip(time, held, vin, smp)]
+    (folder / "model_held.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_held_core_known_gain_and_lag(tmp_path):
+    _held_table(tmp_path, 2.5e-9)
+    figures = blocks.held_figures(tmp_path, 0.6)
+    error = np.array(figures["held_v"]) - np.array(figures["held_vin"])
+    assert error == pytest.approx(0.01 * np.array(figures["held_vin"]), abs=1e-6)
+    assert figures["lag_s"] == pytest.approx([2.5e-9] * 5, abs=0.02e-9)
+
+
+def test_held_core_refuses_a_missing_frame(tmp_path):
+    _held_table(tmp_path, 2.5e-9, frames=13)
+    with pytest.raises(blocks.BlockError):
+        blocks.held_figures(tmp_path, 0.6)
 
 
 def test_environment_refuses_garbled():

@@ -72,27 +72,37 @@ op
 let high = v(vddl)
 set high = "$&high"
 
-* ---- top-plate capacitance -----------------------------------------------------------------------
-* 1 A into one top plate; C = imag(1/V)/omega, in normal mode and then with Ccal joined
+* ---- top-plate capacitance and coupling ----------------------------------------------------------
+* 1 A into one top plate; C = imag(1/V)/omega, in normal mode and then with Ccal joined. The other
+* plate floats: its share of the driven plate's voltage is the coupling between the two plates over
+* the other's capacitance.
 alter @itopp[acmag] = 1
 ac lin 1 1e6 1e6
 let c = imag(1/v(xcore.topp))/omega
 echo "ctp_normal = $&c"
+let share = real(v(xcore.topn)/v(xcore.topp))
+echo "sharep_normal = $&share"
 alter @itopp[acmag] = 0
 alter @itopn[acmag] = 1
 ac lin 1 1e6 1e6
 let c = imag(1/v(xcore.topn))/omega
 echo "ctn_normal = $&c"
+let share = real(v(xcore.topp)/v(xcore.topn))
+echo "sharen_normal = $&share"
 
 alter vcalen dc = $high
 ac lin 1 1e6 1e6
 let c = imag(1/v(xcore.topn))/omega
 echo "ctn_test = $&c"
+let share = real(v(xcore.topp)/v(xcore.topn))
+echo "sharen_test = $&share"
 alter @itopn[acmag] = 0
 alter @itopp[acmag] = 1
 ac lin 1 1e6 1e6
 let c = imag(1/v(xcore.topp))/omega
 echo "ctp_test = $&c"
+let share = real(v(xcore.topn)/v(xcore.topp))
+echo "sharep_test = $&share"
 alter @itopp[acmag] = 0
 alter vcalen dc = 0
 

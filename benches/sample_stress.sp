@@ -1,0 +1,185 @@
+* ==== sample_stress.sp ============================================================================
+* largest terminal voltages of the sampler's devices, full-swing inputs
+* ==================================================================================================
+.param avdd={vdd}
+.param vddl={vdd}
+.param tclk=62.5n tframe={16*tclk} ttrack={3.5*tclk}
+.param frames=4
+.param vlow=0.06 vhigh=1.14
+* the input steps this long after each sampling clock edge, as in the hold bench
+.param tstep=4n
+.csparam tstop={(frames + 1)*tframe}
+
+* ---- supplies and SMP ----------------------------------------------------------------------------
+* SMP starts low, as after a reset, and samples at every multiple of tframe.
+VAV   avdd 0 {avdd}
+VDL   vddl 0 {vddl}
+VSMPI smpi 0 PULSE(0 {vddl} {tframe-ttrack} 0.2n 0.2n {ttrack-0.2n} {tframe})
+XBS   smpi 0 0 vddl vddl smp sky130_fd_sc_hd__buf_2
+
+* ---- inputs --------------------------------------------------------------------------------------
+* as in sample_body: each side swaps between vlow and vhigh right after every sampling edge
+VINP inp_src 0 PULSE({vlow} {vhigh} {tframe+tstep} 1n 1n {tframe-1n} {2*tframe})
+VINN inn_src 0 PULSE({vhigh} {vlow} {tframe+tstep} 1n 1n {tframe-1n} {2*tframe})
+RINP inp_src vinp 200
+RINN inn_src vinn 200
+
+* ---- sampler into the array ----------------------------------------------------------------------
+VREFS vrefs 0 {vref}
+RREF  vrefs vref 50
+VCMS  vcms 0 {vcm}
+RCM   vcms vcm 50
+XS vinp vinn topp topn smp avdd vref 0 sadc_sample
+XA topp topn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 sadc_cdac
+
+* ---- analysis ------------------------------------------------------------------------------------
+.save v(avdd) v(vinp) v(vinn) v(topp) v(topn) v(xs.gnp) v(xs.gnn)
++ v(xs.xbp.ct) v(xs.xbp.cb) v(xs.xbp.x) v(xs.xbp.nx) v(xs.xbp.y) v(xs.xbn.ct) v(xs.xbn.cb) v(xs.xbn.x) v(xs.xbn.nx) v(xs.xbn.y)
++ v(xs.s1) v(xs.s2) v(xs.gp) v(xs.dl1) v(xs.dl2) v(xs.off) v(xs.lb) v(xs.lbb) v(xs.hb) v(xs.lift)
++ v(xs.liftb) v(xs.xof.m) v(xs.xl3.m) v(xs.xl4.m)
++ v(xs.xd1.n) v(xs.xd1.p) v(xs.xl1.n)
+.tran 0.1n {(frames + 1)*tframe} 0 0.5n
+
+.control
+set num_threads=1
+run
+
+* A run that stopped early prints nothing, so that the rows fail.
+let tend = time[length(time) - 1]
+if tend < tstop*0.999
+  echo "sample_stress: the transient stopped at $&tend s"
+  quit
+end
+
+* For each device, |Vgs|, |Vgd| and |Vds| over the record; each group keeps its largest.
+let zero = 0*v(avdd)
+
+* switches
+let sw = zero
+foreach side p n
+  let d = v(top$side)
+  let s = v(vin$side)
+  let g = v(xs.gn{$side})
+  let f = abs(g - s)
+  let sw = sw*(sw ge f) + f*(f gt sw)
+  let f = abs(g - d)
+  let sw = sw*(sw ge f) + f*(f gt sw)
+  let f = abs(d - s)
+  let sw = sw*(sw ge f) + f*(f gt sw)
+  let g = v(xs.gp)
+  let f = abs(g - s)
+  let sw = sw*(sw ge f) + f*(f gt sw)
+  let f = abs(g - d)
+  let sw = sw*(sw ge f) + f*(f gt sw)
+end
+
+* bootstraps: gate-source, gate-drain and drain-source of each device in turn
+let bt = zero
+foreach side p n
+  let vin = v(vin$side)
+  let g = v(xs.gn{$side})
+  let ct = v(xs.xb{$side}.ct)
+  let cb = v(xs.xb{$side}.cb)
+  let x = v(xs.xb{$side}.x)
+  let y = v(xs.xb{$side}.y)
+  let nx = v(xs.xb{$side}.nx)
+  * XCHG
+  let f = abs(g - v(avdd))
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(g - ct)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(ct - v(avdd))
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  * XHOLD
+  let f = abs(v(xs.hb) - zero)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(v(xs.hb) - cb)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(cb - zero)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  * XLIFTN
+  let f = abs(v(xs.lift) - vin)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(v(xs.lift) - cb)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(cb - vin)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  * XLIFTP
+  let f = abs(v(xs.liftb) - vin)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(v(xs.liftb) - cb)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(cb - vin)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  * XTOG
+  let f = abs(x - ct)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(x - g)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(g - ct)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  * XXCAS
+  let f = abs(v(avdd) - nx)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(v(avdd) - x)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(x - nx)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  * XXTRK
+  let f = abs(v(xs.s2) - cb)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(v(xs.s2) - nx)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(nx - cb)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  * XXG
+  let f = abs(g - cb)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(g - x)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(x - cb)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  * XXCT
+  let f = abs(g - ct)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(g - x)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(x - ct)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  * XCAS
+  let f = abs(v(avdd) - y)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(v(avdd) - g)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(g - y)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  * XOFF
+  let f = abs(v(xs.off) - zero)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(v(xs.off) - y)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(y - zero)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+end
+
+* drivers and timing: each net against both rails, on which their sources sit
+let lg = zero
+foreach node s1 s2 gp dl1 dl2 off lb lbb hb lift liftb xof.m xl3.m xl4.m xd1.n xd1.p xl1.n
+  let f = abs(v(xs.$node))
+  let lg = lg*(lg ge f) + f*(f gt lg)
+  let f = abs(v(avdd) - v(xs.$node))
+  let lg = lg*(lg ge f) + f*(f gt lg)
+end
+
+let stress_switch_v = vecmax(sw)
+let stress_boot_v = vecmax(bt)
+let stress_logic_v = vecmax(lg)
+let groups = vector(3)
+let groups[0] = stress_switch_v
+let groups[1] = stress_boot_v
+let groups[2] = stress_logic_v
+let stress_max_v = vecmax(groups)
+print stress_switch_v stress_boot_v stress_logic_v stress_max_v
+* batch mode would run the netlist's .tran again after this block
+quit
+.endc

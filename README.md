@@ -31,7 +31,7 @@ Each block is one file, as listed below.
 
 | block | file | what it is |
 |---|---|---|
-| sadc_sample | cells/sadc_sample.spice | one transmission gate a side (LVT NMOS 75/0.18 um, LVT PMOS 40/0.35 um with its well on VREF), gate drivers on AVDD |
+| sadc_sample | cells/sadc_sample.spice | one transmission gate a side: LVT NMOS 75/0.18 um with a bootstrapped gate (1.27 pF MIM, G - VIN about 0.85 AVDD), LVT PMOS 10/0.35 um with its well on VREF; drivers and bootstrap timing on AVDD |
 | sadc_cdac | cells/sadc_cdac.spice, layout/sadc_cdac.py | 2 x (256..1 Cu + dummy LSB) + 2 x 32 Cu Ccal of cap_mim_m3_1 units, drawn in one common-centroid array |
 | sadc_plate_drv | cells/sadc_plate_drv.spice | three switches a side (LVT PMOS to VREF with its well on VREF, NMOS to VSS, TG to VCM), break-before-make drivers on VDRV, sized by the bit's k |
 | sadc_comp | cells/sadc_comp.spice | flipped StrongARM: PMOS tail switch, LVT PMOS pair, cross-coupled inverter load with reset switches, output inverters, SR latch; all on CVDD |
@@ -72,70 +72,79 @@ Cycle k of a slot starts at rising edge k, counted from the edge that read RUN (
 
 A column controller must present its pixel voltage by edge 0 and hold it until the falling edge in
 cycle 3 (edge 0 plus 3.5 cycles), where it is sampled. The code of that sample is in DOUT from edge 14
-on (edges 14, 30 and 46 in a test frame). The input may change after the sampling edge: the held
-charge does not follow it (row hold).
+on (edges 14, 30 and 46 in a test frame). The input may change from 4 ns after the sampling edge,
+once the switch is open (about 3.2 ns after the edge at ss_1v62_m40C): the held charge does not
+follow it (row hold).
 
 ## 4. Results
 
 The figures below come from transistor-level runs of the whole converter, with the logic in
 ngspice's d_cosim, from the model of the converter, and from the logic's own benches and flow. The
 capacitor array is simulated from its extraction (`parasitics = "c"`) and the other analog blocks
-from their schematics. The transistor figures come from `signoff sim -j 3 signoff/sadc.toml BENCH
---corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C` of each bench (with `--samples 2` for the mismatch
-rows, and the rows' `--at` settings), the model's from `make plots` (ten draws a corner) and the
-model_dc bench, the array's from `signoff run signoff/sadc_cdac.toml`, and the logic's from the
-logic and flow benches. The corners are tt_1v80_27C, ss_1v62_m40C (res and cap high) and
-ff_1v98_85C (res and cap low). The datasheet, [doc/datasheet.md](doc/datasheet.md), gives each
-figure at each corner with its run, and its curves are in doc/img/.
+from their schematics. Every row's figure comes from the sign-off run, `signoff run
+signoff/sadc.toml` on the sources as committed (each row at its corners, draws and `--at`
+settings; 23 minutes of its spec check and 14 of its faults on eight cores, beside two tone runs),
+and the cal_step row from `signoff run signoff/sadc_cdac.toml`. The corners are tt_1v80_27C,
+ss_1v62_m40C (res and cap high) and ff_1v98_85C (res and cap low). The datasheet,
+[doc/datasheet.md](doc/datasheet.md), gives each figure at each corner with its run, and its curves
+are in doc/img/.
 
 | row | limit | figure (worst over the corners and draws) | status |
 |---|---|---|---|
-| dc_tt, six DC codes from their fitted line, tt | at most 2 LSB | 0.37 LSB | met |
-| dc, the same at every corner | at most 2 LSB | 0.48 LSB (ss, ff) | met |
-| dc_mismatch, over two draws a corner | at most 2 LSB | 0.59 LSB (ss) | met |
-| dc_offset (reported) | | -0.17 to +0.17 LSB | reported |
-| dc_gain_error (reported) | | +6.2 % tt, +4.8 % ss, +7.9 % ff | reported |
+| dc_tt, six DC codes from their fitted line, tt | at most 2 LSB | 0 LSB | met |
+| dc, the same at every corner | at most 2 LSB | 0.62 LSB (ss) | met |
+| dc_mismatch, over two draws a corner | at most 2 LSB | 0.39 LSB (ff) | met |
+| dc_offset (reported) | | -0.17 to 0 LSB | reported |
+| dc_gain_error (reported) | | +3.62 % tt, +3.14 % ss, +4.38 % ff | reported |
 | comparator_noise, estimate from .noise | at most 0.6 mV rms | 0.19 tt, 0.13 ss, 0.26 ff | met |
 | driver_ripple, code move with 50 mV p-p at 5 MHz on VDRV | at most 1 LSB | 0 at every corner | met |
 | test_step, (D+ - D-)/2 at three inputs | 29 to 35 LSB | 31.5 to 32 | met |
-| test_step_mismatch | 29 to 35 LSB | 31.5 to 32 | met |
-| power, AVDD + VDRV + CVDD + VREF + VCM at 1 MS/s, tt | at most 100 uW | 17.8 uW | met |
-| sndr, model, -1 dBFS tone, ten draws a corner | at least 56 dB | 56.60 dB (ss, tone near fs/2); 60.16 ff, 60.63 tt | met |
-| sndr_stretch (stretch) | at least 59 dB | 56.60 dB (ss) | not met |
-| model_agreement, model against transistors on the six DC codes | at most 1 LSB | 0 tt, 1 ss, 1 ff | met |
+| test_step_mismatch | 29 to 35 LSB | 32 to 32.5 | met |
+| power, AVDD + VDRV + CVDD + VREF + VCM at 1 MS/s, tt | at most 100 uW | 19.7 uW | met |
+| sndr, model, -1 dBFS tone, nominal and mismatch draws | at least 56 dB | 60.20 dB (ff, draw 3); 60.74 tt, 60.85 ss | met |
+| sndr_stretch (stretch) | at least 59 dB | 60.20 dB (ff) | met |
+| model_agreement, model against transistors on the six DC codes | at most 1 LSB | 0 tt, 0 ss, 1 ff | met |
 | pass_window_low, pass_window_high (reported), model | | 31.5 to 32.5 LSB at every corner | reported |
-| logic_bench, failed checks of the self-checking bench | 0 | 0 of 29423 checks | met |
+| logic_bench, failed checks of the self-checking bench | 0 | 0 | met |
 | logic_reset, outputs unknown after reset (RTL and gates) | 0 | 0 | met |
 | flow_violations, after routing | 0 | 0 | met |
 | flow_setup, flow_hold, worst slack at slow and fast, 5 % derate | at least 0 | 1.17 ns, 0.155 ns | met |
 | logic_power (reported), routed netlist at 1 MS/s | | 69.3 uW | reported |
-| dc_2msps (stretch), tt | at most 2 LSB | 0.37 LSB | met |
-| cal_step, array alone (stand-in row cal_step_array) | 29 to 35 LSB | 32.005 to 32.025 | met; the locked row is open (signoff/pending) |
-| hold, code move with the input stepped across full scale after sampling | at most 1 LSB | 0 (0.02 LSB below one code) | met |
-| sample_tone, THD of the held tone near fs/2 | at most -70 dBc | -71.8 tt, -59.0 ss, -71.5 ff | open at ss |
-| range_low, range_high, code of the -90 % and +90 % inputs | 20 to 1003 | 22 and 1001 tt, 29 and 995 ss, 14 and 1008 ff (13 over the draws) | open at ff |
-| tone_unclipped, peak of a -1 dBFS tone on the fitted line | below 1 | 0.962 (ff) | met |
-| top_parasitic (reported), p in units | | 19.0 tt, 16.1 ss, 22.6 ff (3.7, 3.1, 4.4 %) | reported |
+| dc_2msps (stretch), tt | at most 2 LSB | 0 LSB | met |
+| cal_step, the array's calibration step | 29 to 35 LSB | 32.005 to 32.025 LSB (extracted array) | met |
+| hold, code move with the input stepped across full scale after sampling | at most 1 LSB | 0 tt, 1 ss, 1 ff | met |
+| sample_tone, THD of the held tone near fs/2 | at most -70 dBc | -87.4 tt, -73.4 ss, -71.8 ff | met |
+| sample_body_forward, largest junction forward bias of the sampler | at most 0.3 V | 0.27 tt, 0.24 ss, 0.28 ff | met |
+| sample_stress, largest terminal voltage of a 1.8 V device of the sampler at AVDD 1.98 V | at most 1.98 V | 2.12 V (2.116 to 2.123) | not met |
+| range_low, range_high, code of the -90 % and +90 % inputs | 20 to 1003 | 34 and 989 tt, 36 and 986 ss, 30 and 992 ff (31 and 995 over the draws) | met |
+| tone_unclipped, peak of a -1 dBFS tone on the fitted line | below 1 | 0.931 (ff) | met |
+| top_parasitic (reported), p in units | | 18.1 tt, 15.3 ss, 21.6 ff (3.5, 3.0, 4.2 %) | reported |
 | plate_tau, bottom-plate time constant at VDRV 1.98 V | at most 3 ns | 2.81 ns (ss, k = 16) | met |
 | race_plate, race_inject, wrong-way plate move | at most 1 mV | 0.017 mV, 0.029 mV | met |
 
-Power at tt by supply (power bench) is AVDD 1.16 uW, VDRV 2.92 uW, CVDD 9.63 uW, VREF 4.01 uW and
-VCM 0.10 uW (it sinks), 17.8 uW in all. The routed logic adds 69.3 uW on VDDL at 1 MS/s. The drawn
-array is 157.2 x 131.8 um (signoff run signoff/sadc_cdac.toml) and is pictured in
-doc/img/sadc_cdac.png.
+The planted faults of the sign-off run were each caught: the logic's double step by logic_bench
+(295 failed checks), the comparator's inverted tail clock by power (287 uW), and a sampling NMOS
+typed one finger of 0.75 um by sndr (50.9 dB at ss_1v62_m40C, draw 4).
 
-Two rows of the project's own configuration are open. The sampler's tracking distortion at ss and
--40 C, and the code range at ff, each missed after three recorded attempts (doc/design-notes.md).
-The same tracking distortion holds the model's SNDR at ss to 56.6 dB, which meets the sndr row but
-not its 59 dB stretch. doc/design_review.rst holds the design review's findings and the crossings,
-each with the run that shows it. signoff/pending lists every row and figure not met.
+Power at tt by supply (power bench of the sign-off run) is AVDD 2.95 uW (the sampler's bootstrap
+and timing), VDRV 2.91 uW, CVDD 9.67 uW, VREF 4.03 uW and VCM 0.09 uW (it sinks), 19.7 uW in all.
+The routed logic adds 69.3 uW on VDDL at 1 MS/s. The drawn array is 157.2 x 131.8 um (signoff run
+signoff/sadc_cdac.toml) and is pictured in doc/img/sadc_cdac.png.
+
+The whole converter on transistors (`make tone`, outside CI) gives an SNDR within 1.2 dB of the
+model at tt and ff on a tone near fs/2 and a slow one; at ss its agreement and the 58 dB goal are
+given in the datasheet, section 7, with the runs that made them. One row of the project's own
+configuration is open: the sampler's stress at AVDD 1.98 V, edge overshoot past the rails, after
+three recorded attempts (doc/design-notes.md). doc/design_review.rst holds the design review's
+findings and the crossings, each with the run that shows it. signoff/pending lists every row and
+figure not met.
 
 ## 5. Use
 
 The make targets are listed below.
 
-    make               # build the logic for d_cosim and the array's GDS, then the dc bench at
-                       # typical (six codes, fit error, offset and gain), one run
+    make               # build build/venv, the logic for d_cosim and the array's GDS, then the dc
+                       # bench at typical (six codes, fit error, offset and gain), one run
     make test          # pytest of the measurement code, then `signoff run` on each configuration
                        # in signoff/, then the open items (signoff/pending)
     make crossings     # the block benches at the crossings (crossings/crossings.toml), outside CI;
@@ -144,6 +153,7 @@ The make targets are listed below.
     make flow          # the logic through the stock OpenROAD flow (FLOW_PERIOD_NS=31.25 for 2 MS/s)
     make plots         # the datasheet's runs and curves (doc/img/sadc_*.png), outside CI
     make sweep         # the model over 100 mismatch draws at each corner, outside CI
+    make tone          # whole-converter transistor tones against the model, three corners, outside CI
 
 CI runs `bash .ci/run`, which installs what the project uses and calls `make test`.
 
@@ -154,8 +164,11 @@ no release is cut.
 
 Also needed, as installed on the machine: ngspice 45 with d_cosim and `vlnggen`, Verilator, Yosys, Icarus
 Verilog, Magic, Netgen and KLayout (signoff's DRC, LVS and extraction), OpenROAD with
-OpenROAD-flow-scripts in $FLOW_HOME (the logic's flow), the sky130A kit under $PDK_ROOT, and python3
-with NumPy, pytest and gdstk. `make plots` also needs matplotlib, which CI does not use.
+OpenROAD-flow-scripts in $FLOW_HOME (the logic's flow), the sky130A kit under $PDK_ROOT, and a python3
+with its venv module (Debian's python3-venv). The Makefile makes the project's own Python environment,
+build/venv, from requirements.txt (NumPy, pytest, gdstk and matplotlib, pinned) the first time a
+target needs it, which takes PyPI; every Python step of make, of the benches' post scripts and of the
+command benches runs in it. `make BASE_PYTHON=/path/to/python3` builds it from another Python.
 
 ## 6. Repository
 
@@ -179,6 +192,8 @@ The repository holds the following folders.
 - signoff/: the locked limits (copies), the configurations `sadc.toml` (the converter) and
   `sadc_cdac.toml` (the drawn array), and the open items `pending`.
 - crossings/: the configuration of the crossings, run outside CI.
+- tone/: the configuration of the whole-converter transistor tones, run outside CI (`make tone`).
+- requirements.txt: the pinned Python packages of build/venv.
 - doc/: the datasheet (datasheet.md), the design notes, the review table, and the curves in img/
   with their generator (plots.py).
 - tests/faults/: planted faults, each a patch that signoff applies to a copy of the project.

@@ -91,9 +91,10 @@ VALID    ______________‾_______________‾_______________‾__
 TAG      ==============X01=============X10=============X11
 ```
 
-A column controller must present its pixel voltage by edge 0 and hold it until the falling edge in
-cycle 3. The input may change after that edge, because the held charge does not follow it (section
-4, row hold).
+A column controller must present its pixel voltage by edge 0 and hold it until 4 ns after the
+falling edge in cycle 3. The sampling switch opens about 1 ns after SMP falls (3.2 ns after the clock
+edge at ss_1v62_m40C, hold bench), and the input may change after that, because the held charge
+does not follow it (section 4, row hold).
 
 ## 4. Electrical characteristics
 
@@ -162,24 +163,26 @@ The model's INL and DNL at the same corner and draw are shown below.
 
 ## 5. Power and figure of merit
 
-Power at tt_1v80_27C and 1 MS/s comes from the power bench of the extracted runs (four frames of
-mixed codes, transistors) and, for the logic, from the routed netlist (section 8). It is listed by
-supply below.
+Power at tt_1v80_27C and 1 MS/s comes from the power bench of the sign-off run (`signoff run
+signoff/sadc.toml`; four frames of mixed codes, transistors) and, for the logic, from the routed
+netlist (section 8). It is listed by supply below.
 
 | supply | power |
 |---|---|
-| AVDD (sampling gate drivers, test-mode top switches) | 1.16 uW |
-| VDRV (bottom-plate drivers) | 2.92 uW |
-| CVDD (comparator) | 9.63 uW |
-| VREF | 4.01 uW |
-| VCM | 0.10 uW (it sinks) |
-| analog total, the power row (at most 100 uW) | 17.8 uW |
+| AVDD (the sampler's bootstrap, timing and drivers, test-mode top switches) | 2.95 uW |
+| VDRV (bottom-plate drivers) | 2.91 uW |
+| CVDD (comparator) | 9.67 uW |
+| VREF | 4.03 uW |
+| VCM | 0.09 uW (it sinks) |
+| analog total, the power row (at most 100 uW) | 19.7 uW |
 | VDDL, the routed logic at 1 MS/s activity | 69.3 uW |
-| converter with its logic | 87.1 uW |
+| converter with its logic | 89.0 uW |
 
-The Walden figure of merit, P/(fs 2^ENOB), with the model's ENOB of 9.81 at tt (nominal draw), is
-19.9 fJ a conversion step for the analog supplies and 97 fJ with the logic. The logic's flops are
-clocked in every cycle, and its clock tree takes 39 % of the logic's power.
+The bootstrapped sampler raised AVDD from 1.16 uW to 2.95 uW: its capacitor is recharged every
+frame and its current-starved delays draw while their inputs pass mid-rail. The Walden figure of
+merit, P/(fs 2^ENOB), with the model's ENOB of @ENOB_TT@ at tt (nominal draw, plot runs), is
+@FOM_A@ fJ a conversion step for the analog supplies and @FOM_L@ fJ with the logic. The logic's flops
+are clocked in every cycle, and its clock tree takes 39 % of the logic's power.
 
 ## 6. Test mode and the pass window
 
@@ -206,9 +209,11 @@ steps of the testmode bench, is shown below.
 The model (sadc/model.py) converts a record of inputs at one corner and one mismatch draw. Its terms
 come from short block runs that the command benches `model` and `model_dc` make at that corner and
 draw through signoff's header and netlist: the bit and Ccal couplings of the extracted array, the
-top-plate capacitance of the held core, the comparator's offset (a search) and its .noise estimate,
-the sampler's held transfer, Ron table and hold leakage, each plate's time constant and unsettled
-share at its next strobe, and the held differential's response to a VDRV step. Noise is drawn with
+top-plate capacitance of the held core and the coupling between its two top plates, the
+comparator's offset (a search) and its .noise estimate, the whole core's held transfer and its lag
+behind a moving input, the top plates' nonlinear charge as they move away from the input, the
+sampler's Ron table and hold leakage, each plate's time constant and unsettled share at its next
+strobe, and the held differential's response to a VDRV step. Noise is drawn with
 fixed seeds named by corner, draw and purpose. One model run costs about 22 CPU-s.
 
 `make sweep` runs the model over 100 mismatch draws and the nominal draw at each corner (15 minutes
@@ -224,6 +229,35 @@ the sndr row. The stretch row of 59 dB was missed by every draw at ss_1v62_m40C.
 | ENOB, lowest | 9.77 | 9.08 | 9.70 |
 | pass window, lowest to highest | 31.5 to 32.5 LSB | 31.5 to 32.5 LSB | 31.5 to 32.5 LSB |
 | INL and DNL, largest magnitude | 0.13, 0.10 LSB | 0.28, 0.09 LSB | 0.33, 0.11 LSB |
+
+### Transistor tones against the model
+
+`make tone` runs the whole converter on transistors (extracted array, the other blocks schematic,
+the logic in d_cosim, nominal draw, no device noise) on 64 frames of a -1 dBFS tone at 31/64 of fs
+and at 3/64 of fs, and the model on the same sampled inputs with noise and ripple off. An ideal
+10-bit quantiser gives 61.05 dB and 60.32 dB on these two records (59.7 to 62.6 dB over the tone's
+phase), so only gaps and harmonics well above that scatter can be read. The table below comes from
+the first tone run, `make tone` at reltol 1e-4 with trtol 1 (build/tone, 32 minutes of wall time, 177
+CPU-min).
+
+| tone, corner | transistors SNDR | model SNDR | gap | transistors H3 | codes apart of 64 |
+|---|---|---|---|---|---|
+| 31/64 of fs, tt_1v80_27C | 61.10 dB | 61.83 dB | 0.73 dB | -71.9 dBc | 12 |
+| 31/64 of fs, ss_1v62_m40C | 58.01 dB | 61.28 dB | 3.27 dB | -67.9 dBc | 20 |
+| 31/64 of fs, ff_1v98_85C | 62.09 dB | 60.94 dB | 1.14 dB | -69.9 dBc | 15 |
+| 3/64 of fs, tt_1v80_27C | 61.94 dB | 61.98 dB | 0.04 dB | -76.4 dBc | 2 |
+| 3/64 of fs, ss_1v62_m40C | 57.97 dB | 61.98 dB | 4.01 dB | -69.1 dBc | 24 |
+| 3/64 of fs, ff_1v98_85C | 60.88 dB | 61.78 dB | 0.90 dB | -72.7 dBc | 8 |
+
+At ss_1v62_m40C the transistor codes of that run are the simulator's, not the circuit's: 24 of the
+640 decisions of the slow tone went against the top plates' residue (up to 0.65 mV), and a rerun of
+its first 16 frames at reltol 1e-5 gave the model's codes on all 16 frames. The tone bench now runs
+at reltol 1e-5. A second `make tone` at that tolerance did not finish within signoff's 90 minutes a
+run, six runs on eight cores, so the ss gap and the 58 dB goal at ss are not yet shown on 64 frames
+(signoff/pending, tone_agreement and tone_sndr_ss). At ff the model is 1.1 dB below the transistors
+near fs/2, and the codes apart follow the previous sample (correlation 0.5): the hold bench shows
+the transistors keeping about 3e-4 of the previous frame's input, which the model leaves out. Its
+cause was not found; a linear term of that size moves the gain of a tone near fs/2 by 3e-4.
 
 ## 8. Logic
 

@@ -4,6 +4,13 @@ Each design failure met while building sadc: what was seen, its cause, and the f
 The first section's figures are from the schematic with estimated wire loads. Later sections say
 whether a figure comes from the schematic or the extracted array, and name the run that gave it.
 
+## Set-up
+
+- **`make` stopped on a fresh machine** at `python3 layout/sadc_cdac.py` with no module gdstk: only
+  .ci/run installed the Python packages. Fix: the Makefile makes build/venv from requirements.txt
+  (numpy, pytest, gdstk and matplotlib, pinned), and every Python step of make, of the benches' post
+  scripts and of the command benches runs in it; .ci/run installs python3-venv and calls `make test`.
+
 ## First cut of the whole converter
 
 ### Comparator (sadc_comp)
@@ -154,16 +161,82 @@ whether a figure comes from the schematic or the extracted array, and name the r
 - **Attempt 3: unequal sizes at NMOS L = 0.18 um, both well choices.** With the well on AVDD, tt and ff
   could not both reach -70 dBc (75/30 um: -69.1 and -70.1). Chosen: NMOS 75/0.18, PMOS 40/0.35 with its
   well on VREF: -71.7 dBc at tt, -59.1 at ss, -71.3 at ff (sample_tone, schematic array).
-- **Open: tracking THD at ss.** At 1.62 V and -40 C only the PMOS conducts above about 0.9 V, and a
-  PMOS wide enough to flatten the hump injects a kinked charge as large as the tracking error it
-  removes; absorbing that charge takes as long as tracking does (200 ohm on 5.85 pF). Not tried: an
-  NMOS whose body follows the input while it tracks (an isolated p-well switched to VSS in hold),
-  which would remove the NMOS body effect that closes it near 0.9 V. sample_tone stays in
-  signoff/pending with its best figure.
+- **Tracking THD at ss, the earlier three attempts.** At 1.62 V and -40 C only the PMOS conducts above
+  about 0.9 V, and a PMOS wide enough to flatten the hump injects a kinked charge as large as the
+  tracking error it removes. The plain gate stopped at -59.0 dBc at ss (sample_tone, extracted array).
 - **Duplicate time points in a waveform file.** ngspice's default wrdata precision printed two points
   0.1 ps apart as the same time, and the edge finder refused the file. Fix: `set numdgt=12` in the
   tone and hold decks.
 
+## Sampler: a bootstrapped NMOS
+
+The switch stays a transmission gate. Three attempts, counted afresh from the plain gate above, all
+with sample_tone on the extracted array (`signoff sim signoff/sadc.toml sample_tone --corner C`).
+
+- **Attempt 1, body following: out of reach.** Its best case was run first, in a scratch copy of the
+  plain gate with both bodies tied to the input (no forward-bias limit, no switching of the wells):
+  -63.1 dBc at ss_1v62_m40C against -59.0 for the plain gate. Body following only removes the body
+  effect; at 1.62 V and an input of 1.14 V the NMOS has 0.48 V of gate drive even with no body
+  effect, below its threshold at -40 C, so the PMOS still carries the top of the range alone. A real
+  body switch can only do worse than this bound (the drain junction's charge at the well's step, R16's
+  timing), so it was not built.
+- **Attempt 2, a constant-Vgs NMOS gate, the PMOS kept (10/0.35 um).** One bootstrap a side: a
+  1.27 pF MIM charged to AVDD in hold and lifted onto the input while tracking, G - VIN about
+  0.85 AVDD. The PMOS gates rise first and the NMOS gates fall about 0.5 ns later, so that the NMOS
+  takes back the PMOS's channel charge before it samples. sample_tone: -71.0 dBc at ss, -83.9 at tt,
+  -70.9 at ff; body junctions at most 0.28 V forward (sample_body, ff). Missed: the stress row,
+  2.26 V at ff with AVDD 1.98 V. The largest were the long-channel delay inverters, whose gate charge
+  kicked their outputs 0.1 to 0.28 V past the rails, the gate of the G-to-CT PMOS lifted 1 V above the
+  input at OFF's edge with a single NMOS (2.17 V drain to gate) below it, and CT left at VIN + AVDD
+  for 5 ns over G at 0 V while HB waited for a slow delay. The hold bench also stepped its input
+  0.08 ns before the switch opened at ss, because the NMOS gates now fall about 2.1 ns after the
+  clock edge.
+- **Attempt 3, the same switch with its stresses cut** (cells/sadc_sample.spice). The delay cells are
+  current-starved inverters (minimum switching devices, a long device gated by the rail, a MOS
+  capacitor load); a cascode NMOS with its gate on AVDD takes the drain of the X pull-down; LIFT and
+  HB are a cross-coupled NOR pair, so HB grounds CB a gate after LIFT lets go and CT comes back to
+  AVDD while G falls. Stress then 2.12 to 2.15 V. The crossings found the next failure: at
+  ff_1v62_85C the tone's THD was -46 dBc (attempt 2's version gave -49 dBc there too). When
+  LIFT lifted CB, G lagged CT through the 0.42 um XTOG, so XXCT (gate on G) pulled X up to CT,
+  XTOG shut and G stayed 0.7 V short of its bootstrapped level for the rest of tracking. Scratch runs
+  of sample_tone at that crossing and at the three corners: XTOG 0.7 um fixed it (-74.1 dBc at
+  ff_1v62_85C); 1 and 2 um cost THD at ff_1v98_85C (-70.5, -68.8 dBc), and a stronger X pull-down
+  (XXG 1 um) fought the kick at the sampling edge (-65.8 dBc at ss). The OFF delay's starving length
+  was then set by sample_tone at ff: -70.7 dBc at 0.5 um, -71.3 at 0.8, -71.8 at 1.2. The NMOS gates
+  now fall about 1 ns after the PMOS's, so the hold bench steps its input 4 ns after the clock edge
+  (the switch is open 3.2 ns after it at ss).
+  Run `signoff sim -j 8 --out build/smp/a3f signoff/sadc.toml sample_tone sample_body sample_stress
+  hold --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C --samples 0` (hold with the 4 ns step in a
+  second run): THD -87.4 / -73.4 / -71.8 dBc at tt / ss / ff, junction forward bias at most 0.28 V,
+  stress 2.12 V, hold 1 LSB at ss and ff (0 at tt). The sampler's crossings (`make crossings-block
+  BLOCK=sadc_sample`): THD -71.8 dBc at worst (sf_1v62_m40C), forward bias 0.31 V at fs_1v62_m40C
+  against 0.3 (the next item).
+- **Open: CT droops below AVDD at the sampling edge.** G's gate charge, taken from the capacitor while
+  tracking, is lost when G is pulled down, so CT comes back 0.2 to 0.3 V below AVDD when CB is
+  grounded, and the charging PMOS's AVDD-side junction to its well on CT is forward by that much until
+  it refills CT: 0.28 V at ff_1v98_85C, 0.31 V at fs_1v62_m40C. An 8 um charging PMOS cut it to 0.25 V
+  at ff but cost 1 dB of THD there; a larger capacitor was not tried.
+- **Open: the stress row.** What is left is edge overshoot: every node that switches, the plainest
+  inverter's output too, is kicked 30 to 150 mV past its rail for tens of picoseconds by the gate
+  charge of the next edge, and CT by as much when X falls. The row takes the largest voltage at any
+  instant, so no switching node on AVDD 1.98 V can meet it by less than its overshoot. It stays in
+  signoff/pending with its best figure; the static levels (G - VIN, CT - CB, the cascode's nodes)
+  stay within AVDD.
+- **The hold row's code move of 1 at ss and ff.** Most of it is not the step: the held differential
+  of a +90 % frame that follows a -90 % frame differs from one that follows a +90 % frame by 0.5 to
+  0.7 mV before the input steps, a memory of the previous frame of about 3e-4 of its input; the step
+  itself adds 0.02 to 0.16 mV. With the held input near a code transition that is one code. A
+  hold run at ff with `.option xtrtol=1` gave the same codes, so it is not the simulator's tolerance.
+  The previous frame's memory is linear, so it does not distort a tone.
+- **What the switch did to the gain.** The NMOS's channel charge no longer depends on the input, so
+  most of the +3.3 % injection gain is gone: gain error +3.62 / +3.22 / +4.51 % at tt / ss / ff, of
+  which p from topcap is 3.54 / 2.99 / 4.22 % (18.1 / 15.3 / 21.6 units) and the sampler's injection
+  the remaining +0.1 to +0.3 % (`signoff sim signoff/sadc.toml dc topcap --corner
+  tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C --samples 0`). The -90 % code at ff rose from 14 to 30 and the
+  +90 % code fell from 1008 to 993, so the range rows are met.
+- **Not in the netlist.** The MIM's bottom plate to substrate (about 20 fF on 1.27 pF) and the PMOS
+  wells on CT to the substrate (reverse-biased at all times, a few fF on CT); both only lower the lift
+  by under 2 %.
 ## Code range
 
 - **Gain error pushes the +-90 % codes out of their margin at ff.** The gain is the top plates' total
@@ -224,7 +297,8 @@ whether a figure comes from the schematic or the extracted array, and name the r
   at ss, because the plate drivers' 260 devices are solved at every step (KLU did not help). Fix: the
   held transfer runs on the sampler and the extracted array alone, and its error is scaled onto the
   core's top plate by the ratio of the two plates' capacitance. The bit weights moved to the array
-  alone (0.6 s against 6.5 s).
+  alone (0.6 s against 6.5 s). The held transfer later went back onto the whole core, because the
+  sampler and array alone miss 0.1 % of gain and 0.9 ns of lag (below).
 - **ngspice's control language.** `alter @v$net[acmag]` reads `$net[acmag]` as a list index, so every
   AC drive was zero; `if $mode = test` does not compare strings; and `let` vectors are lost when an
   analysis opens a new plot. Fix: `alter v$net acmag = 1`, sequences written out, and `set`
@@ -242,9 +316,61 @@ whether a figure comes from the schematic or the extracted array, and name the r
 - **The sampler fault first crashed.** A PMOS of 0.4 um in two fingers has no model in the kit
   ("could not find a valid modelname"), and a crash is no catch. Fix: one finger of 0.42 um, 95
   times narrower than the design's.
+- **The planted sampler fault moved to the NMOS.** With the bootstrapped NMOS carrying the whole
+  range, the PMOS is 10 um wide and no input depends on it alone, so the fault now types the NMOS 100
+  times narrower (tests/faults/sampler_nmos_narrow.patch), which leaves the bottom of the range to a
+  PMOS that is off there.
 - **The held transfer tracked 50 ns.** The faulted sampler did not settle in that time, unlike in the
   converter's 219 ns. Fix: the block run tracks for 219 ns; the clean sampler's table moved by
   0.01 mV.
-- **SNDR at ss.** The model gives 56.6 dB at ss_1v62_m40C against 60.2 dB or more elsewhere. Its H3
-  (-61.7 dBc) agrees with the transistor tone run's (-62.3 dBc, sample_tone), so the loss is the
-  sampler's tracking distortion that the sample_tone row records, not a model term.
+- **SNDR at ss, first reading.** The model gave 56.6 dB at ss_1v62_m40C against 60.2 dB or more
+  elsewhere, with the plain sampling gate. Its H3 (-61.7 dBc) agreed with the transistor tone run's
+  (-62.3 dBc, sample_tone), so the loss was the sampler's tracking distortion, not a model term.
+- **The model was about 1 dB optimistic at ss against a whole-converter tone.** A tone of 64 frames
+  on transistors (extracted array, the logic in d_cosim, nominal draw, no device noise) gave 54.71 dB
+  near fs/2 and 58.38 dB at a slow tone at ss with the plain gate, against 55.25 and 61.83 dB from
+  the model on the same sampled inputs. Three causes were found in scratch runs of that record:
+  - *The simulator's tolerance.* With the converter benches' `.option klu reltol=1e-4 xtrtol=7`
+    (benches/sources.inc) the comparator decided against the top-plate residue for residues up to
+    0.6 mV at ss: 29 of 64 last decisions of one record went the wrong way. With the plain gate,
+    `reltol=1e-5` or `xtrtol=1` gave identical codes to each other, at 2.1 and 1.8 times the cost, and
+    the tone bench first ran with `xtrtol=1`. With the bootstrapped sampler that was not enough: the
+    first `make tone` at ss still had 24 of 640 decisions against residues of up to 0.65 mV (58.0 dB
+    against the model's 62.0 dB at the slow tone), while a 16-frame rerun of that record at
+    `reltol=1e-5` gave the model's codes on all 16 frames, with `xtrtol` 1 or 7 alike. Fix: the tone
+    bench and model_dc run at `reltol=1e-5`; the other converter benches keep sources.inc, whose rows
+    are 1 and 2 LSB wide (listed in the datasheet's section on what was not run). This was most of
+    the "static -62 dBc" that the slow tone showed.
+  - *Linear terms the model lacked.* The top plates couple to each other (the other plate takes
+    0.15 % of a driven plate's step, about 9 fF, so every step is 0.15 % smaller; the MSB 1.07 mV);
+    the whole core's held gain is 0.10 % below that of the sampler and array alone; and the input is
+    followed with about 0.9 ns more lag than Ron times C gives, from the bottom plates' VCM switches
+    (1.37 ns by AC) less the gate driver's delay.
+  - *Not a cause: the top plates' nonlinear charge.* A block run that forces the held core's top
+    plates 1.2 V apart and reads their charge back (benches/model/topcharge.sp) gave 0.29 mV at
+    +-1.2 V at ss, an H3 near -86 dBc; the comparator's input gates alone -98 dBc and the sampler's
+    junctions -89 dBc. The plan's candidate is real but small, so there is nothing to cut at its source.
+  Fix: the held transfer and its lag now come from a block run on the whole core (benches/model/held.sp:
+  nine held DC inputs and five ramps of +-2 V/us, `.option klu`, a 4 ns step ceiling; about 27 CPU-s
+  at ss), the plates' coupling from the core's AC run, and the top-plate charge from topcharge.sp.
+  On a 16-frame record at ss run with `xtrtol=1`, the new model gave the transistors' codes on all
+  16 frames, with residues within 0.27 mV.
+- **The on-resistance table needs a transient.** The bootstrapped gate exists only once its capacitor
+  has charged in hold, so a DC sweep of the closed switch left G undefined. Fix: the Ron table comes
+  from a transient that holds for 100 ns, then tracks while the input steps through 61 levels, and the
+  leakage stays a DC sweep of the open switch. ngspice's `let` cannot read a vector of a plot by a
+  fixed name such as tran1 once another analysis has run first, so the deck keeps the plot's name in
+  a variable.
+- **The tone runs at reltol 1e-5 ran out of time.** Six of them side by side on eight cores had not
+  finished after signoff's 90 minutes a bench (`make tone`), so all six were stopped. tone/tone.toml
+  now allows 240 minutes a bench. Run two at a time at one corner (`signoff sim -j 2 --out
+  build/tone_ss tone/tone.toml tone_high tone_low --corner ss_1v62_m40C --samples 0`, beside the
+  sign-off run), each took 51 minutes, and the transistors gave 61.19 and 61.98 dB against the
+  model's 61.28 and 61.98 dB: the 24 wrong decisions of the first run at ss were the simulator's.
+  Why the six side by side had not finished in 90 minutes was not looked into further.
+- **Open: a memory of the previous frame.** In the hold bench, a +90 % frame that follows a -90 %
+  frame holds 0.5 to 0.7 mV less than one that follows a +90 % frame, at ff and tt, with reltol 1e-4
+  and 1e-5 alike; in the tone runs at tt and ff the codes that differ from the model's follow the
+  previous sample (correlation about 0.5). The plain gate's hold runs showed 0.02 LSB. Its cause in
+  the bootstrapped sampler was not found, and the model does not have it; at about 3e-4 of the
+  previous input it moves the gain of a tone near fs/2 by that much.
