@@ -155,8 +155,8 @@ plots: layout logic venv
 
 # ---- transistor tones ----------------------------------------------------------------------------
 # The whole converter on 64 frames of a -1 dBFS tone near fs/2 and of a slow one, at the three
-# corners, each run beside the model on the same sampled inputs (tone/tone.toml), outside CI: more
-# than 90 minutes of one core a run at reltol 1e-5, six runs side by side. The table is
+# corners, each run beside the model on the same sampled inputs (tone/tone.toml), outside CI: 51 to
+# 65 minutes of one core a run at reltol 1e-5 with up to four side by side. The table is
 # build/tone/spec/table.md and the runs' records are build/tone/spec/tone_*/CORNER/tone_record.csv.
 TONE_JOBS ?= 6
 

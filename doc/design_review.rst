@@ -51,16 +51,19 @@ was simulated on the schematic or on the extracted array.
        ``signoff sim -j 3 signoff/sadc.toml model_dc --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C
        --samples 0``; the fault checked by ``signoff sim`` of the model bench on a patched copy
    * - sign-off run
-     - ``signoff run signoff/sadc.toml`` on the working tree with the bootstrapped sampler, before
-       the CI run, every row at its corners and draws and the faults
+     - ``signoff run signoff/sadc.toml`` on the working tree with the bootstrapped sampler, whose
+       sources later changed only in comments, before the CI run, every row at its corners and draws
+       and the faults
    * - sampler runs
      - ``signoff sim signoff/sadc.toml sample_tone sample_body sample_stress hold --corner
        tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C --samples 0``, and scratch copies of sample_tone,
        sample_body and sample_stress on candidate cells; listed in the design notes, section
        Sampler: a bootstrapped NMOS
    * - tone runs
-     - ``make tone``: tone/tone.toml, the whole converter on 64 frames of a -1 dBFS tone at 31/64 and
-       3/64 of fs at the three corners, each beside the model on the same sampled inputs
+     - the benches of ``make tone`` (tone/tone.toml: the whole converter on 64 frames of a -1 dBFS
+       tone at 31/64 and 3/64 of fs, each beside the model on the same sampled inputs) at reltol
+       1e-5, run as ``signoff sim -j 2 ... --corner ss_1v62_m40C`` and ``signoff sim -j 4 ...
+       --corner tt_1v80_27C,ff_1v98_85C``; a first ``make tone`` at reltol 1e-4 with trtol 1
    * - sweep
      - ``make sweep SWEEP_CORNERS=ss_1v62_m40C``: the model over the nominal and 100 mismatch draws
    * - set-up run
@@ -188,14 +191,22 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
        charge, each from a block run on the whole core at the corner (design notes, section Model).
      - tone runs: ``make tone``, each bench against the model on the same sampled inputs; then the
        sndr row and the sweep.
-     - @TONE_STATUS@
+     - Main figure closed, agreement open at one of six. Tone runs at reltol 1e-5 (nominal draw, 64
+       frames): transistors 61.10 / 61.19 / 62.09 dB near fs/2 and 61.94 / 61.98 / 60.95 dB at the
+       slow tone at tt / ss / ff, so at least 58 dB at ss is met; the model within 0.73 dB at tt,
+       0.09 dB at ss and 0.83 dB at the slow tone at ff, but 1.14 dB below the transistors near
+       fs/2 at ff (listed in signoff/pending; X3 is the likely term). Sign-off run: sndr 60.20 dB
+       at worst (ff, draw 3), the 59 dB stretch met; sweep at ss: 60.69 dB at worst over 101 draws.
    * - R13
      - The README's first command stops on a fresh machine (no module gdstk).
      - medium
      - build/venv from requirements.txt with pinned versions; every Python step of make, of the
        post scripts and of the command benches runs in it; .ci/run installs python3-venv.
      - set-up run: ``make`` and ``make test`` on a clean clone, empty HOME, a bare Python.
-     - @SETUP_STATUS@
+     - Closed. Set-up run on a clone of the sources as committed, HOME empty, a venv Python with no
+       packages as BASE_PYTHON: ``make`` exit 0 in 3 min 23 s (beside other runs), then ``make
+       test`` exit 0 in 47 min 46 s, beside four tone runs for most of it (SIGNOFF OPEN for sadc with
+       the one pending row, SIGNOFF PASS for sadc_cdac). CI run: see R8.
    * - R14
      - A drawn comparator cannot run its noise row: an extracted sadc_comp is flat and joins the tail
        and reset gates.
@@ -217,7 +228,9 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
        bootstrapped NMOS beside a 10 um PMOS, whose bodies stay on VSS and VREF.
      - sample_body row: the largest forward bias of every junction of the sampler, inputs a full
        swing apart, at every corner; sample_stress row at AVDD 1.98 V.
-     - @R16_STATUS@
+     - The sample_body row is met: sign-off run, 0.275 V tt, 0.241 V ss, 0.280 V ff; open at one
+       crossing (X2, 0.33 V at sf_1v62_m40C). The sample_stress row is not met: 2.116 to 2.123 V
+       against 1.98 V, edge overshoot; listed in signoff/pending with its best figure.
    * - R17
      - The 2 MS/s settling budget misses the slowest plate (k = 16, 2.81 ns against 1.26 ns).
      - medium
@@ -267,7 +280,9 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
      - low
      - None yet: the cause was not found.
      - hold bench (frames 2 and 3), the tone runs' codes against the model's.
-     - Open. The hold row stays met (1 LSB at ss and ff, 0 at tt).
+     - Open. The hold row stays met (1 LSB at ss and ff, 0 at tt). The tone runs' codes apart sit
+       3.6e-4 to 7.4e-4 of gain below the model's near fs/2, about twice the memory, and the
+       model's gap near fs/2 at ff (1.14 dB, R12) is the likely result.
 
 3. Crossings
 ============

@@ -17,7 +17,7 @@ The converter is shown below.
 
 ```
  VINP ─┬─[sadc_sample]─ TOPP ─┬──────────────┬──[sadc_comp]── CMPP ──► sadc_logic (SystemVerilog)
- VINN ─┘  LVT TGs, AVDD       │  [sadc_cdac] │   CVDD, clock buffer   │  SMP CMPCLK EN[8:0] B[8:0]
+ VINN ─┘  bootstrapped TGs    │  [sadc_cdac] │   CVDD, clock buffer   │  SMP CMPCLK EN[8:0] B[8:0]
         drivers        TOPN ──┘  2 x 512 Cu  └── + 2 x 32 Cu Ccal     │  CAL_EN CAL_POS CAL_NEG
                                  bottom plates                        ▼  DOUT[9:0] VALID TAG[1:0]
               [sadc_plate_drv] x 9 ◄──── VDRV drivers ◄──── kit buf_2 cells on VDDL
@@ -82,9 +82,9 @@ The figures below come from transistor-level runs of the whole converter, with t
 ngspice's d_cosim, from the model of the converter, and from the logic's own benches and flow. The
 capacitor array is simulated from its extraction (`parasitics = "c"`) and the other analog blocks
 from their schematics. Every row's figure comes from the sign-off run, `signoff run
-signoff/sadc.toml` on the sources as committed (each row at its corners, draws and `--at`
-settings; 23 minutes of its spec check and 14 of its faults on eight cores, beside two tone runs),
-and the cal_step row from `signoff run signoff/sadc_cdac.toml`. The corners are tt_1v80_27C,
+signoff/sadc.toml` on these sources, whose comments alone changed after it (each row at its
+corners, draws and `--at` settings; 23 minutes of its spec check and 14 of its faults on eight
+cores, beside two tone runs), and the cal_step row from `signoff run signoff/sadc_cdac.toml`. The corners are tt_1v80_27C,
 ss_1v62_m40C (res and cap high) and ff_1v98_85C (res and cap low). The datasheet,
 [doc/datasheet.md](doc/datasheet.md), gives each figure at each corner with its run, and its curves
 are in doc/img/.
@@ -131,9 +131,10 @@ and timing), VDRV 2.91 uW, CVDD 9.67 uW, VREF 4.03 uW and VCM 0.09 uW (it sinks)
 The routed logic adds 69.3 uW on VDDL at 1 MS/s. The drawn array is 157.2 x 131.8 um (signoff run
 signoff/sadc_cdac.toml) and is pictured in doc/img/sadc_cdac.png.
 
-The whole converter on transistors (`make tone`, outside CI) gives an SNDR within 1.2 dB of the
-model at tt and ff on a tone near fs/2 and a slow one; at ss its agreement and the 58 dB goal are
-given in the datasheet, section 7, with the runs that made them. One row of the project's own
+The whole converter on transistors (the benches of `make tone`, outside CI, at reltol 1e-5: 64
+frames, nominal draw, no device noise) gives 61.10 / 61.19 / 62.09 dB near fs/2 and 61.94 / 61.98 /
+60.95 dB at a slow tone at tt / ss / ff. The model agrees within 1 dB but for the tone near fs/2 at
+ff, where it is 1.14 dB below the transistors (datasheet, section 7). One row of the project's own
 configuration is open: the sampler's stress at AVDD 1.98 V, edge overshoot past the rails, after
 three recorded attempts (doc/design-notes.md). doc/design_review.rst holds the design review's
 findings and the crossings, each with the run that shows it. signoff/pending lists every row and

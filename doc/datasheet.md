@@ -19,7 +19,7 @@ The converter is shown below.
 
 ```
  VINP ─┬─[sadc_sample]─ TOPP ─┬──────────────┬──[sadc_comp]── CMPP ──► sadc_logic (SystemVerilog)
- VINN ─┘  LVT TGs, AVDD       │  [sadc_cdac] │   CVDD, clock buffer   │  SMP CMPCLK EN[8:0] B[8:0]
+ VINN ─┘  bootstrapped TGs    │  [sadc_cdac] │   CVDD, clock buffer   │  SMP CMPCLK EN[8:0] B[8:0]
         drivers        TOPN ──┘  2 x 512 Cu  └── + 2 x 32 Cu Ccal     │  CAL_EN CAL_POS CAL_NEG
                                  bottom plates                        ▼  DOUT[9:0] VALID TAG[1:0]
               [sadc_plate_drv] x 9 ◄──── VDRV drivers ◄──── kit buf_2 cells on VDDL
@@ -105,31 +105,34 @@ below.
 
 | run | command |
 |---|---|
-| extracted runs | `signoff sim -j 3 signoff/sadc.toml BENCH --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C`, with `--samples 0` for the nominal figures and `--samples 2` for the mismatch rows, and each row's `--at` settings |
-| plot runs | `make plots`: dc and testmode as above with `--samples 0`, then the model over ten draws a corner (`signoff sim -j 4 --out build/plots/model signoff/sadc.toml model --corner ... --samples 10`) |
-| agreement run | `signoff sim -j 3 --out build/plots/model_dc signoff/sadc.toml model_dc --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C --samples 0` |
-| sweep | `make sweep` (section 7) |
+| sign-off run | `signoff run signoff/sadc.toml` on these sources, whose comments alone changed after it: every row at its corners, with the nominal draw and, for the mismatch rows, two fixed-seed draws a corner, each row's `--at` settings, and the faults |
+| plot runs | `make plots`: `signoff sim -j 3 --out build/plots/dc signoff/sadc.toml dc` and the same of testmode at the three corners with `--samples 0`, then the model over the nominal draw and ten draws a corner (`signoff sim -j 4 --out build/plots/model signoff/sadc.toml model --corner ... --samples 10`) |
+| sweep | `make sweep SWEEP_CORNERS=ss_1v62_m40C` (section 7) |
+| tone runs | `signoff sim tone/tone.toml tone_high tone_low` at each corner (section 7) |
 
 The corners are tt_1v80_27C, ss_1v62_m40C (resistors and capacitors high) and ff_1v98_85C (low).
 The static and sampling figures are given in the first table.
 
 | parameter | limit | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C | source |
 |---|---|---|---|---|---|
-| six DC codes from their fitted line | at most 2 LSB | 0.37 | 0.48 | 0.48 | extracted, dc (plot runs) |
-| the same, worst of two mismatch draws | at most 2 LSB | 0.48 | 0.59 | 0.48 | extracted, dc (extracted runs) |
-| offset of the fitted line | reported | 0.00 LSB | +0.17 LSB | -0.17 LSB | extracted, dc (plot runs) |
-| gain error against 2.4 V | reported | +6.20 % | +4.79 % | +7.89 % | extracted, dc (plot runs) |
-| code at -90 % and +90 % of full scale | 20 to 1003 | 22, 1001 | 29, 995 | 14, 1008 | extracted, dc (plot runs) |
-| top-plate parasitic p, in units of 512 | reported | 19.0 | 16.1 | 22.6 | extracted, topcap (extracted runs) |
-| code move, input stepped across full scale after sampling | at most 1 LSB | 0 | 0 | 0 | extracted, hold (extracted runs) |
-| tracking THD of a -1 dBFS tone near fs/2, held | at most -70 dBc | -71.8 | -59.0 | -71.5 | extracted, sample_tone (extracted runs) |
-| tracking H3, transistors | | -72.4 dBc | -62.3 dBc | -71.8 dBc | extracted, sample_tone (extracted runs) |
-| H3 of the model's spectrum, from sample_ron's Ron table | | -72.3 dBc | -61.7 dBc | -70.3 dBc | model, nominal draw (plot runs) |
-| bottom-plate time constant at VDRV 1.98 V | at most 3 ns | 2.09 ns | 2.81 ns | 1.65 ns | extracted, plate_settle (extracted runs) |
-| comparator noise, an estimate from .noise | at most 0.6 mV rms | 0.19 | 0.13 | 0.26 | schematic, cmp_noise (extracted runs) |
-| comparator offset over ten draws, untrimmed | reported | -1.6 to +7.6 mV | -2.4 to +6.8 mV | -2.4 to +8.1 mV | model's block run (plot runs) |
-| code move with 50 mV p-p 5 MHz ripple on VDRV | at most 1 LSB | 0 | 0 | 0 | extracted, ripple (extracted runs) |
-| six DC codes at 2 MS/s (32 MHz), fitted line | at most 2 LSB | 0.37 | not run | not run | extracted, dc_2ms (extracted runs) |
+| six DC codes from their fitted line | at most 2 LSB | 0 | 0.62 | 0.47 | extracted, dc (sign-off run, plot runs) |
+| the same, worst of two mismatch draws | at most 2 LSB | 0 | 0.37 | 0.39 | extracted, dc (sign-off run) |
+| offset of the fitted line | reported | 0.00 LSB | -0.17 LSB | -0.17 LSB | extracted, dc (sign-off run) |
+| gain error against 2.4 V | reported | +3.62 % | +3.14 % | +4.38 % | extracted, dc (sign-off run) |
+| code at -90 % and +90 % of full scale | 20 to 1003 | 34, 989 | 36, 986 | 30, 992 | extracted, dc (sign-off run) |
+| the same, over two mismatch draws | 20 to 1003 | 36 and 34, 991 and 989 | 39 and 37, 989 and 986 | 33 and 31, 995 and 993 | extracted, dc (sign-off run) |
+| top-plate parasitic p, in units of 512 | reported | 18.1 | 15.3 | 21.6 | extracted, topcap (sign-off run) |
+| code move, input stepped across full scale after sampling | at most 1 LSB | 0 | 1 | 1 | extracted, hold (sign-off run) |
+| tracking THD of a -1 dBFS tone near fs/2, held | at most -70 dBc | -87.4 | -73.4 | -71.8 | extracted, sample_tone (sign-off run) |
+| tracking H3, transistors | | -93.7 dBc | -76.0 dBc | -71.9 dBc | extracted, sample_tone (sign-off run) |
+| H3 of the model's spectrum near fs/2, nominal draw | | -90.3 dBc | -79.9 dBc | -73.6 dBc | model (plot runs) |
+| largest forward bias of a junction of the sampler | at most 0.3 V | 0.275 | 0.241 | 0.280 | extracted, sample_body (sign-off run) |
+| largest terminal voltage of a 1.8 V device of the sampler at AVDD 1.98 V | at most 1.98 V | 2.123 | 2.116 | 2.120 | extracted, sample_stress (sign-off run); not met |
+| bottom-plate time constant at VDRV 1.98 V | at most 3 ns | 2.09 ns | 2.81 ns | 1.65 ns | extracted, plate_settle (sign-off run) |
+| comparator noise, an estimate from .noise | at most 0.6 mV rms | 0.19 | 0.13 | 0.26 | schematic, cmp_noise (sign-off run) |
+| comparator offset over the nominal and ten draws, untrimmed | reported | -1.6 to +7.6 mV (sigma 2.8) | -2.4 to +6.8 mV (sigma 2.7) | -2.4 to +8.1 mV (sigma 3.0) | model's block run (plot runs) |
+| code move with 50 mV p-p 5 MHz ripple on VDRV | at most 1 LSB | 0 | 0 | 0 | extracted, ripple (sign-off run) |
+| six DC codes at 2 MS/s (32 MHz), fitted line | at most 2 LSB | 0 | not run | not run | extracted, dc_2ms (sign-off run) |
 
 The dynamic figures come from the model, with a -1 dBFS coherent tone of 4096 samples at 485 kHz
 (near fs/2) and at 24.7 kHz. Each range covers the nominal draw and the ten mismatch draws of the
@@ -137,20 +140,20 @@ plot runs.
 
 | parameter | limit | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C | source |
 |---|---|---|---|---|---|
-| SNDR, 485 kHz | at least 56 dB (59 stretch) | 60.63 to 60.79 dB | 56.60 to 56.82 dB | 60.16 to 60.47 dB | model (plot runs) |
-| SNDR, 24.7 kHz | at least 56 dB (59 stretch) | 60.97 to 61.13 dB | 60.82 to 60.94 dB | 60.36 to 60.56 dB | model (plot runs) |
-| SFDR, 485 kHz | | 71.6 to 72.5 dB | 61.7 to 62.2 dB | 67.9 to 70.3 dB | model (plot runs) |
-| ENOB, from the lower SNDR (not scaled to full scale) | | 9.78 to 9.81 | 9.11 to 9.15 | 9.70 to 9.75 | model (plot runs) |
-| INL, largest magnitude | | 0.09 LSB | 0.24 LSB | 0.29 LSB | model (plot runs) |
+| SNDR, 485 kHz | at least 56 dB (59 stretch) | 60.74 to 60.93 dB | 60.89 to 61.01 dB | 60.20 to 60.46 dB | model (plot runs) |
+| SNDR, 24.7 kHz | at least 56 dB (59 stretch) | 60.74 to 60.98 dB | 60.85 to 61.03 dB | 60.33 to 60.54 dB | model (plot runs) |
+| SFDR, 485 kHz | | 80.4 to 85.0 dB | 79.4 to 84.6 dB | 71.7 to 74.0 dB | model (plot runs) |
+| ENOB, from the lower SNDR (not scaled to full scale) | | 9.80 to 9.83 | 9.82 to 9.84 | 9.71 to 9.75 | model (plot runs) |
+| INL, largest magnitude | | 0.12 LSB | 0.21 LSB | 0.28 LSB | model (plot runs) |
 | DNL, largest magnitude | | 0.08 LSB | 0.07 LSB | 0.08 LSB | model (plot runs) |
-| model against transistors on the six DC codes | at most 1 LSB | 0 | 1 | 1 | model and extracted (agreement run) |
+| model against transistors on the six DC codes | at most 1 LSB | 0 | 0 | 1 | model and extracted (sign-off run, model_dc) |
 
-The SNDR at ss_1v62_m40C is set by the sampler's tracking distortion: at 1.62 V and -40 C the
-sampling gate's Ron rises from 27 ohm at VCM to 388 ohm at 0.9 V of input, and the held tone's third
-and fifth harmonics reach -62 dBc. At the other corners the converter is within 1.5 dB of the ideal
-quantiser. The model's spectrum at the worst corner and draw is shown below.
+With the bootstrapped sampler the SNDR is lowest at ff_1v98_85C, where the sampler's tracking H3
+is highest (-71.9 dBc on transistors, -73.6 dBc in the model's spectrum); at ss_1v62_m40C, where the
+plain gate's Ron hump gave 56.6 dB, the model now gives 60.9 dB. Every corner is within 1.5 dB of
+an ideal 10-bit quantiser. The model's spectrum at the worst corner and draw is shown below.
 
-![Model spectrum at ss_1v62_m40C](img/sadc_model_spectrum.png)
+![Model spectrum at the worst corner and draw](img/sadc_model_spectrum.png)
 
 The transistor DC codes at the three corners are shown below against the ideal transfer. The
 slope is the gain error, which comes from the top-plate parasitic and the sampler's channel charge.
@@ -176,12 +179,12 @@ netlist (section 8). It is listed by supply below.
 | VCM | 0.09 uW (it sinks) |
 | analog total, the power row (at most 100 uW) | 19.7 uW |
 | VDDL, the routed logic at 1 MS/s activity | 69.3 uW |
-| converter with its logic | 89.0 uW |
+| converter with its logic | 88.9 uW |
 
 The bootstrapped sampler raised AVDD from 1.16 uW to 2.95 uW: its capacitor is recharged every
 frame and its current-starved delays draw while their inputs pass mid-rail. The Walden figure of
-merit, P/(fs 2^ENOB), with the model's ENOB of @ENOB_TT@ at tt (nominal draw, plot runs), is
-@FOM_A@ fJ a conversion step for the analog supplies and @FOM_L@ fJ with the logic. The logic's flops
+merit, P/(fs 2^ENOB), with the model's ENOB of 9.80 at tt (nominal draw, plot runs), is
+22.1 fJ a conversion step for the analog supplies and 99.7 fJ with the logic. The logic's flops
 are clocked in every cycle, and its clock tree takes 39 % of the logic's power.
 
 ## 6. Test mode and the pass window
@@ -214,50 +217,51 @@ comparator's offset (a search) and its .noise estimate, the whole core's held tr
 behind a moving input, the top plates' nonlinear charge as they move away from the input, the
 sampler's Ron table and hold leakage, each plate's time constant and unsettled share at its next
 strobe, and the held differential's response to a VDRV step. Noise is drawn with
-fixed seeds named by corner, draw and purpose. One model run costs about 22 CPU-s.
+fixed seeds named by corner, draw and purpose. One model run costs about 60 CPU-s at ss, of which
+the whole core's held transfer takes about 27.
 
-`make sweep` runs the model over 100 mismatch draws and the nominal draw at each corner (15 minutes
-of wall time and 84 CPU-min with `SWEEP_JOBS=6`). Its results are listed below, and every draw met
-the sndr row. The stretch row of 59 dB was missed by every draw at ss_1v62_m40C.
-
-| figure over 101 draws | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C |
-|---|---|---|---|
-| SNDR at 485 kHz, lowest and median | 60.56, 60.71 dB | 56.41, 56.65 dB | 60.14, 60.38 dB |
-| SNDR at 24.7 kHz, lowest and median | 60.90, 61.06 dB | 60.56, 60.87 dB | 60.33, 60.53 dB |
-| draws under 56 dB, under 59 dB | 0, 0 | 0, 101 | 0, 0 |
-| SFDR at 485 kHz, lowest | 70.7 dB | 61.4 dB | 67.5 dB |
-| ENOB, lowest | 9.77 | 9.08 | 9.70 |
-| pass window, lowest to highest | 31.5 to 32.5 LSB | 31.5 to 32.5 LSB | 31.5 to 32.5 LSB |
-| INL and DNL, largest magnitude | 0.13, 0.10 LSB | 0.28, 0.09 LSB | 0.33, 0.11 LSB |
+`make sweep` runs the model over 100 mismatch draws and the nominal draw at each corner. With the
+bootstrapped sampler it was rerun at the worst corner of the plain gate only (`make sweep
+SWEEP_CORNERS=ss_1v62_m40C SWEEP_JOBS=2`: 52 minutes of wall time for 101 runs, about 60 CPU-s a
+run). Every draw met the sndr row and its 59 dB stretch; the lowest SNDR was 60.69 dB (draw 100),
+and the nominal draw gave 60.87 to 60.93 dB over the two tones. Only the SNDR figures of that run
+were read; its other figures are not given here. At tt and ff the sweep was not rerun: the sign-off
+run's nominal and ten draws a corner give 60.74 dB at tt and 60.20 dB at ff at worst, and the plot
+runs' figures are in section 4.
 
 ### Transistor tones against the model
 
 `make tone` runs the whole converter on transistors (extracted array, the other blocks schematic,
 the logic in d_cosim, nominal draw, no device noise) on 64 frames of a -1 dBFS tone at 31/64 of fs
-and at 3/64 of fs, and the model on the same sampled inputs with noise and ripple off. An ideal
-10-bit quantiser gives 61.05 dB and 60.32 dB on these two records (59.7 to 62.6 dB over the tone's
-phase), so only gaps and harmonics well above that scatter can be read. The table below comes from
-the first tone run, `make tone` at reltol 1e-4 with trtol 1 (build/tone, 32 minutes of wall time, 177
-CPU-min).
+and at 3/64 of fs, and the model on the same sampled inputs with noise and ripple off. The tone bench
+runs at reltol 1e-5 (section 10). An ideal 10-bit quantiser gives 61.05 dB and 60.32 dB on these two
+records (59.7 to 62.6 dB over the tone's phase), so only gaps and harmonics well above that scatter
+can be read. The table below comes from the two tone runs at reltol 1e-5: `signoff sim -j 2 --out
+build/tone_ss tone/tone.toml tone_high tone_low --corner ss_1v62_m40C --samples 0` (51 minutes a
+run) and `signoff sim -j 4 --out build/tone_ttff tone/tone.toml tone_high tone_low --corner
+tt_1v80_27C,ff_1v98_85C --samples 0` (61 to 65 minutes a run), the same benches that `make tone`
+runs at the three corners at once.
 
-| tone, corner | transistors SNDR | model SNDR | gap | transistors H3 | codes apart of 64 |
-|---|---|---|---|---|---|
-| 31/64 of fs, tt_1v80_27C | 61.10 dB | 61.83 dB | 0.73 dB | -71.9 dBc | 12 |
-| 31/64 of fs, ss_1v62_m40C | 58.01 dB | 61.28 dB | 3.27 dB | -67.9 dBc | 20 |
-| 31/64 of fs, ff_1v98_85C | 62.09 dB | 60.94 dB | 1.14 dB | -69.9 dBc | 15 |
-| 3/64 of fs, tt_1v80_27C | 61.94 dB | 61.98 dB | 0.04 dB | -76.4 dBc | 2 |
-| 3/64 of fs, ss_1v62_m40C | 57.97 dB | 61.98 dB | 4.01 dB | -69.1 dBc | 24 |
-| 3/64 of fs, ff_1v98_85C | 60.88 dB | 61.78 dB | 0.90 dB | -72.7 dBc | 8 |
+| tone, corner | transistors SNDR | model SNDR | gap | transistors H3 | model H3 | codes apart of 64 |
+|---|---|---|---|---|---|---|
+| 31/64 of fs, tt_1v80_27C | 61.10 dB | 61.83 dB | 0.73 dB | -71.9 dBc | -71.4 dBc | 12 |
+| 31/64 of fs, ss_1v62_m40C | 61.19 dB | 61.28 dB | 0.09 dB | -75.7 dBc | -77.5 dBc | 7 |
+| 31/64 of fs, ff_1v98_85C | 62.09 dB | 60.94 dB | 1.14 dB | -69.9 dBc | -85.5 dBc | 15 |
+| 3/64 of fs, tt_1v80_27C | 61.94 dB | 61.98 dB | 0.04 dB | -76.4 dBc | -78.8 dBc | 2 |
+| 3/64 of fs, ss_1v62_m40C | 61.98 dB | 61.98 dB | 0.00 dB | -72.6 dBc | -72.6 dBc | 0 |
+| 3/64 of fs, ff_1v98_85C | 60.95 dB | 61.78 dB | 0.83 dB | -75.5 dBc | -83.4 dBc | 7 |
 
-At ss_1v62_m40C the transistor codes of that run are the simulator's, not the circuit's: 24 of the
-640 decisions of the slow tone went against the top plates' residue (up to 0.65 mV), and a rerun of
-its first 16 frames at reltol 1e-5 gave the model's codes on all 16 frames. The tone bench now runs
-at reltol 1e-5. A second `make tone` at that tolerance did not finish within signoff's 90 minutes a
-run, six runs on eight cores, so the ss gap and the 58 dB goal at ss are not yet shown on 64 frames
-(signoff/pending, tone_agreement and tone_sndr_ss). At ff the model is 1.1 dB below the transistors
-near fs/2, and the codes apart follow the previous sample (correlation 0.5): the hold bench shows
-the transistors keeping about 3e-4 of the previous frame's input, which the model leaves out. Its
-cause was not found; a linear term of that size moves the gain of a tone near fs/2 by 3e-4.
+The transistors reach at least 60.95 dB at every corner and both tones, and 61.19 dB near fs/2 at
+ss_1v62_m40C, where the plain gate gave 55.83 dB. Every code differs from the model's by at most
+one. The model agrees within 1 dB at five of the six; near fs/2 at ff_1v98_85C it is 1.14 dB below
+the transistors (signoff/pending, tone_agreement). A least-squares fit of the codes apart against
+the model's codes puts the transistors' gain 3.6e-4 to 7.4e-4 below the model's near fs/2 at the
+three corners, and 0 to 2.8e-4 below it at the slow tone. The hold bench shows the transistors
+keeping about 3e-4 of the previous frame's input, which the model leaves out; near fs/2, where each
+sample is near the negative of the one before, such a memory lowers the gain by twice that. Its
+cause was not found. A first `make tone` at reltol
+1e-4 with trtol 1 gave the same figures at tt and ff, and 58.01 and 57.97 dB at ss, where 24 of 640
+decisions went against the top plates' residue: those were the simulator's.
 
 ## 8. Logic
 
@@ -294,10 +298,20 @@ netlist in LVS (`signoff run signoff/sadc_cdac.toml`). The array is shown below.
 ## 10. What was not run
 
 The following were not run or are not met:
-- The sampler's tracking THD at ss_1v62_m40C (-59.0 dBc against -70) and the code range at
-  ff_1v98_85C (14 and 1008 against 20 and 1003) are not met after three recorded attempts each
-  (doc/design-notes.md). The SNDR stretch row (59 dB) is not met at ss_1v62_m40C for the same reason
-  as the tracking THD.
+- The sampler's stress row at AVDD 1.98 V is not met: 2.116 to 2.123 V against 1.98 V (sign-off
+  run), after three recorded attempts (doc/design-notes.md, section Sampler: a bootstrapped NMOS).
+  The static levels stay within AVDD; the excess is edge overshoot past the rails.
+- The sampler's largest junction forward bias is 0.33 V at the crossing sf_1v62_m40C against 0.3 V
+  (`make crossings-block BLOCK=sadc_sample`); the row is met at the three corners (0.28 V at most).
+- The comparator's offset is 2.9 to 3.1 mV sigma over the model's draws against the plan's 2 mV
+  target. It is untrimmed and inside the model's sndr.
+- The converter benches other than the tone bench and model_dc run at reltol 1e-4 (sources.inc),
+  under which the comparator can decide against a residue of up to 0.65 mV at ss_1v62_m40C; their
+  rows are 1 and 2 LSB wide. They were not rerun at reltol 1e-5.
+- The model is 1.14 dB below the transistors near fs/2 at ff_1v98_85C (tone runs), against
+  agreement within 1 dB; within 1 dB at the other five tones and corners.
+- The model leaves out the bootstrapped sampler's memory of the previous frame, about 3e-4 of its
+  input (hold bench); its cause was not found.
 - The converter benches were not run at the crossings of supply and temperature; only each block's
   shortest bench was (`make crossings`, doc/design_review.rst).
 - Only the array is drawn. The sampler, drivers, comparator and injection network are simulated from

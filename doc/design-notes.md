@@ -10,6 +10,8 @@ whether a figure comes from the schematic or the extracted array, and name the r
   .ci/run installed the Python packages. Fix: the Makefile makes build/venv from requirements.txt
   (numpy, pytest, gdstk and matplotlib, pinned), and every Python step of make, of the benches' post
   scripts and of the command benches runs in it; .ci/run installs python3-venv and calls `make test`.
+  Set-up run on a fresh clone, HOME empty, BASE_PYTHON a venv with no packages: `make` exit 0 in
+  3 min 23 s, then `make test` exit 0 in 47 min 46 s, beside four tone runs for most of it.
 
 ## First cut of the whole converter
 
@@ -209,12 +211,14 @@ with sample_tone on the extracted array (`signoff sim signoff/sadc.toml sample_t
   hold --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C --samples 0` (hold with the 4 ns step in a
   second run): THD -87.4 / -73.4 / -71.8 dBc at tt / ss / ff, junction forward bias at most 0.28 V,
   stress 2.12 V, hold 1 LSB at ss and ff (0 at tt). The sampler's crossings (`make crossings-block
-  BLOCK=sadc_sample`): THD -71.8 dBc at worst (sf_1v62_m40C), forward bias 0.31 V at fs_1v62_m40C
-  against 0.3 (the next item).
+  BLOCK=sadc_sample`, with the hold bench's 4 ns step): THD -71.8 dBc at worst (sf_1v62_m40C),
+  forward bias 0.33 V at sf_1v62_m40C against 0.3 (the next item). The sign-off run (`signoff run
+  signoff/sadc.toml`) gave the same THD, forward bias 0.275 / 0.241 / 0.280 V and stress 2.123 /
+  2.116 / 2.120 V at tt / ss / ff.
 - **Open: CT droops below AVDD at the sampling edge.** G's gate charge, taken from the capacitor while
   tracking, is lost when G is pulled down, so CT comes back 0.2 to 0.3 V below AVDD when CB is
   grounded, and the charging PMOS's AVDD-side junction to its well on CT is forward by that much until
-  it refills CT: 0.28 V at ff_1v98_85C, 0.31 V at fs_1v62_m40C. An 8 um charging PMOS cut it to 0.25 V
+  it refills CT: 0.28 V at ff_1v98_85C, 0.33 V at sf_1v62_m40C. An 8 um charging PMOS cut it to 0.25 V
   at ff but cost 1 dB of THD there; a larger capacitor was not tried.
 - **Open: the stress row.** What is left is edge overshoot: every node that switches, the plainest
   inverter's output too, is kicked 30 to 150 mV past its rail for tens of picoseconds by the gate
@@ -229,11 +233,11 @@ with sample_tone on the extracted array (`signoff sim signoff/sadc.toml sample_t
   hold run at ff with `.option xtrtol=1` gave the same codes, so it is not the simulator's tolerance.
   The previous frame's memory is linear, so it does not distort a tone.
 - **What the switch did to the gain.** The NMOS's channel charge no longer depends on the input, so
-  most of the +3.3 % injection gain is gone: gain error +3.62 / +3.22 / +4.51 % at tt / ss / ff, of
+  most of the +3.3 % injection gain is gone: gain error +3.62 / +3.14 / +4.38 % at tt / ss / ff, of
   which p from topcap is 3.54 / 2.99 / 4.22 % (18.1 / 15.3 / 21.6 units) and the sampler's injection
-  the remaining +0.1 to +0.3 % (`signoff sim signoff/sadc.toml dc topcap --corner
-  tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C --samples 0`). The -90 % code at ff rose from 14 to 30 and the
-  +90 % code fell from 1008 to 993, so the range rows are met.
+  the remaining +0.1 to +0.2 % (sign-off run, `signoff run signoff/sadc.toml`). The -90 % code at ff
+  rose from 14 to 30 and the +90 % code fell from 1008 to 992, so the range rows are met (31 and 995
+  at worst over the draws).
 - **Not in the netlist.** The MIM's bottom plate to substrate (about 20 fF on 1.27 pF) and the PMOS
   wells on CT to the substrate (reverse-biased at all times, a few fF on CT); both only lower the lift
   by under 2 %.
@@ -256,9 +260,11 @@ with sample_tone on the extracted array (`signoff sim signoff/sadc.toml sample_t
 - **Attempt 3, the sampler.** The hold and tracking rework cut its width on TOPx from 171 to 115 um and
   its channel charge: the -90 % code at ff rose from 7 to 14, the +90 % code fell from 1016 to 1008
   (gain error +7.9 %, extracted array, `signoff sim signoff/sadc.toml dc --corner ff_1v98_85C`).
-- **Open.** Reaching 20 codes at ff needs the gain error near +6 %, that is about 10 units less
-  parasitic or half the sampler's channel charge, which the tracking row at tt and ff (1.3 dB of margin)
-  does not leave. The range rows stay in signoff/pending with their best figures.
+- **Left open after attempt 3, closed by the bootstrapped sampler.** Reaching 20 codes at ff needed
+  the gain error near +6 %, that is about 10 units less parasitic or half the sampler's channel
+  charge, which the plain gate's tracking row at tt and ff (1.3 dB of margin) did not leave. The
+  bootstrapped NMOS's channel charge does not follow the input, and the gain error at ff fell to
+  +4.38 % (section Sampler: a bootstrapped NMOS, item What the switch did to the gain).
 
 ## Logic bench and reset test
 
@@ -367,10 +373,20 @@ with sample_tone on the extracted array (`signoff sim signoff/sadc.toml sample_t
   build/tone_ss tone/tone.toml tone_high tone_low --corner ss_1v62_m40C --samples 0`, beside the
   sign-off run), each took 51 minutes, and the transistors gave 61.19 and 61.98 dB against the
   model's 61.28 and 61.98 dB: the 24 wrong decisions of the first run at ss were the simulator's.
-  Why the six side by side had not finished in 90 minutes was not looked into further.
+  Four at tt and ff (`signoff sim -j 4 --out build/tone_ttff ...`) took 61 to 65 minutes each and
+  gave the first run's figures again within 0.07 dB. Why the six side by side had not finished in
+  90 minutes was not looked into further.
+- **Open: the model 1.14 dB below the transistors near fs/2 at ff.** The tone runs agree within 1 dB
+  at five of the six tones and corners; near fs/2 at ff_1v98_85C the transistors give 62.09 dB and
+  the model 60.94 dB, with 15 of 64 codes one apart. A fit of the codes apart against the model's
+  codes puts the transistors' gain 3.6e-4 to 7.4e-4 below the model's near fs/2 and 0 to 2.8e-4 below
+  at the slow tone, as the previous frame's memory (next item) would, doubled where each sample is
+  near the negative of the one before. The next step is that memory as a model term from a block
+  run of two successive frames on the whole core.
 - **Open: a memory of the previous frame.** In the hold bench, a +90 % frame that follows a -90 %
   frame holds 0.5 to 0.7 mV less than one that follows a +90 % frame, at ff and tt, with reltol 1e-4
   and 1e-5 alike; in the tone runs at tt and ff the codes that differ from the model's follow the
-  previous sample (correlation about 0.5). The plain gate's hold runs showed 0.02 LSB. Its cause in
-  the bootstrapped sampler was not found, and the model does not have it; at about 3e-4 of the
-  previous input it moves the gain of a tone near fs/2 by that much.
+  previous sample (correlation about 0.5, which near fs/2 is also a gain difference). The plain
+  gate's hold runs showed 0.02 LSB. Its cause in the bootstrapped sampler was not found, and the
+  model does not have it; at about 3e-4 of the previous input it lowers the gain of a tone near fs/2
+  by about twice that.
