@@ -145,15 +145,18 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
      - The fault tests/faults/sampler_nmos_narrow.patch against the sndr row; the model reads the
        sampler only through its block runs (Ron table, held transfer).
      - Closed. Sign-off run: caught by sndr, 50.85 dB at ss_1v62_m40C (draw 4), 10 of 60 values
-       under 56 dB, against 60.20 dB at worst clean. CI run: @CI_FAULT@.
+       under 56 dB, against 60.20 dB at worst clean. CI run: caught by sndr, 50.85 dB at
+       ss_1v62_m40C (draw 4).
    * - R8
      - The CI time budget did not add up.
      - medium
      - Two mismatch draws a corner; whole-converter runs under 25 CPU-s per simulated us.
      - Cost of the dc and testmode benches at ss on the extracted array; the CI run.
-     - Closed. 18.0 and 18.2 CPU-s a simulated us, under the 25 of the budget. The CI run, with
-       the model, the logic's bench and flow and four faults, took 17.5 minutes on 8 cores
-       (section 4).
+     - Closed against the 120-minute limit; over the 30-minute aim. 18.0 and 18.2 CPU-s a
+       simulated us, under the 25 of the budget. The CI run of the bootstrapped sampler, with the
+       model's whole-core block runs, the logic's bench and flow and four faults, took 33.3 minutes
+       on 8 cores with nothing else running (spec check 18.0 minutes, faults 14.7), exit 0; the
+       earlier CI run took 17.5 minutes. The added time was not taken apart by step.
    * - R9
      - A 3.2 um unit pitch breaks capm.2b (1.2 um between bottom plates of different nets).
      - high
@@ -206,7 +209,7 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
      - Closed. Set-up run on a clone of the sources as committed, HOME empty, a venv Python with no
        packages as BASE_PYTHON: ``make`` exit 0 in 3 min 23 s (beside other runs), then ``make
        test`` exit 0 in 47 min 46 s, beside four tone runs for most of it (SIGNOFF OPEN for sadc with
-       the one pending row, SIGNOFF PASS for sadc_cdac). CI run: see R8.
+       the one pending row, SIGNOFF PASS for sadc_cdac). CI run: exit 0 in 33.3 minutes (R8).
    * - R14
      - A drawn comparator cannot run its noise row: an extracted sadc_comp is flat and joins the tail
        and reset gates.
@@ -626,16 +629,17 @@ an idle machine, by ``/usr/bin/time signoff sim signoff/sadc.toml BENCH --corner
      - about 16 s
      - 8 s of wall time
    * - model bench, one run at ss_1v62_m40C (block runs and the model)
-     - about 22 s
+     - about 60 s (the sweep at ss: 101 runs in 52 minutes on two jobs)
      - not a transient of the converter
    * - logic flow (flow bench)
      - 110 s
      - 90 s of wall time on 2 threads
    * - CI run, the four faults included
-     - 107 CPU-min (6296 s user, 129 s system)
-     - 17 min 28 s of wall time on 8 cores
+     - 194 CPU-min (``make test`` of the set-up run: 193 min 50 s user, 3 min 36 s system)
+     - 33 min 16 s of wall time on 8 cores (CI run of the bootstrapped sampler); 17 min 28 s
+       and 107 CPU-min before it
 
 signoff sim skips the kit's .lib load of about 12 s a run that a plain ngspice run of the same deck
 pays. The first cut, with its schematic array, cost 20.8 CPU-s a simulated us (first-cut cost
-runs). On 2 cores the CI run would take about 54 minutes (107 CPU-min over two), which
-was not measured.
+runs). On 2 cores the CI run would take about 97 minutes (194 CPU-min over two), under the
+120-minute limit with little margin, which was not measured.

@@ -252,8 +252,8 @@ runs at the three corners at once.
 | 3/64 of fs, ff_1v98_85C | 60.95 dB | 61.78 dB | 0.83 dB | -75.5 dBc | -83.4 dBc | 7 |
 
 The transistors reach at least 60.95 dB at every corner and both tones, and 61.19 dB near fs/2 at
-ss_1v62_m40C, where the plain gate gave 55.83 dB. Every code differs from the model's by at most
-one. The model agrees within 1 dB at five of the six; near fs/2 at ff_1v98_85C it is 1.14 dB below
+ss_1v62_m40C, where the plain gate's 64-frame tone gave 54.71 dB (design notes, section Model and
+its block runs). Every code differs from the model's by at most one. The model agrees within 1 dB at five of the six; near fs/2 at ff_1v98_85C it is 1.14 dB below
 the transistors (signoff/pending, tone_agreement). A least-squares fit of the codes apart against
 the model's codes puts the transistors' gain 3.6e-4 to 7.4e-4 below the model's near fs/2 at the
 three corners, and 0 to 2.8e-4 below it at the slow tone. The hold bench shows the transistors
