@@ -4,6 +4,12 @@
 .include sources.inc
 .include converter.inc
 
+* ---- solver --------------------------------------------------------------------------------------
+* reltol 3e-5: at ss_1v62_m40C, reltol 1e-4 put five of the six codes one off against 1e-5 on the
+* nominal draw and three on the second draw; at 3e-5 all 54 codes of three corners and three draws
+* agreed with 1e-5, at 1.4 times the CPU time of 1e-4 and 0.7 times that of 1e-5
+.option reltol=3e-5
+
 * ---- inputs --------------------------------------------------------------------------------------
 * Frame k's input is set in the last cycle of frame k-1, after that frame's VALID, so each input is
 * still held when its own VALID comes. The order mixes large and small steps.

@@ -4,6 +4,11 @@
 .include sources.inc
 .include converter.inc
 
+* ---- solver --------------------------------------------------------------------------------------
+* reltol 3e-5: at ss_1v62_m40C, reltol 1e-4 put the held and stepped codes one off against 1e-5 and
+* the code move at 1 LSB for 0; at 3e-5 every code of ss and ff agreed with 1e-5
+.option reltol=3e-5
+
 * ---- input ---------------------------------------------------------------------------------------
 * Frames 0 and 2 convert -90 % and +90 % of full scale with the source held. Frames 1 and 3 sample the
 * same inputs, then the source steps across full scale tstep after the sampling clock edge and stays

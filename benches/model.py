@@ -92,10 +92,9 @@ def model_bench(env, params):
 
 
 # ---- model_dc bench ------------------------------------------------------------------------------
-# The whole-converter transients that the model is compared with run at a tenfold tighter relative
-# tolerance than sources.inc: at reltol 1e-4 the comparator decided against the top plates' residue
-# for residues up to 0.65 mV at ss_1v62_m40C, which is a code off near a transition (benches/tone.sp).
-TOLERANCE = ".option reltol=1e-5"
+# The whole-converter dc transient runs the dc bench as it stands, at its own setting (reltol 3e-5,
+# benches/dc.sp), whose codes agreed with reltol 1e-5 at the three corners on every draw that was
+# compared. The tone transients run at reltol 1e-5 (benches/tone.sp).
 
 
 def inline(path, root):
@@ -125,8 +124,7 @@ def dc_bench(env, params):
         f".include {env['header']}",
         f".include {env['netlist']}",
         f".include {env['kit_cells']}",
-        inline(ROOT / "benches" / "dc.sp", ROOT),
-        TOLERANCE]) + "\n")
+        inline(ROOT / "benches" / "dc.sp", ROOT)]) + "\n")
     blocks.run_deck(deck)
 
     found = post.frames(folder / "dc_wave.txt", env["vdd"], ("v(vin_diff)",))

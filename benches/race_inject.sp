@@ -50,6 +50,10 @@ XA topp topn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm
 set num_threads=1
 save vdrv calp_bot caln_bot xinj.xdrv.bb xinj.xdrv.bt xinj.xdrv.grp xinj.xdrv.grn xinj.xdrv.ggp
 + xinj.xdrv.ggn
+* The peaks are read at the simulator's own points, which the 10 ps print step keeps at most 10 ps
+* apart, at the default tolerance. At ff_1v98_85C with VDRV 1.98 V and VDDL 1.62 V, this bench's worst
+* corner, reltol 1e-5 with 5 ps points and reltol 1e-6 with 2 ps gave wrong_mv 0.0618 and 0.0206 mV
+* against 0.0291 mV here: the finer settings move it by at most 3.4 % of its 0.97 mV margin.
 tran 10p 530n
 let m_vd = vdrv[0]
 let hi = 0.9*m_vd

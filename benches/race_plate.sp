@@ -43,6 +43,10 @@ XA topp topn bp vcm vcm vcm vcm vcm vcm vcm vcm bn vcm vcm vcm vcm vcm vcm vcm v
 .control
 set num_threads=1
 save vdrv bp bn x256.bb x256.bt x256.grp x256.grn x256.ggp x256.ggn
+* The peaks are read at the simulator's own points, which the 10 ps print step keeps at most 10 ps
+* apart, at the default tolerance. At tt_1v80_27C with VDRV 1.98 V, this bench's worst corner, reltol
+* 1e-5 with 5 ps points and reltol 1e-6 with 2 ps gave wrong_mv 0.0055 and 0.0057 mV against 0.0172
+* mV here: the finer settings move it by 1.2 % of its 0.98 mV margin.
 tran 10p 400n
 let m_vd = vdrv[0]
 let hi = 0.9*m_vd

@@ -3,10 +3,11 @@
 * ==================================================================================================
 
 * ---- solver --------------------------------------------------------------------------------------
-* KLU at reltol 1e-4: the top plates float during conversion, and a code needs their charge to
-* 0.1 LSB (0.23 mV). xtrtol = 7 keeps XSPICE from cutting trtol to 1 for d_cosim, which would only
-* double the steps. Against SPARSE with a 0.5 ns step, this held the sampled top plate within 20 uV
-* and the same code at half the CPU time. Each bench's .tran gives a 2 ns largest step.
+* KLU at reltol 1e-4, the base setting. xtrtol = 7 keeps XSPICE from cutting trtol to 1 for d_cosim,
+* which would only double the steps. Each bench's .tran gives a 2 ns largest step. A code needs the
+* floating top plates' charge to 0.1 LSB (0.23 mV): at ss_1v62_m40C this setting put the dc, testmode
+* and hold benches' codes one off against reltol 1e-5, so those benches tighten it to 3e-5 (the reason
+* beside each). The ripple bench's codes agreed with 1e-5 at all three corners, and power takes no code.
 .option klu reltol=1e-4 xtrtol=7
 
 * ---- parameters ----------------------------------------------------------------------------------

@@ -3,6 +3,12 @@
 * ==================================================================================================
 .include sources.inc
 .include converter.inc
+
+* ---- solver --------------------------------------------------------------------------------------
+* reltol 3e-5: at ss_1v62_m40C, reltol 1e-4 put codes of all three draws one off against 1e-5 and the
+* step at 31.5 LSB for 32; at 3e-5 every code of ss and ff over three draws agreed with 1e-5, at 1.45
+* times the CPU time of 1e-4 and 0.77 times that of 1e-5
+.option reltol=3e-5
 .param test_mode=1 ttest={3*tframe} tset={t0-tclk}
 
 * ---- inputs --------------------------------------------------------------------------------------
