@@ -8,9 +8,10 @@ sadc design review table
 The design review of the plan reported faults R1 to R10, the review of the first cut added R11, and
 a second review of the plan added the case of the RUN pin. The review of the built specification
 reported R12 and R13, and the review of the plan's second phase R14 to R18. The crossing runs added
-X1 and X2, and the hold runs of the bootstrapped sampler X3. Each is listed in section 2 with the
-test or run that covers it. The figures come from the runs below, and each figure says whether it
-was simulated on the schematic or on the extracted array.
+X1 and X2, and the hold runs of the bootstrapped sampler X3. The review of the sampler rework
+reported R19 to R21, and the review of the plan's third phase R22 to R26. Each is listed in section
+2 with the test or run that covers it. The figures come from the runs below, and each figure says
+whether it was simulated on the schematic or on the extracted array.
 
 .. list-table:: Runs named in this table
    :header-rows: 1
@@ -71,6 +72,16 @@ was simulated on the schematic or on the extracted array.
        packages (``BASE_PYTHON``)
    * - CI run
      - ``bash .ci/run`` on a clean clone with an empty HOME, 8 cores
+   * - tolerance runs
+     - three copies of the sources that differ only in benches/sources.inc's reltol (1e-4, 3e-5,
+       1e-5), each running ``signoff sim -j N --out DIR signoff/sadc.toml BENCH`` under
+       ``/usr/bin/time``: dc at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C with ``--samples 2``,
+       testmode at ss and ff with ``--samples 2``, hold at ss and ff, ripple at the three corners and
+       dc_2ms at tt, all three copies side by side on 8 cores; codes compared run by run
+   * - race resolution runs
+     - scratch copies of race_plate and race_inject at each bench's worst corner (race_plate at
+       tt_1v80_27C with VDRV 1.98 V, race_inject at ff_1v98_85C with VDRV 1.98 V and VDDL 1.62 V):
+       the bench's own setting, reltol 1e-5 with a 5 ps step, and reltol 1e-6 with a 2 ps step
 
 2. Findings
 ===========
@@ -181,7 +192,8 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
      - hold row (code move at most 1 LSB); hold_fine reports the move below one code.
      - Closed. Extracted runs with the plain gate: code move 0 at every corner, the residue moved
        0.02 mV at ff against 1.96 mV before the fix. Sign-off run with the bootstrapped NMOS: code
-       move 0 tt, 1 ss, 1 ff (met), most of it the previous frame's memory (X3), not the step.
+       move 0 tt, 1 ss, 1 ff (met), most of it the previous frame's memory (X3), not the step. CI
+       run with hold at reltol 3e-5 (R21): 0 tt, 0 ss, 1 ff; below one code 0.24, 0.13 and 1.31 LSB.
    * - R12
      - The model misses a static error that the whole converter shows, and the main figure at ss is
        below 56 dB on transistors (55.83 dB near fs/2, 58.84 dB at a slow tone, against the model's
@@ -281,11 +293,112 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
      - The bootstrapped sampler keeps about 3e-4 of the previous frame's input (hold bench, 0.5 to
        0.7 mV between a frame after -90 % and one after +90 %), which the model leaves out.
      - low
-     - None yet: the cause was not found.
+     - As R19, which gives its cause: the bootstrap capacitor refilled and drained while G rises.
      - hold bench (frames 2 and 3), the tone runs' codes against the model's.
-     - Open. The hold row stays met (1 LSB at ss and ff, 0 at tt). The tone runs' codes apart sit
-       3.6e-4 to 7.4e-4 of gain below the model's near fs/2, about twice the memory, and the
-       model's gap near fs/2 at ff (1.14 dB, R12) is the likely result.
+     - Open, as R19. The hold row stays met (CI run: 1 LSB at ff, 0 at tt and ss). The tone runs'
+       codes apart sit 3.6e-4 to 7.4e-4 of gain below the model's near fs/2, about twice the memory,
+       and the model's gap near fs/2 at ff (1.14 dB, R12) is the likely result.
+   * - R19
+     - The bootstrap remembers the previous sample: the same input held after a frame at the other
+       end of the range and after one at the same end differs by 0.63 / 0.35 / 0.98 mV at tt / ss /
+       ff (sampler into the extracted array, reltol 1e-5). While G rises at the start of tracking,
+       XCHG refills CT from AVDD and XXCT drains CT into X, at a pace set by the plate's previous
+       sample, so G - VIN at the lift differs by 12 to 22 mV. This is X3's memory.
+     - high
+     - No charge enters or leaves the bootstrap capacitor while G rises: XCHG gets a gate of its own,
+       off from the start of tracking, and X is pulled down only once XXCT is off.
+     - A memory row of the project's own (the same input after a far and after a near frame, at
+       most 0.1 LSB apart, every corner, reltol 1e-5); the hold row; ``make tone`` near fs/2 at ff.
+     - Open: bears on the sampler's bootstrap without memory, the next work item. The sampler is
+       unchanged.
+   * - R20
+     - A row that takes a peak misses it at its print step and tolerance: sample_body reports
+       0.275 / 0.241 / 0.280 V where reltol 1e-5 with every point kept gives 0.314 / 0.295 /
+       0.316 V at tt / ss / ff, 1.2 ns after the sampling edge; the race benches take a peak the
+       same way.
+     - medium
+     - Every bench that takes a peak keeps the simulator's own points around its edges at a
+       tolerance that a finer one moves by less than 5 % of the margin; CT's droop is R25.
+     - race resolution runs for race_plate and race_inject; sample_body and sample_stress at the
+       finer setting with the sampler's bootstrap work.
+     - Race benches closed (race resolution runs). Both keep the default tolerance with the
+       simulator's own points at most 10 ps apart. race_plate at its worst corner, tt_1v80_27C with
+       VDRV 1.98 V: 0.0172 mV of wrong-way move, 0.0055 mV at reltol 1e-5 with 5 ps points and
+       0.0057 mV at 1e-6 with 2 ps, 1.2 % of its 0.98 mV margin apart. race_inject at ff_1v98_85C
+       with VDRV 1.98 V and VDDL 1.62 V: 0.0291, 0.0618 and 0.0206 mV, at most 3.4 % of its 0.97 mV
+       margin apart. The reason stands beside each bench's ``tran``. sample_body and sample_stress
+       open: they bear on the sampler's bootstrap work.
+   * - R21
+     - The converter benches ran at reltol 1e-4, under which 24 of 640 decisions of a 64-frame tone
+       at ss went against residues of up to 0.65 mV; dc, dc_mismatch, testmode, test_step_mismatch,
+       ripple, hold, the range rows and dc_2msps take their codes from that setting.
+     - medium
+     - Each bench's codes compared with reltol 1e-5 where its row is tightest (tolerance runs); a
+       bench moves to the cheapest setting whose codes agree.
+     - tolerance runs; the CI run at the new settings.
+     - Closed. Tolerance runs, codes at reltol 1e-4 / 3e-5 / 1e-5: at 1e-4 they differ from 1e-5 at
+       ss_1v62_m40C only, where the rows are tightest. dc: five of six codes on the nominal draw and
+       three on the second (fit error 0.62 against 0.37 LSB, offset -0.17 against 0 LSB, gain error
+       3.14 against 2.94 %, code of -90 % 36 against 37). testmode: codes of all three draws, the
+       step 31.5 against 32 LSB on the nominal draw. hold: the held and stepped codes, the code move
+       1 against 0 LSB. At 3e-5 every code of the 17 dc, testmode and hold runs agreed with 1e-5, at
+       1.41 (dc) and 1.45 (testmode) times the CPU time of 1e-4 and 0.69 and 0.77 times that of 1e-5.
+       ripple at the three corners and dc_2ms at tt (its row's corner) agreed at all three settings.
+       dc, testmode and hold moved to 3e-5 (dc_2ms with dc, whose deck it includes, so that its runs
+       at other corners need no setting of their own); ripple and power keep 1e-4; model_dc runs the
+       dc bench at its own setting instead of 1e-5, whose codes agreed. CI run at the new settings:
+       dc fit error 0 / 0.37 / 0.47 LSB at tt / ss / ff (0.39 over the draws), test step 32 LSB at
+       every corner (32 to 32.5 over the draws), hold 0 / 0 / 1 LSB, range 37 and 986 at ss,
+       model_agreement 0 / 0 / 1 LSB: every row met.
+   * - R22
+     - CI took about 194 CPU-min (33 min on 8 cores); a later machine may have 2 cores and 120
+       minutes, and a finer setting for the converter benches adds to it.
+     - high
+     - A budget of 200 CPU-min for ``.ci/run`` (user and system time), recorded with each landing
+       (section 4). The sampler fault aims at sndr_nominal, the sndr row's nominal draws (3 model
+       runs, not 31), which it fails at ss_1v62_m40C (51 dB against 56); a bench moves to a finer
+       setting only where its codes change.
+     - CI run under ``/usr/bin/time``, section 4.
+     - Closed for this landing. CI run: 178 CPU-min (10542 s user, 154 s system) and 25 min 22 s on
+       8 cores, against 194 CPU-min and 33 min 16 s before; the sampler fault's part of the fault
+       phase fell from 31 model runs to 3 (faults 140 s of wall time against 928 s on the review's
+       clean clone). Where the time goes: section 4. Each later landing records its own figure.
+   * - R23
+     - The comparator's energy target is out of reach by capacitance alone: 0.71 of its 0.97 pJ a
+       decision is DP and DN ending every strobe at CVDD, and sizing them down to 38 fF for 5 uW
+       raises the noise at ff to 0.44 mV, over 0.4 mV.
+     - medium
+     - Stop the integrating nodes' swing once the latch has decided, then size; DP/DN and QP/QN
+       matched within 0.45 % of their own capacitance (R18 restated).
+     - A charge budget a node from cmp_decide; the power row; the noise row; the drawn latch
+       stage's offset.
+     - Open: bears on the comparator's energy work. The comparator is unchanged.
+   * - R24
+     - The sampler's top-plate bound of 9 units is stale: today's sampler is about 4.7 units at ff,
+       and a drawn one allowed 9 could move the -90 % code at ff from 30 toward 26 before the
+       comparator and the core's wiring are drawn.
+     - medium
+     - The drawn sampler adds at most 6 units at ff and TOPP and TOPN differ by at most 0.5 unit;
+       the range margin left at ff is reported; the two sides' skew is taken at equal inputs.
+     - topcap and the range rows with the drawn sampler; the sampler configuration's figures.
+     - Open: bears on the drawn sampler. Nothing is drawn but the array.
+   * - R25
+     - Mending the memory does not end CT's droop: G's gate charge, lost when G is pulled down at
+       the sampling edge, drops CT by 0.2 to 0.36 V, so the body row stays over 0.3 V at tt and ff.
+     - medium
+     - XCHG's well follows the higher of AVDD and CT, or the capacitor grows, with the stress
+       figures of whatever is added.
+     - sample_body at the finer setting at every corner; the crossings' body figure.
+     - Open: bears on the sampler's bootstrap work (with R19 and R20).
+   * - R26
+     - The 2 MS/s plates would be sized to the bound before the drivers are drawn: the array's
+       wiring raised k = 16 from 2.08 to 2.81 ns, and the core has no estimate for the 18
+       driver-to-array bottom-plate nets.
+     - medium
+     - Every plate sized to at most 1.1 ns at ss with VDRV 1.98 V, with estimated bottom-plate wire
+       resistance and capacitance in sadc_core; the row's bound stays 1.26 ns.
+     - plate_tau at 2 MS/s on every k; dc at 2 MS/s at every corner.
+     - Open: bears on the 2 MS/s work.
 
 3. Crossings
 ============
@@ -635,11 +748,23 @@ an idle machine, by ``/usr/bin/time signoff sim signoff/sadc.toml BENCH --corner
      - 110 s
      - 90 s of wall time on 2 threads
    * - CI run, the four faults included
-     - 194 CPU-min (``make test`` of the set-up run: 193 min 50 s user, 3 min 36 s system)
-     - 33 min 16 s of wall time on 8 cores (CI run of the bootstrapped sampler); 17 min 28 s
-       and 107 CPU-min before it
+     - 178 CPU-min (10542 s user, 154 s system, ``/usr/bin/time -v`` around ``bash .ci/run``)
+     - 25 min 22 s of wall time on 8 cores (CI run at reltol 3e-5 for dc, testmode and hold); 33
+       min 16 s and 194 CPU-min at reltol 1e-4 with the sampler fault against the sndr row before
 
 signoff sim skips the kit's .lib load of about 12 s a run that a plain ngspice run of the same deck
 pays. The first cut, with its schematic array, cost 20.8 CPU-s a simulated us (first-cut cost
-runs). On 2 cores the CI run would take about 97 minutes (194 CPU-min over two), under the
-120-minute limit with little margin, which was not measured.
+runs).
+
+Where the CI run's time goes, from its run folders (each run's first command file to its last
+written file, one ngspice thread a run, eight side by side): of the spec check's 1345 s of wall
+time, testmode's 9 runs took 52.2 run-minutes, dc's 9 35.9, the model's 33 33.2, model_dc's 3 16.6,
+hold's 3 8.6, ripple's 3 7.0, plate_settle's 3 4.0, dc_2ms 3.6, sample_tone's 3 2.5, power 2.4,
+race_inject's 3 2.0, the flow 1.8, race_plate's 3 1.0, and the rest under 1 each: 172 run-minutes.
+The fault phase took 140 s of wall time for its three faults (the sampler fault against
+sndr_nominal, three model runs), the array's sign-off about 10 s, and pytest under a second. The
+tolerance runs put the finer setting's cost at 1.41 times reltol 1e-4 for dc and 1.45 for testmode.
+
+On 2 cores the CI run would take about 89 minutes (178 CPU-min over two), under the 120-minute
+limit; that was not measured. The largest single runs are testmode's (about 6 minutes each), so the
+last of them ends soon after the rest.

@@ -82,9 +82,10 @@ The figures below come from transistor-level runs of the whole converter, with t
 ngspice's d_cosim, from the model of the converter, and from the logic's own benches and flow. The
 capacitor array is simulated from its extraction (`parasitics = "c"`) and the other analog blocks
 from their schematics. Every row's figure comes from the sign-off run, `signoff run
-signoff/sadc.toml` on these sources, whose comments alone changed after it (each row at its
-corners, draws and `--at` settings; 23 minutes of its spec check and 14 of its faults on eight
-cores, beside two tone runs), and the cal_step row from `signoff run signoff/sadc_cdac.toml`. The corners are tt_1v80_27C,
+signoff/sadc.toml` as `make test` runs it in CI on a clean clone of these sources, whose documents
+alone changed after it (each row at its corners, draws and `--at` settings; 22.4 minutes of its spec
+check and 2.3 of its faults on eight cores), and the cal_step row from `signoff run
+signoff/sadc_cdac.toml` in the same run. The corners are tt_1v80_27C,
 ss_1v62_m40C (res and cap high) and ff_1v98_85C (res and cap low). The datasheet,
 [doc/datasheet.md](doc/datasheet.md), gives each figure at each corner with its run, and its curves
 are in doc/img/.
@@ -92,13 +93,13 @@ are in doc/img/.
 | row | limit | figure (worst over the corners and draws) | status |
 |---|---|---|---|
 | dc_tt, six DC codes from their fitted line, tt | at most 2 LSB | 0 LSB | met |
-| dc, the same at every corner | at most 2 LSB | 0.62 LSB (ss) | met |
+| dc, the same at every corner | at most 2 LSB | 0.47 LSB (ff) | met |
 | dc_mismatch, over two draws a corner | at most 2 LSB | 0.39 LSB (ff) | met |
 | dc_offset (reported) | | -0.17 to 0 LSB | reported |
-| dc_gain_error (reported) | | +3.62 % tt, +3.14 % ss, +4.38 % ff | reported |
+| dc_gain_error (reported) | | +3.62 % tt, +2.94 % ss, +4.38 % ff | reported |
 | comparator_noise, estimate from .noise | at most 0.6 mV rms | 0.19 tt, 0.13 ss, 0.26 ff | met |
 | driver_ripple, code move with 50 mV p-p at 5 MHz on VDRV | at most 1 LSB | 0 at every corner | met |
-| test_step, (D+ - D-)/2 at three inputs | 29 to 35 LSB | 31.5 to 32 | met |
+| test_step, (D+ - D-)/2 at three inputs | 29 to 35 LSB | 32 at every corner | met |
 | test_step_mismatch | 29 to 35 LSB | 32 to 32.5 | met |
 | power, AVDD + VDRV + CVDD + VREF + VCM at 1 MS/s, tt | at most 100 uW | 19.7 uW | met |
 | sndr, model, -1 dBFS tone, nominal and mismatch draws | at least 56 dB | 60.20 dB (ff, draw 3); 60.74 tt, 60.85 ss | met |
@@ -112,11 +113,11 @@ are in doc/img/.
 | logic_power (reported), routed netlist at 1 MS/s | | 69.3 uW | reported |
 | dc_2msps (stretch), tt | at most 2 LSB | 0 LSB | met |
 | cal_step, the array's calibration step | 29 to 35 LSB | 32.005 to 32.025 LSB (extracted array) | met |
-| hold, code move with the input stepped across full scale after sampling | at most 1 LSB | 0 tt, 1 ss, 1 ff | met |
+| hold, code move with the input stepped across full scale after sampling | at most 1 LSB | 0 tt, 0 ss, 1 ff | met |
 | sample_tone, THD of the held tone near fs/2 | at most -70 dBc | -87.4 tt, -73.4 ss, -71.8 ff | met |
 | sample_body_forward, largest junction forward bias of the sampler | at most 0.3 V | 0.27 tt, 0.24 ss, 0.28 ff | met |
 | sample_stress, largest terminal voltage of a 1.8 V device of the sampler at AVDD 1.98 V | at most 1.98 V | 2.12 V (2.116 to 2.123) | not met |
-| range_low, range_high, code of the -90 % and +90 % inputs | 20 to 1003 | 34 and 989 tt, 36 and 986 ss, 30 and 992 ff (31 and 995 over the draws) | met |
+| range_low, range_high, code of the -90 % and +90 % inputs | 20 to 1003 | 34 and 989 tt, 37 and 986 ss, 30 and 992 ff (31 and 995 over the draws) | met |
 | tone_unclipped, peak of a -1 dBFS tone on the fitted line | below 1 | 0.931 (ff) | met |
 | top_parasitic (reported), p in units | | 18.1 tt, 15.3 ss, 21.6 ff (3.5, 3.0, 4.2 %) | reported |
 | plate_tau, bottom-plate time constant at VDRV 1.98 V | at most 3 ns | 2.81 ns (ss, k = 16) | met |
@@ -124,7 +125,8 @@ are in doc/img/.
 
 The planted faults of the sign-off run were each caught: the logic's double step by logic_bench
 (295 failed checks), the comparator's inverted tail clock by power (287 uW), and a sampling NMOS
-typed one finger of 0.75 um by sndr (50.9 dB at ss_1v62_m40C, draw 4).
+typed one finger of 0.75 um by sndr_nominal, the sndr row's nominal draws (50.96 dB at
+ss_1v62_m40C).
 
 Power at tt by supply (power bench of the sign-off run) is AVDD 2.95 uW (the sampler's bootstrap
 and timing), VDRV 2.91 uW, CVDD 9.67 uW, VREF 4.03 uW and VCM 0.09 uW (it sinks), 19.7 uW in all.
@@ -156,7 +158,10 @@ The make targets are listed below.
     make sweep         # the model over 100 mismatch draws at each corner, outside CI
     make tone          # whole-converter transistor tones against the model, three corners, outside CI
 
-CI runs `bash .ci/run`, which installs what the project uses and calls `make test`.
+CI runs `bash .ci/run`, which installs what the project uses and calls `make test`. Its budget is
+200 CPU-min (user and system time), so that a 2-core machine finishes inside 120 minutes; the CI run
+of these sources took 178 CPU-min and 25 min 22 s on 8 cores (the design review table, section Run
+cost).
 
 The project needs **`signoff`**, the sign-off tool that judges every row of the specification (it is on
 the machine; `signoff help`). Its last line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF

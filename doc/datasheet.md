@@ -105,8 +105,8 @@ below.
 
 | run | command |
 |---|---|
-| sign-off run | `signoff run signoff/sadc.toml` on these sources, whose comments alone changed after it: every row at its corners, with the nominal draw and, for the mismatch rows, two fixed-seed draws a corner, each row's `--at` settings, and the faults |
-| plot runs | `make plots`: `signoff sim -j 3 --out build/plots/dc signoff/sadc.toml dc` and the same of testmode at the three corners with `--samples 0`, then the model over the nominal draw and ten draws a corner (`signoff sim -j 4 --out build/plots/model signoff/sadc.toml model --corner ... --samples 10`) |
+| sign-off run | `signoff run signoff/sadc.toml` as `make test` runs it in CI, on a clean clone of these sources, whose documents alone changed after it: every row at its corners, with the nominal draw and, for the mismatch rows, two fixed-seed draws a corner, each row's `--at` settings, and the faults |
+| plot runs | `make plots`: `signoff sim -j 3 --out build/plots/dc signoff/sadc.toml dc` and the same of testmode at the three corners with `--samples 0`, then the model over the nominal draw and ten draws a corner (`signoff sim -j 4 --out build/plots/model signoff/sadc.toml model --corner ... --samples 10`), and doc/plots.py on them. The curves in doc/img were drawn by doc/plots.py from the sign-off run's folders of the same benches, corners and draws; the model's spectrum and INL and DNL images came out byte for byte as from the earlier plot runs |
 | sweep | `make sweep SWEEP_CORNERS=ss_1v62_m40C` (section 7) |
 | tone runs | `signoff sim tone/tone.toml tone_high tone_low` at each corner (section 7) |
 
@@ -115,14 +115,14 @@ The static and sampling figures are given in the first table.
 
 | parameter | limit | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C | source |
 |---|---|---|---|---|---|
-| six DC codes from their fitted line | at most 2 LSB | 0 | 0.62 | 0.47 | extracted, dc (sign-off run, plot runs) |
-| the same, worst of two mismatch draws | at most 2 LSB | 0 | 0.37 | 0.39 | extracted, dc (sign-off run) |
-| offset of the fitted line | reported | 0.00 LSB | -0.17 LSB | -0.17 LSB | extracted, dc (sign-off run) |
-| gain error against 2.4 V | reported | +3.62 % | +3.14 % | +4.38 % | extracted, dc (sign-off run) |
-| code at -90 % and +90 % of full scale | 20 to 1003 | 34, 989 | 36, 986 | 30, 992 | extracted, dc (sign-off run) |
-| the same, over two mismatch draws | 20 to 1003 | 36 and 34, 991 and 989 | 39 and 37, 989 and 986 | 33 and 31, 995 and 993 | extracted, dc (sign-off run) |
+| six DC codes from their fitted line | at most 2 LSB | 0 | 0.37 | 0.47 | extracted, dc (sign-off run) |
+| the same, worst of two mismatch draws | at most 2 LSB | 0 | 0 | 0.39 | extracted, dc (sign-off run) |
+| offset of the fitted line | reported | 0.00 LSB | 0.00 LSB | -0.17 LSB | extracted, dc (sign-off run) |
+| gain error against 2.4 V | reported | +3.62 % | +2.94 % | +4.38 % | extracted, dc (sign-off run) |
+| code at -90 % and +90 % of full scale | 20 to 1003 | 34, 989 | 37, 986 | 30, 992 | extracted, dc (sign-off run) |
+| the same, over two mismatch draws | 20 to 1003 | 36 and 34, 991 and 989 | 39 and 37, 989 and 987 | 33 and 31, 995 and 993 | extracted, dc (sign-off run) |
 | top-plate parasitic p, in units of 512 | reported | 18.1 | 15.3 | 21.6 | extracted, topcap (sign-off run) |
-| code move, input stepped across full scale after sampling | at most 1 LSB | 0 | 1 | 1 | extracted, hold (sign-off run) |
+| code move, input stepped across full scale after sampling | at most 1 LSB | 0 | 0 | 1 | extracted, hold (sign-off run) |
 | tracking THD of a -1 dBFS tone near fs/2, held | at most -70 dBc | -87.4 | -73.4 | -71.8 | extracted, sample_tone (sign-off run) |
 | tracking H3, transistors | | -93.7 dBc | -76.0 dBc | -71.9 dBc | extracted, sample_tone (sign-off run) |
 | H3 of the model's spectrum near fs/2, nominal draw | | -90.3 dBc | -79.9 dBc | -73.6 dBc | model (plot runs) |
@@ -196,8 +196,8 @@ codes of one frame and compares it with the pass window below.
 
 | figure | limit | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C | source |
 |---|---|---|---|---|---|
-| (D+ - D-)/2 at three inputs near mid-scale | 29 to 35 LSB | 32 | 31.5 to 32 | 32 | extracted, testmode (plot runs) |
-| the same over two mismatch draws | 29 to 35 LSB | 32 | 31.5 to 32 | 32 | extracted, testmode (extracted runs) |
+| (D+ - D-)/2 at three inputs near mid-scale | 29 to 35 LSB | 32 | 32 | 32 | extracted, testmode (sign-off run) |
+| the same over two mismatch draws | 29 to 35 LSB | 32 to 32.5 | 32 | 32 to 32.5 | extracted, testmode (sign-off run) |
 | pass window: (D+ - D-)/2 over 64 inputs within +-10 % of full scale, lowest to highest | reported | 31.5 to 32.5 | 31.5 to 32.5 | 31.5 to 32.5 | model, eleven draws a corner (plot runs) |
 
 The window is half a code wide each way of 32 because each of D+ and D- is quantised, and the
@@ -259,8 +259,8 @@ the model's codes puts the transistors' gain 3.6e-4 to 7.4e-4 below the model's 
 three corners, and 0 to 2.8e-4 below it at the slow tone. The hold bench shows the transistors
 keeping about 3e-4 of the previous frame's input, which the model leaves out; near fs/2, where each
 sample is near the negative of the one before, such a memory lowers the gain by twice that. Its
-cause was not found. A first `make tone` at reltol
-1e-4 with trtol 1 gave the same figures at tt and ff, and 58.01 and 57.97 dB at ss, where 24 of 640
+cause is the bootstrap's capacitor, refilled and drained while G rises (section 10). A first `make
+tone` at reltol 1e-4 with trtol 1 gave the same figures at tt and ff, and 58.01 and 57.97 dB at ss, where 24 of 640
 decisions went against the top plates' residue: those were the simulator's.
 
 ## 8. Logic
@@ -305,13 +305,19 @@ The following were not run or are not met:
   (`make crossings-block BLOCK=sadc_sample`); the row is met at the three corners (0.28 V at most).
 - The comparator's offset is 2.9 to 3.1 mV sigma over the model's draws against the plan's 2 mV
   target. It is untrimmed and inside the model's sndr.
-- The converter benches other than the tone bench and model_dc run at reltol 1e-4 (sources.inc),
-  under which the comparator can decide against a residue of up to 0.65 mV at ss_1v62_m40C; their
-  rows are 1 and 2 LSB wide. They were not rerun at reltol 1e-5.
+- The converter benches were compared at reltol 1e-4, 3e-5 and 1e-5 on the corners and draws listed
+  in the design review table (tolerance runs), not on every row's every corner: dc, testmode and hold
+  run at 3e-5, whose codes agreed with 1e-5 on all of them; ripple and power at 1e-4; the tone benches
+  at 1e-5.
+- The sampler's body and stress rows read their peaks at a 0.5 ns print step and the default
+  tolerance; a finer setting was not run on them, and the body row's peak is higher at a finer one
+  (design review table, R20). Open with the sampler's bootstrap work.
 - The model is 1.14 dB below the transistors near fs/2 at ff_1v98_85C (tone runs), against
   agreement within 1 dB; within 1 dB at the other five tones and corners.
-- The model leaves out the bootstrapped sampler's memory of the previous frame, about 3e-4 of its
-  input (hold bench); its cause was not found.
+- The bootstrapped sampler keeps a memory of the previous frame: the same input held after a far
+  and after a near frame differs by 0.63 / 0.35 / 0.98 mV at tt / ss / ff (a six-frame sampler bench
+  at reltol 1e-5, design review table R19), against the plan's 0.1 LSB. The bootstrap capacitor is
+  refilled and drained while G rises, at a pace set by the previous sample. The model leaves it out.
 - The converter benches were not run at the crossings of supply and temperature; only each block's
   shortest bench was (`make crossings`, doc/design_review.rst).
 - Only the array is drawn. The sampler, drivers, comparator and injection network are simulated from

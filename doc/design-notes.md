@@ -344,8 +344,9 @@ with sample_tone on the extracted array (`signoff sim signoff/sadc.toml sample_t
     first `make tone` at ss still had 24 of 640 decisions against residues of up to 0.65 mV (58.0 dB
     against the model's 62.0 dB at the slow tone), while a 16-frame rerun of that record at
     `reltol=1e-5` gave the model's codes on all 16 frames, with `xtrtol` 1 or 7 alike. Fix: the tone
-    bench and model_dc run at `reltol=1e-5`; the other converter benches keep sources.inc, whose rows
-    are 1 and 2 LSB wide (listed in the datasheet's section on what was not run). This was most of
+    bench and model_dc run at `reltol=1e-5`; the other converter benches then kept sources.inc, whose rows
+    are 1 and 2 LSB wide (later compared and moved: section Converter benches' tolerance and CI's
+    time). This was most of
     the "static -62 dBc" that the slow tone showed.
   - *Linear terms the model lacked.* The top plates couple to each other (the other plate takes
     0.15 % of a driven plate's step, about 9 fF, so every step is 0.15 % smaller; the MSB 1.07 mV);
@@ -387,6 +388,27 @@ with sample_tone on the extracted array (`signoff sim signoff/sadc.toml sample_t
   frame holds 0.5 to 0.7 mV less than one that follows a +90 % frame, at ff and tt, with reltol 1e-4
   and 1e-5 alike; in the tone runs at tt and ff the codes that differ from the model's follow the
   previous sample (correlation about 0.5, which near fs/2 is also a gain difference). The plain
-  gate's hold runs showed 0.02 LSB. Its cause in the bootstrapped sampler was not found, and the
+  gate's hold runs showed 0.02 LSB. Its cause in the bootstrapped sampler was not found here (later: XCHG and XXCT, gated by G, refill
+  and drain the bootstrap capacitor while G rises, at a pace set by the previous sample), and the
   model does not have it; at about 3e-4 of the previous input it lowers the gain of a tone near fs/2
   by about twice that.
+
+## Converter benches' tolerance and CI's time
+- **The converter benches decided codes against the residue at ss.** The dc, testmode, hold and ripple
+  benches ran at sources.inc's reltol 1e-4, which the tone runs had already shown deciding against
+  top-plate residues of up to 0.65 mV at ss_1v62_m40C. Three copies of the sources that differ only in
+  that setting ran dc, testmode, hold, ripple and dc_2ms side by side (tolerance runs, design review
+  table). At 1e-4 the codes differed from reltol 1e-5 at ss only: dc five of six codes on the nominal
+  draw (fit error 0.62 against 0.37 LSB), testmode on all three draws (step 31.5 against 32 LSB), hold
+  its held and stepped codes (code move 1 against 0 LSB). At 3e-5 every code agreed with 1e-5, at 1.41
+  to 1.45 times the CPU time of 1e-4 and 0.69 to 0.77 times that of 1e-5. Fix: dc (and dc_2ms, which
+  includes it), testmode and hold set reltol 3e-5 with the reason beside it; ripple, whose codes
+  agreed at all three corners, and power keep 1e-4; model_dc runs the dc bench at its own setting.
+  The hold row's 1 LSB at ss was the setting's: 0 LSB at 3e-5 and 1e-5 (0.13 LSB below one code). At
+  ff it stays 1 LSB at every setting (1.31 LSB below one code), the previous frame's memory.
+- **CI near its budget.** The CI run took about 194 CPU-min, near the 200 CPU-min that keeps a 2-core
+  machine inside its 120 minutes, and the finer setting adds about 40 CPU-min. The sampler fault had
+  run against the sndr row, over its 33 model runs. It is now run against
+  sndr_nominal, the sndr row's nominal draws (three runs), which the fault fails at ss_1v62_m40C
+  (51 dB against 56 dB). With both, the CI run took
+  178 CPU-min and 25 min 22 s on 8 cores; its fault phase fell to 140 s of wall time.
