@@ -35,10 +35,15 @@ XA topp topn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm
 * ---- analysis ------------------------------------------------------------------------------------
 .save v(avdd) v(vinp) v(vinn) v(topp) v(topn) v(xs.gnp) v(xs.gnn)
 + v(xs.xbp.ct) v(xs.xbp.cb) v(xs.xbp.x) v(xs.xbp.nx) v(xs.xbp.y) v(xs.xbn.ct) v(xs.xbn.cb) v(xs.xbn.x) v(xs.xbn.nx) v(xs.xbn.y)
++ v(xs.xbp.gh) v(xs.xbp.x2) v(xs.xbp.nx2) v(xs.xbn.gh) v(xs.xbn.x2) v(xs.xbn.nx2)
 + v(xs.s1) v(xs.s2) v(xs.gp) v(xs.dl1) v(xs.dl2) v(xs.off) v(xs.lb) v(xs.lbb) v(xs.hb) v(xs.lift)
 + v(xs.liftb) v(xs.xof.m) v(xs.xl3.m) v(xs.xl4.m)
-+ v(xs.xd1.n) v(xs.xd1.p) v(xs.xl1.n)
-.tran 0.1n {(frames + 1)*tframe} 0 0.5n
++ v(xs.xd1.n) v(xs.xd1.p) v(xs.xl1.n) v(xs.hbx) v(xs.hbd) v(xs.hbdb) v(xs.hbe) v(xs.hbl) v(xs.xhb1.n) v(xs.xhb1.p) v(xs.xhb4.n) v(xs.xhb4.p)
+* The figure is a peak, read at the simulator's own points. At the default tolerance with a 0.5 ns
+* largest step it read 2.172 V at tt_1v80_27C, this bench's worst corner there, where reltol 1e-5 with
+* 0.1 ns, 1e-5 with 20 ps and 1e-6 with 5 ps all gave 2.113 V, within 0.1 mV of each other.
+.option reltol=1e-5
+.tran 0.1n {(frames + 1)*tframe} 0 0.1n
 
 .control
 set num_threads=1
@@ -83,12 +88,58 @@ foreach side p n
   let x = v(xs.xb{$side}.x)
   let y = v(xs.xb{$side}.y)
   let nx = v(xs.xb{$side}.nx)
+  let gh = v(xs.xb{$side}.gh)
+  let yh = v(xs.hbdb)
+  let x2 = v(xs.xb{$side}.x2)
+  let nx2 = v(xs.xb{$side}.nx2)
   * XCHG
-  let f = abs(g - v(avdd))
+  let f = abs(gh - v(avdd))
   let bt = bt*(bt ge f) + f*(f gt bt)
-  let f = abs(g - ct)
+  let f = abs(gh - ct)
   let bt = bt*(bt ge f) + f*(f gt bt)
   let f = abs(ct - v(avdd))
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  * XGHU
+  let f = abs(x2 - gh)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(x2 - ct)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(gh - ct)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  * XGHC
+  let f = abs(v(avdd) - yh)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(v(avdd) - gh)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(gh - yh)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  * XX2CT
+  let f = abs(gh - x2)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(gh - ct)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(x2 - ct)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  * XX2CAS
+  let f = abs(v(avdd) - nx2)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(v(avdd) - x2)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(x2 - nx2)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  * XX2HB
+  let f = abs(v(xs.hbdb) - cb)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(v(xs.hbdb) - nx2)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(nx2 - cb)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  * XX2G
+  let f = abs(gh - cb)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(gh - x2)
+  let bt = bt*(bt ge f) + f*(f gt bt)
+  let f = abs(x2 - cb)
   let bt = bt*(bt ge f) + f*(f gt bt)
   * XHOLD
   let f = abs(v(xs.hb) - zero)
@@ -164,7 +215,7 @@ end
 
 * drivers and timing: each net against both rails, on which their sources sit
 let lg = zero
-foreach node s1 s2 gp dl1 dl2 off lb lbb hb lift liftb xof.m xl3.m xl4.m xd1.n xd1.p xl1.n
+foreach node s1 s2 gp dl1 dl2 off lb lbb hb lift liftb xof.m xl3.m xl4.m xd1.n xd1.p xl1.n hbx hbd hbdb hbe hbl xhb1.n xhb1.p xhb4.n xhb4.p
   let f = abs(v(xs.$node))
   let lg = lg*(lg ge f) + f*(f gt lg)
   let f = abs(v(avdd) - v(xs.$node))

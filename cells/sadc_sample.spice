@@ -68,14 +68,29 @@ XC  VN Y VN VN sky130_fd_pr__nfet_01v8 w=8 l=3 as=2.32 ad=2.32 ps=16.58 pd=16.58
 * In hold the capacitor charges to AVDD between CT and CB. While tracking CB follows VIN and G
 * follows CT, so G - VIN stays near 0.85 AVDD. TRK is high while tracking, OFF from a little after
 * the PMOS gates rise, HB a gate after LIFT falls. LIFT/LIFTB join CB to VIN while tracking, never together
-* with HB. The PMOS wells sit on CT, the highest node of the cell.
-.subckt sadc_smp_boot VIN G TRK LIFT LIFTB OFF HB AVDD VSS
+* with HB. HBDB is HB's complement, delayed, and the lift waits for it. The PMOS wells sit on CT, the
+* highest node of the cell.
+* The charge at the lift must not depend on the previous sample: G leaves hold at 0 V with the top
+* plate at the previous sample, so the charge that G draws from CT while it rises does. XCHG keeps CT
+* at AVDD until just before the lift, so that CT and G start every lift from the same state (with XCHG
+* gated by G, the same input held 0.35 to 0.98 mV apart after a far and after a near frame).
+.subckt sadc_smp_boot VIN G TRK LIFT LIFTB OFF HB HBDB AVDD VSS
 * 25 x 25 um MIM, 1.27 pF: eight times the gate load
 XC     CT CB sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * charge in hold
-* 4 um: refills CT at the sampling edge before its junction to AVDD opens
-XCHG   CT G AVDD CT sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
+* 4 um: refills CT in hold, and while G rises at the start of tracking
+XCHG   CT GH AVDD CT sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
+* GH, XCHG's own gate: 0 in hold and while G rises, so that CT is back at AVDD whatever G took from
+* it; up to CT from HBDB's rise, before the lift
+XGHU   GH X2 CT CT sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+* GH down through a cascode, its source driven by HBDB: GH reaches VIN + AVDD
+XGHC   GH AVDD HBDB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+* X2, XGHU's gate: held at CT by GH, to CB from HBDB's rise; XX2G keeps it on CB through the lift
+XX2CT  X2 GH CT CT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XX2CAS X2 AVDD NX2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+XX2HB  NX2 HBDB CB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+XX2G   X2 GH CB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XHOLD  CB HB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 
 * CB to VIN while tracking
@@ -144,12 +159,20 @@ XOF SMP dl2 off AVDD VSS sadc_smp_nor2in wn=4 wp=8
 XL1 s2 lb AVDD VSS sadc_smp_slowfall nlength=10
 XL2 lb lbb AVDD VSS sadc_smp_inv
 XL3 lbb lift hb AVDD VSS sadc_smp_nor2 wn=1 wp=4
-XL4 off hb lift AVDD VSS sadc_smp_nor2 wn=1 wp=4
+XL4 off hbl lift AVDD VSS sadc_smp_nor2 wn=1 wp=4
+* HB's fall, delayed: HBDB rises, turning GH up to CT, and LIFT waits for HBL, HBD delayed again by
+* XHB4 and buffered (a starved output on XL4 was kicked 0.29 V below VSS as LIFT fell), so that XCHG
+* is off before CT lifts. At HB's rise HBDB falls after CB is grounded, so XCHG opens on CT near AVDD.
+XHB1 hb hbx AVDD VSS sadc_smp_invs length=0.5
+XHB2 hbx hbd AVDD VSS sadc_smp_inv wn=1 wp=2
+XHB3 hbd hbdb AVDD VSS sadc_smp_inv wn=1 wp=2
+XHB4 hbd hbe AVDD VSS sadc_smp_invs length=1.2
+XHB5 hbe hbl AVDD VSS sadc_smp_inv wn=1 wp=2
 XL5 lift liftb AVDD VSS sadc_smp_inv wn=1 wp=2
 
 * switches, one bootstrap a side
-XBP VINP gnp s2 lift liftb off hb AVDD VSS sadc_smp_boot
-XBN VINN gnn s2 lift liftb off hb AVDD VSS sadc_smp_boot
+XBP VINP gnp s2 lift liftb off hb hbdb AVDD VSS sadc_smp_boot
+XBN VINN gnn s2 lift liftb off hb hbdb AVDD VSS sadc_smp_boot
 XTP VINP TOPP gnp gp VREF VSS sadc_smp_tg
 XTN VINN TOPN gnn gp VREF VSS sadc_smp_tg
 .ends sadc_sample
