@@ -40,8 +40,9 @@ XA topp topn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm
 + v(xs.liftb) v(xs.xof.m) v(xs.xl3.m) v(xs.xl4.m)
 + v(xs.xd1.n) v(xs.xd1.p) v(xs.xl1.n) v(xs.hbx) v(xs.hbd) v(xs.hbdb) v(xs.hbe) v(xs.hbl) v(xs.xhb1.n) v(xs.xhb1.p) v(xs.xhb4.n) v(xs.xhb4.p)
 * The figure is a peak, read at the simulator's own points. At the default tolerance with a 0.5 ns
-* largest step it read 2.172 V at tt_1v80_27C, this bench's worst corner there, where reltol 1e-5 with
-* 0.1 ns, 1e-5 with 20 ps and 1e-6 with 5 ps all gave 2.113 V, within 0.1 mV of each other.
+* largest step it read 2.172 V at tt_1v80_27C, the worst corner there, where reltol 1e-5 with 0.1 ns
+* (this setting), 1e-5 with 20 ps and 1e-6 with 5 ps all gave 2.113 V. At ff_1v98_85C, the worst corner
+* at this setting, the three gave 2.1167, 2.1167 and 2.1166 V.
 .option reltol=1e-5
 .tran 0.1n {(frames + 1)*tframe} 0 0.1n
 

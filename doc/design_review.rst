@@ -78,6 +78,14 @@ whether it was simulated on the schematic or on the extracted array.
        ``/usr/bin/time``: dc at tt_1v80_27C, ss_1v62_m40C and ff_1v98_85C with ``--samples 2``,
        testmode at ss and ff with ``--samples 2``, hold at ss and ff, ripple at the three corners and
        dc_2ms at tt, all three copies side by side on 8 cores; codes compared run by run
+   * - memory runs
+     - on a scratch copy of the sources with the bootstrap without memory, whose sampler netlist
+       later changed only in comments: ``signoff sim -j 8 --out DIR signoff/sadc.toml sample_memory
+       sample_tone sample_body sample_stress --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C
+       --samples 0``, hold at the three corners, sample_body at ff_1v98_85C and sample_stress at
+       tt_1v80_27C and ff_1v98_85C with AVDD 1.98 V at reltol 1e-5 with a 20 ps step and 1e-6 with
+       5 ps, and sample_memory on the sampler as it was (XCHG gated by G); listed in the design notes,
+       section Sampler: the bootstrap without memory
    * - race resolution runs
      - scratch copies of race_plate and race_inject at each bench's worst corner (race_plate at
        tt_1v80_27C with VDRV 1.98 V, race_inject at ff_1v98_85C with VDRV 1.98 V and VDDL 1.62 V):
@@ -117,8 +125,9 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
        bootstrapped to a constant Vgs while tracking, beside a 10/0.35 um PMOS with its well on
        VREF, so Ron no longer follows the input.
      - sample_tone row (THD at most -70 dBc at every corner); sample_ron; the sampler's crossings.
-     - Closed. Sign-off run: THD -87.4 dBc tt, -73.4 dBc ss, -71.8 dBc ff. Sampler crossing runs:
-       -71.8 dBc at worst (sf_1v62_m40C).
+     - Closed at the corners. Sign-off run: THD -87.4 dBc tt, -73.4 dBc ss, -71.8 dBc ff. Sampler
+       crossing runs: -71.8 dBc at worst (sf_1v62_m40C). With the bootstrap without memory (R19),
+       memory runs: -77.7 / -71.4 / -76.0 dBc at tt / ss / ff, and -69.2 dBc at sf_1v62_m40C (X4).
    * - R3
      - cmp_noise had no valid operating point.
      - medium
@@ -156,8 +165,8 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
      - The fault tests/faults/sampler_nmos_narrow.patch against the sndr row; the model reads the
        sampler only through its block runs (Ron table, held transfer).
      - Closed. Sign-off run: caught by sndr, 50.85 dB at ss_1v62_m40C (draw 4), 10 of 60 values
-       under 56 dB, against 60.20 dB at worst clean. CI run: caught by sndr, 50.85 dB at
-       ss_1v62_m40C (draw 4).
+       under 56 dB, against 60.20 dB at worst clean. Since aimed at sndr_nominal, the sndr row's
+       nominal draws (R22): CI run, caught at 50.96 dB at ss_1v62_m40C.
    * - R8
      - The CI time budget did not add up.
      - medium
@@ -194,6 +203,8 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
        0.02 mV at ff against 1.96 mV before the fix. Sign-off run with the bootstrapped NMOS: code
        move 0 tt, 1 ss, 1 ff (met), most of it the previous frame's memory (X3), not the step. CI
        run with hold at reltol 3e-5 (R21): 0 tt, 0 ss, 1 ff; below one code 0.24, 0.13 and 1.31 LSB.
+       With the bootstrap without memory (R19), sign-off run: 0 at every corner, 0.02 / 0.002 /
+       0.007 LSB below one code.
    * - R12
      - The model misses a static error that the whole converter shows, and the main figure at ss is
        below 56 dB on transistors (55.83 dB near fs/2, 58.84 dB at a slow tone, against the model's
@@ -243,9 +254,10 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
        bootstrapped NMOS beside a 10 um PMOS, whose bodies stay on VSS and VREF.
      - sample_body row: the largest forward bias of every junction of the sampler, inputs a full
        swing apart, at every corner; sample_stress row at AVDD 1.98 V.
-     - The sample_body row is met: sign-off run, 0.275 V tt, 0.241 V ss, 0.280 V ff; open at one
-       crossing (X2, 0.33 V at sf_1v62_m40C). The sample_stress row is not met: 2.116 to 2.123 V
-       against 1.98 V, edge overshoot; listed in signoff/pending with its best figure.
+     - The sample_body row is met: sign-off run, 0.275 V tt, 0.241 V ss, 0.280 V ff; with the
+       bootstrap without memory (memory runs) 0.169 / 0.181 / 0.223 V and 0.277 V at worst over the
+       crossings. The sample_stress row is not met: 2.107 to 2.117 V against 1.98 V with its peak
+       resolved (memory runs), edge overshoot; listed in signoff/pending with its best figure.
    * - R17
      - The 2 MS/s settling budget misses the slowest plate (k = 16, 2.81 ns against 1.26 ns).
      - medium
@@ -277,8 +289,9 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
      - high
      - As R2: the bootstrapped NMOS gate.
      - sample_ron and sample_tone at the crossings (section 3).
-     - Closed. Sampler crossing runs: THD -71.8 dBc at worst (sf_1v62_m40C), dRon*C 0.015 ns at
-       most, Ron 20.1 ohm at most.
+     - Closed for the gate of that time. Sampler crossing runs: THD -71.8 dBc at worst
+       (sf_1v62_m40C), dRon*C 0.015 ns at most, Ron 20.1 ohm at most. Reopened at one crossing as X4.
+
    * - X2
      - The bootstrap's charging PMOS has its well on CT, which droops below AVDD when CB is grounded
        at the sampling edge: its AVDD-side junction is 0.33 V forward at sf_1v62_m40C.
@@ -286,8 +299,9 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
      - None yet: a larger bootstrap capacitor or a wider charging PMOS lowers the droop (8 um: 0.31
        to 0.25 V at ff) but cost 0.9 dB of THD at ff_1v98_85C, where the margin is 1.8 dB.
      - sample_body at the crossings (section 3); the sample_body_forward row at the three corners.
-     - Open at one crossing (0.33 V against 0.3 at sf_1v62_m40C); the row is met at the three
-       corners (sign-off run). Listed in signoff/pending.
+     - Closed. With the bootstrap without memory (R19), XCHG opens only after CB is grounded, and CT
+       comes back 0.18 V below AVDD at ff: sampler crossing runs, 0.277 V at worst (sf_1v62_m40C);
+       memory runs, 0.169 / 0.181 / 0.223 V at tt / ss / ff.
 
    * - X3
      - The bootstrapped sampler keeps about 3e-4 of the previous frame's input (hold bench, 0.5 to
@@ -295,9 +309,18 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
      - low
      - As R19, which gives its cause: the bootstrap capacitor refilled and drained while G rises.
      - hold bench (frames 2 and 3), the tone runs' codes against the model's.
-     - Open, as R19. The hold row stays met (CI run: 1 LSB at ff, 0 at tt and ss). The tone runs'
-       codes apart sit 3.6e-4 to 7.4e-4 of gain below the model's near fs/2, about twice the memory,
-       and the model's gap near fs/2 at ff (1.14 dB, R12) is the likely result.
+     - Closed with R19: memory 0.001 mV at most at the three corners and the nine crossings; hold
+       row 0 LSB at every corner. ``make tone`` near fs/2 at ff: see R19.
+   * - X4
+     - The bootstrap without memory misses -70 dBc of tracking THD at the crossing sf_1v62_m40C:
+       -69.2 dBc (H3 -69.8 dBc), where the gate of R2 gave -71.8 dBc; at ss_1v62_m40C -71.4 dBc.
+     - low
+     - None yet: its cause was not found. A larger bootstrap capacitor (28 and 32 um square) and
+       letting XCHG open with OFF at the sampling edge were tried (design notes, section Sampler: the
+       bootstrap without memory).
+     - sample_tone at the crossings (section 3); the sample_tone row at the three corners.
+     - Open at one crossing; the row is met at the three corners (-71.4 dBc at ss). Listed in
+       signoff/pending.
    * - R19
      - The bootstrap remembers the previous sample: the same input held after a frame at the other
        end of the range and after one at the same end differs by 0.63 / 0.35 / 0.98 mV at tt / ss /
@@ -309,8 +332,12 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
        off from the start of tracking, and X is pulled down only once XXCT is off.
      - A memory row of the project's own (the same input after a far and after a near frame, at
        most 0.1 LSB apart, every corner, reltol 1e-5); the hold row; ``make tone`` near fs/2 at ff.
-     - Open: bears on the sampler's bootstrap without memory, the next work item. The sampler is
-       unchanged.
+     - Closed (memory runs). The first fix as written (XCHG off from the start of tracking, X
+       pulled down after it) left 0.55 / 0.37 / 0.69 mV: G leaves hold at 0 V with the plate at the
+       previous sample, so the charge it brings to CT depends on that sample. XCHG now keeps CT at
+       AVDD while G rises and until just before the lift. sample_memory: 0 / 0.001 / 0 mV at tt /
+       ss / ff (row at most 0.1 LSB), at most 0.001 mV at the nine crossings; hold 0 LSB at every
+       corner, 0.002 to 0.02 LSB below a code. MEMTONE
    * - R20
      - A row that takes a peak misses it at its print step and tolerance: sample_body reports
        0.275 / 0.241 / 0.280 V where reltol 1e-5 with every point kept gives 0.314 / 0.295 /
@@ -326,8 +353,11 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
        VDRV 1.98 V: 0.0172 mV of wrong-way move, 0.0055 mV at reltol 1e-5 with 5 ps points and
        0.0057 mV at 1e-6 with 2 ps, 1.2 % of its 0.98 mV margin apart. race_inject at ff_1v98_85C
        with VDRV 1.98 V and VDDL 1.62 V: 0.0291, 0.0618 and 0.0206 mV, at most 3.4 % of its 0.97 mV
-       margin apart. The reason stands beside each bench's ``tran``. sample_body and sample_stress
-       open: they bear on the sampler's bootstrap work.
+       margin apart. The reason stands beside each bench's ``tran``. sample_body keeps its setting: at
+       ff_1v98_85C, its worst corner, 0.2227 V there, 0.2198 V at reltol 1e-5 with 20 ps and
+       0.2200 V at 1e-6 with 5 ps (2.7 mV apart). sample_stress moved to reltol 1e-5 with a 0.1 ns
+       step: 2.172 V at its old setting against 2.113 V at all three finer ones at tt_1v80_27C, and
+       2.1167 / 2.1167 / 2.1166 V at ff_1v98_85C (memory runs).
    * - R21
      - The converter benches ran at reltol 1e-4, under which 24 of 640 decisions of a 64-frame tone
        at ss went against residues of up to 0.65 mV; dc, dc_mismatch, testmode, test_step_mismatch,
@@ -389,7 +419,9 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
      - XCHG's well follows the higher of AVDD and CT, or the capacitor grows, with the stress
        figures of whatever is added.
      - sample_body at the finer setting at every corner; the crossings' body figure.
-     - Open: bears on the sampler's bootstrap work (with R19 and R20).
+     - Closed without a well switch or a larger capacitor: with XCHG off until HB has grounded CB,
+       CT comes back 0.18 V below AVDD at ff, and the largest forward bias is 0.223 V at ff at the
+       resolved setting (memory runs) and 0.277 V at worst over the crossings.
    * - R26
      - The 2 MS/s plates would be sized to the bound before the drivers are drawn: the array's
        wiring raised k = 16 from 2.08 to 2.81 ns, and the core has no estimate for the 18
@@ -406,7 +438,9 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
 Each analog block's shortest benches and the logic's I/O bench were run once, outside CI, at the
 crossings that the supply, temperature and process ranges allow. The crossings are the corners of
 ``crossings/crossings.toml``, listed in the following table. AVDD, VDRV, CVDD and VDDL are bench
-parameters of their own, so each crossing sets every supply pin.
+parameters of their own, so each crossing sets every supply pin. The sampler's rows come from
+``make crossings-block BLOCK=sadc_sample`` on the bootstrap without memory (R19), the other blocks'
+from the crossing runs before it.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -504,9 +538,10 @@ run (they are off in every bench of its block). Each verdict is that of the rows
      - race adds 0.068 mV of wrong-way move, margin 0.833 ns
      - pass
    * - ss_1v62_m40C_vdrv_1v98
-     - sample_ron, sample_tone, sample_body
-     - dRon*C 0.011 ns, Ron 12.9 ohm at most; sample_tone THD -72.6 dBc, H3
-       -74.8 dBc; largest junction forward bias 0.23 V
+     - sample_ron, sample_tone, sample_body, sample_memory
+     - dRon*C 0.007 ns, Ron 11.1 ohm at most; sample_tone THD -70.6 dBc, H3
+       -71.9 dBc; largest junction forward bias 0.14 V; memory
+       0.0000 LSB
      - pass
    * - ss_1v62_m40C_vdrv_1v98
      - logic_demo
@@ -535,9 +570,10 @@ run (they are off in every bench of its block). Each verdict is that of the rows
      - race adds 0.017 mV of wrong-way move, margin 1.13 ns
      - pass
    * - ff_1v62_85C
-     - sample_ron, sample_tone, sample_body
-     - dRon*C 0.013 ns, Ron 17.6 ohm at most; sample_tone THD -77.6 dBc, H3
-       -78.1 dBc; largest junction forward bias 0.24 V
+     - sample_ron, sample_tone, sample_body, sample_memory
+     - dRon*C 0.010 ns, Ron 15.0 ohm at most; sample_tone THD -84.1 dBc, H3
+       -92.1 dBc; largest junction forward bias 0.20 V; memory
+       0.0004 LSB
      - pass
    * - ff_1v62_85C
      - logic_demo
@@ -566,9 +602,10 @@ run (they are off in every bench of its block). Each verdict is that of the rows
      - race adds 0.042 mV of wrong-way move, margin 0.989 ns
      - pass
    * - tt_1v80_27C_rc_high
-     - sample_ron, sample_tone, sample_body
-     - dRon*C 0.008 ns, Ron 13.4 ohm at most; sample_tone THD -81.5 dBc, H3
-       -82.6 dBc; largest junction forward bias 0.23 V
+     - sample_ron, sample_tone, sample_body, sample_memory
+     - dRon*C 0.006 ns, Ron 12.0 ohm at most; sample_tone THD -74.3 dBc, H3
+       -74.7 dBc; largest junction forward bias 0.16 V; memory
+       0.0000 LSB
      - pass
    * - tt_1v80_27C_rc_high
      - logic_demo
@@ -597,9 +634,10 @@ run (they are off in every bench of its block). Each verdict is that of the rows
      - race adds 0.041 mV of wrong-way move, margin 0.989 ns
      - pass
    * - tt_1v80_27C_rc_low
-     - sample_ron, sample_tone, sample_body
-     - dRon*C 0.008 ns, Ron 13.7 ohm at most; sample_tone THD -83.1 dBc, H3
-       -85.5 dBc; largest junction forward bias 0.28 V
+     - sample_ron, sample_tone, sample_body, sample_memory
+     - dRon*C 0.006 ns, Ron 12.1 ohm at most; sample_tone THD -73.7 dBc, H3
+       -74.1 dBc; largest junction forward bias 0.19 V; memory
+       0.0000 LSB
      - pass
    * - tt_1v80_27C_rc_low
      - logic_demo
@@ -628,9 +666,10 @@ run (they are off in every bench of its block). Each verdict is that of the rows
      - race adds 0.053 mV of wrong-way move, margin 0.776 ns
      - pass
    * - ff_1v98_85C_vddl_1v62
-     - sample_ron, sample_tone, sample_body
-     - dRon*C 0.007 ns, Ron 13.9 ohm at most; sample_tone THD -72.1 dBc, H3
-       -72.2 dBc; largest junction forward bias 0.29 V
+     - sample_ron, sample_tone, sample_body, sample_memory
+     - dRon*C 0.006 ns, Ron 12.7 ohm at most; sample_tone THD -81.0 dBc, H3
+       -81.3 dBc; largest junction forward bias 0.24 V; memory
+       0.0000 LSB
      - pass
    * - ff_1v98_85C_vddl_1v62
      - logic_demo
@@ -659,9 +698,10 @@ run (they are off in every bench of its block). Each verdict is that of the rows
      - race adds 0.0099 mV of wrong-way move, margin 1.45 ns
      - pass
    * - ss_1v62_m40C_vddl_1v98
-     - sample_ron, sample_tone, sample_body
-     - dRon*C 0.011 ns, Ron 12.9 ohm at most; sample_tone THD -72.6 dBc, H3
-       -74.8 dBc; largest junction forward bias 0.26 V
+     - sample_ron, sample_tone, sample_body, sample_memory
+     - dRon*C 0.007 ns, Ron 11.1 ohm at most; sample_tone THD -70.6 dBc, H3
+       -71.9 dBc; largest junction forward bias 0.16 V; memory
+       0.0000 LSB
      - pass
    * - ss_1v62_m40C_vddl_1v98
      - logic_demo
@@ -690,23 +730,26 @@ run (they are off in every bench of its block). Each verdict is that of the rows
      - race adds 0.045 mV of wrong-way move, margin 1.44 ns
      - pass
    * - ss_1v62_85C
-     - sample_ron, sample_tone, sample_body
-     - dRon*C 0.014 ns, Ron 20.1 ohm at most; sample_tone THD -85.3 dBc, H3
-       -90.4 dBc; largest junction forward bias 0.22 V
+     - sample_ron, sample_tone, sample_body, sample_memory
+     - dRon*C 0.011 ns, Ron 17.4 ohm at most; sample_tone THD -80.0 dBc, H3
+       -82.3 dBc; largest junction forward bias 0.17 V; memory
+       0.0000 LSB
      - pass
    * - ss_1v62_85C
      - logic_demo
      - codes and tags right, no strobe when idle, CMPCLK high 1.62 V, rise 0.23 ns
      - pass
    * - sf_1v62_m40C
-     - sample_ron, sample_tone, sample_body
-     - dRon*C 0.007 ns, Ron 11.1 ohm at most; sample_tone THD -71.8 dBc, H3
-       -72.9 dBc; largest junction forward bias 0.33 V
-     - forward bias missed against 0.3 V (X2)
+     - sample_ron, sample_tone, sample_body, sample_memory
+     - dRon*C 0.005 ns, Ron 9.7 ohm at most; sample_tone THD -69.2 dBc, H3
+       -69.8 dBc; largest junction forward bias 0.28 V; memory
+       0.0000 LSB
+     - THD missed against -70 dBc (X4)
    * - fs_1v62_m40C
-     - sample_ron, sample_tone, sample_body
-     - dRon*C 0.011 ns, Ron 12.8 ohm at most; sample_tone THD -80.4 dBc, H3
-       -83.5 dBc; largest junction forward bias 0.21 V
+     - sample_ron, sample_tone, sample_body, sample_memory
+     - dRon*C 0.007 ns, Ron 10.8 ohm at most; sample_tone THD -75.6 dBc, H3
+       -76.7 dBc; largest junction forward bias 0.15 V; memory
+       0.0004 LSB
      - pass
 
 The plain gate's hold bench was run at sf_1v62_m40C, fs_1v62_m40C and ff_1v62_85C in a scratch

@@ -93,18 +93,18 @@ are in doc/img/.
 | row | limit | figure (worst over the corners and draws) | status |
 |---|---|---|---|
 | dc_tt, six DC codes from their fitted line, tt | at most 2 LSB | 0 LSB | met |
-| dc, the same at every corner | at most 2 LSB | 0.47 LSB (ff) | met |
-| dc_mismatch, over two draws a corner | at most 2 LSB | 0.39 LSB (ff) | met |
+| dc, the same at every corner | at most 2 LSB | 0.72 LSB (ss) | met |
+| dc_mismatch, over two draws a corner | at most 2 LSB | 0.37 LSB (tt) | met |
 | dc_offset (reported) | | -0.17 to 0 LSB | reported |
-| dc_gain_error (reported) | | +3.62 % tt, +2.94 % ss, +4.38 % ff | reported |
+| dc_gain_error (reported) | | +3.62 % tt, +3.14 % ss, +4.51 % ff | reported |
 | comparator_noise, estimate from .noise | at most 0.6 mV rms | 0.19 tt, 0.13 ss, 0.26 ff | met |
 | driver_ripple, code move with 50 mV p-p at 5 MHz on VDRV | at most 1 LSB | 0 at every corner | met |
 | test_step, (D+ - D-)/2 at three inputs | 29 to 35 LSB | 32 at every corner | met |
 | test_step_mismatch | 29 to 35 LSB | 32 to 32.5 | met |
-| power, AVDD + VDRV + CVDD + VREF + VCM at 1 MS/s, tt | at most 100 uW | 19.7 uW | met |
-| sndr, model, -1 dBFS tone, nominal and mismatch draws | at least 56 dB | 60.20 dB (ff, draw 3); 60.74 tt, 60.85 ss | met |
-| sndr_stretch (stretch) | at least 59 dB | 60.20 dB (ff) | met |
-| model_agreement, model against transistors on the six DC codes | at most 1 LSB | 0 tt, 0 ss, 1 ff | met |
+| power, AVDD + VDRV + CVDD + VREF + VCM at 1 MS/s, tt | at most 100 uW | 20.2 uW | met |
+| sndr, model, -1 dBFS tone, nominal and mismatch draws | at least 56 dB | 60.40 dB (ff, draw 5); 60.76 tt, 60.81 ss | met |
+| sndr_stretch (stretch) | at least 59 dB | 60.40 dB (ff) | met |
+| model_agreement, model against transistors on the six DC codes | at most 1 LSB | 1 tt, 0 ss, 0 ff | met |
 | pass_window_low, pass_window_high (reported), model | | 31.5 to 32.5 LSB at every corner | reported |
 | logic_bench, failed checks of the self-checking bench | 0 | 0 | met |
 | logic_reset, outputs unknown after reset (RTL and gates) | 0 | 0 | met |
@@ -113,23 +113,24 @@ are in doc/img/.
 | logic_power (reported), routed netlist at 1 MS/s | | 69.3 uW | reported |
 | dc_2msps (stretch), tt | at most 2 LSB | 0 LSB | met |
 | cal_step, the array's calibration step | 29 to 35 LSB | 32.005 to 32.025 LSB (extracted array) | met |
-| hold, code move with the input stepped across full scale after sampling | at most 1 LSB | 0 tt, 0 ss, 1 ff | met |
-| sample_tone, THD of the held tone near fs/2 | at most -70 dBc | -87.4 tt, -73.4 ss, -71.8 ff | met |
-| sample_body_forward, largest junction forward bias of the sampler | at most 0.3 V | 0.27 tt, 0.24 ss, 0.28 ff | met |
-| sample_stress, largest terminal voltage of a 1.8 V device of the sampler at AVDD 1.98 V | at most 1.98 V | 2.12 V (2.116 to 2.123) | not met |
-| range_low, range_high, code of the -90 % and +90 % inputs | 20 to 1003 | 34 and 989 tt, 37 and 986 ss, 30 and 992 ff (31 and 995 over the draws) | met |
-| tone_unclipped, peak of a -1 dBFS tone on the fitted line | below 1 | 0.931 (ff) | met |
+| hold, code move with the input stepped across full scale after sampling | at most 1 LSB | 0 at every corner | met |
+| sample_memory, the held differential of one input after a far and after a near frame | at most 0.1 LSB | 0 tt, 0.0004 ss, 0 ff | met |
+| sample_tone, THD of the held tone near fs/2 | at most -70 dBc | -77.7 tt, -71.4 ss, -76.0 ff | met |
+| sample_body_forward, largest junction forward bias of the sampler | at most 0.3 V | 0.17 tt, 0.18 ss, 0.22 ff | met |
+| sample_stress, largest terminal voltage of a 1.8 V device of the sampler at AVDD 1.98 V | at most 1.98 V | 2.12 V (2.107 to 2.117) | not met |
+| range_low, range_high, code of the -90 % and +90 % inputs | 20 to 1003 | 34 and 989 tt, 36 and 987 ss, 30 and 993 ff (30 and 994 over the draws) | met |
+| tone_unclipped, peak of a -1 dBFS tone on the fitted line | below 1 | 0.932 (ff) | met |
 | top_parasitic (reported), p in units | | 18.1 tt, 15.3 ss, 21.6 ff (3.5, 3.0, 4.2 %) | reported |
 | plate_tau, bottom-plate time constant at VDRV 1.98 V | at most 3 ns | 2.81 ns (ss, k = 16) | met |
 | race_plate, race_inject, wrong-way plate move | at most 1 mV | 0.017 mV, 0.029 mV | met |
 
 The planted faults of the sign-off run were each caught: the logic's double step by logic_bench
-(295 failed checks), the comparator's inverted tail clock by power (287 uW), and a sampling NMOS
-typed one finger of 0.75 um by sndr_nominal, the sndr row's nominal draws (50.96 dB at
+(295 failed checks), the comparator's inverted tail clock by power (288 uW), and a sampling NMOS
+typed one finger of 0.75 um by sndr_nominal, the sndr row's nominal draws (51.67 dB at
 ss_1v62_m40C).
 
-Power at tt by supply (power bench of the sign-off run) is AVDD 2.95 uW (the sampler's bootstrap
-and timing), VDRV 2.91 uW, CVDD 9.67 uW, VREF 4.03 uW and VCM 0.09 uW (it sinks), 19.7 uW in all.
+Power at tt by supply (power bench of the sign-off run) is AVDD 3.50 uW (the sampler's bootstrap
+and timing), VDRV 2.91 uW, CVDD 9.68 uW, VREF 4.03 uW and VCM 0.10 uW (it sinks), 20.2 uW in all.
 The routed logic adds 69.3 uW on VDDL at 1 MS/s. The drawn array is 157.2 x 131.8 um (signoff run
 signoff/sadc_cdac.toml) and is pictured in doc/img/sadc_cdac.png.
 

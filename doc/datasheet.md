@@ -106,7 +106,7 @@ below.
 | run | command |
 |---|---|
 | sign-off run | `signoff run signoff/sadc.toml` as `make test` runs it in CI, on a clean clone of these sources, whose documents alone changed after it: every row at its corners, with the nominal draw and, for the mismatch rows, two fixed-seed draws a corner, each row's `--at` settings, and the faults |
-| plot runs | `make plots`: `signoff sim -j 3 --out build/plots/dc signoff/sadc.toml dc` and the same of testmode at the three corners with `--samples 0`, then the model over the nominal draw and ten draws a corner (`signoff sim -j 4 --out build/plots/model signoff/sadc.toml model --corner ... --samples 10`), and doc/plots.py on them. The curves in doc/img were drawn by doc/plots.py from the sign-off run's folders of the same benches, corners and draws; the model's spectrum and INL and DNL images came out byte for byte as from the earlier plot runs |
+| plot runs | `make plots`: `signoff sim -j 3 --out build/plots/dc signoff/sadc.toml dc` and the same of testmode at the three corners with `--samples 0`, then the model over the nominal draw and ten draws a corner (`signoff sim -j 4 --out build/plots/model signoff/sadc.toml model --corner ... --samples 10`), and doc/plots.py on them. The curves in doc/img were drawn by doc/plots.py from the sign-off run's folders of the same benches, corners and draws, with the present sampler; the model figures in the tables of section 4 are from the plot runs before it |
 | sweep | `make sweep SWEEP_CORNERS=ss_1v62_m40C` (section 7) |
 | tone runs | `signoff sim tone/tone.toml tone_high tone_low` at each corner (section 7) |
 
@@ -115,19 +115,21 @@ The static and sampling figures are given in the first table.
 
 | parameter | limit | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C | source |
 |---|---|---|---|---|---|
-| six DC codes from their fitted line | at most 2 LSB | 0 | 0.37 | 0.47 | extracted, dc (sign-off run) |
-| the same, worst of two mismatch draws | at most 2 LSB | 0 | 0 | 0.39 | extracted, dc (sign-off run) |
-| offset of the fitted line | reported | 0.00 LSB | 0.00 LSB | -0.17 LSB | extracted, dc (sign-off run) |
-| gain error against 2.4 V | reported | +3.62 % | +2.94 % | +4.38 % | extracted, dc (sign-off run) |
-| code at -90 % and +90 % of full scale | 20 to 1003 | 34, 989 | 37, 986 | 30, 992 | extracted, dc (sign-off run) |
-| the same, over two mismatch draws | 20 to 1003 | 36 and 34, 991 and 989 | 39 and 37, 989 and 987 | 33 and 31, 995 and 993 | extracted, dc (sign-off run) |
+| six DC codes from their fitted line | at most 2 LSB | 0 | 0.72 | 0.39 | extracted, dc (sign-off run) |
+| the same, worst of two mismatch draws | at most 2 LSB | 0.37 | 0 | 0.31 | extracted, dc (sign-off run) |
+| offset of the fitted line | reported | 0.00 LSB | -0.17 LSB | -0.17 LSB | extracted, dc (sign-off run) |
+| gain error against 2.4 V | reported | +3.62 % | +3.14 % | +4.51 % | extracted, dc (sign-off run) |
+| code at -90 % and +90 % of full scale | 20 to 1003 | 34, 989 | 36, 987 | 30, 993 | extracted, dc (sign-off run) |
+| the same, over two mismatch draws | 20 to 1003 | 35 and 34, 991 and 989 | 38 and 37, 988 and 987 | 32 and 30, 994 and 993 | extracted, dc (sign-off run) |
 | top-plate parasitic p, in units of 512 | reported | 18.1 | 15.3 | 21.6 | extracted, topcap (sign-off run) |
-| code move, input stepped across full scale after sampling | at most 1 LSB | 0 | 0 | 1 | extracted, hold (sign-off run) |
-| tracking THD of a -1 dBFS tone near fs/2, held | at most -70 dBc | -87.4 | -73.4 | -71.8 | extracted, sample_tone (sign-off run) |
-| tracking H3, transistors | | -93.7 dBc | -76.0 dBc | -71.9 dBc | extracted, sample_tone (sign-off run) |
+| code move, input stepped across full scale after sampling | at most 1 LSB | 0 | 0 | 0 | extracted, hold (sign-off run) |
+| held differential of one full-scale input after a far and after a near frame, apart | at most 0.1 LSB (0.23 mV) | 0 mV | 0.001 mV | 0 mV | extracted, sample_memory (sign-off run) |
+| tracking H5, transistors | | -85.8 dBc | -77.6 dBc | -93.5 dBc | extracted, sample_tone (memory runs) |
+| tracking THD of a -1 dBFS tone near fs/2, held | at most -70 dBc | -77.7 | -71.4 | -76.0 | extracted, sample_tone (sign-off run) |
+| tracking H3, transistors | | -78.5 dBc | -73.0 dBc | -76.1 dBc | extracted, sample_tone (sign-off run) |
 | H3 of the model's spectrum near fs/2, nominal draw | | -90.3 dBc | -79.9 dBc | -73.6 dBc | model (plot runs) |
-| largest forward bias of a junction of the sampler | at most 0.3 V | 0.275 | 0.241 | 0.280 | extracted, sample_body (sign-off run) |
-| largest terminal voltage of a 1.8 V device of the sampler at AVDD 1.98 V | at most 1.98 V | 2.123 | 2.116 | 2.120 | extracted, sample_stress (sign-off run); not met |
+| largest forward bias of a junction of the sampler | at most 0.3 V | 0.169 | 0.181 | 0.223 | extracted, sample_body (sign-off run) |
+| largest terminal voltage of a 1.8 V device of the sampler at AVDD 1.98 V | at most 1.98 V | 2.113 | 2.107 | 2.117 | extracted, sample_stress (sign-off run); not met |
 | bottom-plate time constant at VDRV 1.98 V | at most 3 ns | 2.09 ns | 2.81 ns | 1.65 ns | extracted, plate_settle (sign-off run) |
 | comparator noise, an estimate from .noise | at most 0.6 mV rms | 0.19 | 0.13 | 0.26 | schematic, cmp_noise (sign-off run) |
 | comparator offset over the nominal and ten draws, untrimmed | reported | -1.6 to +7.6 mV (sigma 2.8) | -2.4 to +6.8 mV (sigma 2.7) | -2.4 to +8.1 mV (sigma 3.0) | model's block run (plot runs) |
@@ -146,7 +148,12 @@ plot runs.
 | ENOB, from the lower SNDR (not scaled to full scale) | | 9.80 to 9.83 | 9.82 to 9.84 | 9.71 to 9.75 | model (plot runs) |
 | INL, largest magnitude | | 0.12 LSB | 0.21 LSB | 0.28 LSB | model (plot runs) |
 | DNL, largest magnitude | | 0.08 LSB | 0.07 LSB | 0.08 LSB | model (plot runs) |
-| model against transistors on the six DC codes | at most 1 LSB | 0 | 0 | 1 | model and extracted (sign-off run, model_dc) |
+
+These model figures come from the plot runs made before the bootstrap kept its capacitor at AVDD
+until the lift (section 4's sampler rows). The sign-off run's sndr rows, on the same draws and both
+tones with the present sampler, give 60.76 to 60.90 dB at tt, 60.81 to 61.06 dB at ss and 60.40 to
+60.61 dB at ff.
+| model against transistors on the six DC codes | at most 1 LSB | 1 | 0 | 0 | model and extracted (sign-off run, model_dc) |
 
 With the bootstrapped sampler the SNDR is lowest at ff_1v98_85C, where the sampler's tracking H3
 is highest (-71.9 dBc on transistors, -73.6 dBc in the model's spectrum); at ss_1v62_m40C, where the
@@ -172,19 +179,23 @@ netlist (section 8). It is listed by supply below.
 
 | supply | power |
 |---|---|
-| AVDD (the sampler's bootstrap, timing and drivers, test-mode top switches) | 2.95 uW |
+| AVDD (the sampler's bootstrap, timing and drivers, test-mode top switches) | 3.50 uW |
 | VDRV (bottom-plate drivers) | 2.91 uW |
-| CVDD (comparator) | 9.67 uW |
+| CVDD (comparator) | 9.68 uW |
 | VREF | 4.03 uW |
-| VCM | 0.09 uW (it sinks) |
-| analog total, the power row (at most 100 uW) | 19.7 uW |
+| VCM | 0.10 uW (it sinks) |
+| analog total, the power row (at most 100 uW) | 20.2 uW |
 | VDDL, the routed logic at 1 MS/s activity | 69.3 uW |
-| converter with its logic | 88.9 uW |
+| converter with its logic | 89.5 uW |
 
-The bootstrapped sampler raised AVDD from 1.16 uW to 2.95 uW: its capacitor is recharged every
-frame and its current-starved delays draw while their inputs pass mid-rail. The Walden figure of
-merit, P/(fs 2^ENOB), with the model's ENOB of 9.80 at tt (nominal draw, plot runs), is
-22.1 fJ a conversion step for the analog supplies and 99.7 fJ with the logic. The logic's flops
+The bootstrapped sampler raised AVDD from 1.16 uW to 2.95 uW, and keeping its capacitor at AVDD
+until the lift to 3.50 uW: the capacitor is recharged every frame and the current-starved delays
+draw while their inputs pass mid-rail. At ss_1v62_m40C and ff_1v98_85C (power bench, `signoff sim
+signoff/sadc.toml power --corner ss_1v62_m40C,ff_1v98_85C --samples 0` on these sources) the
+analog supplies take 15.8 and 33.3 uW: AVDD 2.39 and 7.65 uW, VDRV 2.15 and 8.01 uW, CVDD 6.72 and
+13.83 uW, VREF 4.47 and 3.65 uW. The Walden figure of merit, P/(fs 2^ENOB), with the model's ENOB
+of 9.80 at tt (nominal draw, plot runs), is 22.7 fJ a conversion step for the analog supplies and
+100.4 fJ with the logic. The logic's flops
 are clocked in every cycle, and its clock tree takes 39 % of the logic's power.
 
 ## 6. Test mode and the pass window
@@ -298,26 +309,26 @@ netlist in LVS (`signoff run signoff/sadc_cdac.toml`). The array is shown below.
 ## 10. What was not run
 
 The following were not run or are not met:
-- The sampler's stress row at AVDD 1.98 V is not met: 2.116 to 2.123 V against 1.98 V (sign-off
-  run), after three recorded attempts (doc/design-notes.md, section Sampler: a bootstrapped NMOS).
-  The static levels stay within AVDD; the excess is edge overshoot past the rails.
-- The sampler's largest junction forward bias is 0.33 V at the crossing sf_1v62_m40C against 0.3 V
-  (`make crossings-block BLOCK=sadc_sample`); the row is met at the three corners (0.28 V at most).
+- The sampler's stress row at AVDD 1.98 V is not met: 2.107 to 2.117 V against 1.98 V with its peak
+  resolved (sign-off run), after three recorded attempts (doc/design-notes.md, section Sampler: a
+  bootstrapped NMOS). The static levels stay within AVDD; the excess is edge overshoot past the rails.
+- The sampler's tracking THD is -69.2 dBc at the crossing sf_1v62_m40C against -70 dBc (`make
+  crossings-block BLOCK=sadc_sample`); the row is met at the three corners (-71.4 dBc at ss). Its
+  cause was not found.
 - The comparator's offset is 2.9 to 3.1 mV sigma over the model's draws against the plan's 2 mV
   target. It is untrimmed and inside the model's sndr.
 - The converter benches were compared at reltol 1e-4, 3e-5 and 1e-5 on the corners and draws listed
   in the design review table (tolerance runs), not on every row's every corner: dc, testmode and hold
   run at 3e-5, whose codes agreed with 1e-5 on all of them; ripple and power at 1e-4; the tone benches
   at 1e-5.
-- The sampler's body and stress rows read their peaks at a 0.5 ns print step and the default
-  tolerance; a finer setting was not run on them, and the body row's peak is higher at a finer one
-  (design review table, R20). Open with the sampler's bootstrap work.
+- The sampler's body and stress benches were compared with finer settings at their worst corners
+  only (design review table, R20): the body bench moves by 2.7 mV at most, the stress bench by
+  0.1 mV at its setting of reltol 1e-5.
 - The model is 1.14 dB below the transistors near fs/2 at ff_1v98_85C (tone runs), against
   agreement within 1 dB; within 1 dB at the other five tones and corners.
-- The bootstrapped sampler keeps a memory of the previous frame: the same input held after a far
-  and after a near frame differs by 0.63 / 0.35 / 0.98 mV at tt / ss / ff (a six-frame sampler bench
-  at reltol 1e-5, design review table R19), against the plan's 0.1 LSB. The bootstrap capacitor is
-  refilled and drained while G rises, at a pace set by the previous sample. The model leaves it out.
+- The sampler's memory of the previous frame is gone (sample_memory row, 0.001 mV at most), but the
+  tone runs against the model were made before that, with the memory of 0.35 to 0.98 mV; only the
+  tone near fs/2 at ff_1v98_85C was run again (section 7).
 - The converter benches were not run at the crossings of supply and temperature; only each block's
   shortest bench was (`make crossings`, doc/design_review.rst).
 - Only the array is drawn. The sampler, drivers, comparator and injection network are simulated from

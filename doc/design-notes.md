@@ -215,7 +215,8 @@ with sample_tone on the extracted array (`signoff sim signoff/sadc.toml sample_t
   forward bias 0.33 V at sf_1v62_m40C against 0.3 (the next item). The sign-off run (`signoff run
   signoff/sadc.toml`) gave the same THD, forward bias 0.275 / 0.241 / 0.280 V and stress 2.123 /
   2.116 / 2.120 V at tt / ss / ff.
-- **Open: CT droops below AVDD at the sampling edge.** G's gate charge, taken from the capacitor while
+- **CT droops below AVDD at the sampling edge** (met since: section Sampler: the bootstrap without
+  memory). G's gate charge, taken from the capacitor while
   tracking, is lost when G is pulled down, so CT comes back 0.2 to 0.3 V below AVDD when CB is
   grounded, and the charging PMOS's AVDD-side junction to its well on CT is forward by that much until
   it refills CT: 0.28 V at ff_1v98_85C, 0.33 V at sf_1v62_m40C. An 8 um charging PMOS cut it to 0.25 V
@@ -226,7 +227,8 @@ with sample_tone on the extracted array (`signoff sim signoff/sadc.toml sample_t
   instant, so no switching node on AVDD 1.98 V can meet it by less than its overshoot. It stays in
   signoff/pending with its best figure; the static levels (G - VIN, CT - CB, the cascode's nodes)
   stay within AVDD.
-- **The hold row's code move of 1 at ss and ff.** Most of it is not the step: the held differential
+- **The hold row's code move of 1 at ss and ff** (0 since: sections Sampler: the bootstrap without
+  memory, and Converter benches' tolerance and CI's time). Most of it is not the step: the held differential
   of a +90 % frame that follows a -90 % frame differs from one that follows a +90 % frame by 0.5 to
   0.7 mV before the input steps, a memory of the previous frame of about 3e-4 of its input; the step
   itself adds 0.02 to 0.16 mV. With the held input near a code transition that is one code. A
@@ -241,6 +243,55 @@ with sample_tone on the extracted array (`signoff sim signoff/sadc.toml sample_t
 - **Not in the netlist.** The MIM's bottom plate to substrate (about 20 fF on 1.27 pF) and the PMOS
   wells on CT to the substrate (reverse-biased at all times, a few fF on CT); both only lower the lift
   by under 2 %.
+## Sampler: the bootstrap without memory
+A memory bench (benches/sample_memory.sp: the sampler into the extracted array at reltol 1e-5, each
+side at 0.06 or 1.14 V, one input held after a frame at the other end and after one at the same
+end, both ends) gave 0.604 / 0.351 / 0.892 mV at tt / ss / ff with XCHG gated by G (`signoff sim -j 3
+signoff/sadc.toml sample_memory --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C --samples 0`), against
+0.1 LSB (0.23 mV).
+
+- **Attempt 1, XCHG off from the start of tracking, X pulled down a little later: 0.551 / 0.372 /
+  0.689 mV.** XCHG got a gate of its own, GH, raised to CT at once when tracking starts, and X's
+  pull-down waited about 1 ns for it, so that no charge entered CT from AVDD or left it through XXCT
+  while G rose. A scratch copy with the p side's bootstrap nodes written out showed why that is not
+  enough: CT still ended 16 mV lower after a far frame than after a near one at ff, with both paths
+  shut. G leaves hold at 0 V while the top plate still holds the previous sample, so the charge on G's
+  node when it is let go includes its coupling to the plate (the 75 um NMOS's gate-drain overlap,
+  about 20 fF); that charge then shares with CT. Cause of the memory: the charge that the
+  capacitor and G carry into the lift depends on the previous sample.
+- **Attempt 2, CT held at AVDD until just before the lift: 0 / 0.001 / 0 mV.** XCHG keeps CT at
+  AVDD while G rises and until HB falls, so whatever G takes from CT is refilled, and CT and G start
+  every lift from AVDD. GH is pulled down through a cascode whose source HBDB (HB's complement,
+  delayed) drives, and up to CT by XGHU, whose gate X2 goes from CT to CB when HBDB rises; LIFT waits
+  for HBD delayed once more, so that XCHG is off before CT lifts. Two stress failures on the way: a
+  cascode node left floating while tracking was kicked to 2.64 V when GH lifted (fixed by driving the
+  cascode's source from HBDB, a logic output), and a starved-inverter output on the LIFT NOR's input
+  was kicked 0.29 V below VSS as LIFT fell (fixed by a plain inverter after it). Runs: `signoff sim -j
+  8 signoff/sadc.toml sample_memory sample_tone sample_body sample_stress --corner
+  tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C --samples 0` on the scratch copy, then hold: memory at most
+  0.001 mV, THD -77.7 / -71.4 / -76.0 dBc at tt / ss / ff (H3 -78.5 / -73.0 / -76.1, H5 -85.8 / -77.6 /
+  -93.5), body forward at most 0.223 V, hold 0 LSB at every corner (0.002 to 0.02 LSB below a code,
+  against 1.31 at ff before).
+- **CT's droop.** With XCHG off until HB has grounded CB at the sampling edge, CT comes back to
+  AVDD - 0.18 V at ff (1.80 V on 1.98), and the largest junction forward bias is 0.22 V at ff, 0.28 V
+  at the crossing sf_1v62_m40C (0.33 V before). The well-follows-the-higher switch and a larger
+  capacitor were not needed for the body row; a 28 and a 32 um square capacitor changed the tone's
+  THD by under 0.2 dB at ss and ff.
+- **Open: THD at the crossing sf_1v62_m40C, -69.2 dBc against -70.** The sampler's crossings (`make
+  crossings-block BLOCK=sadc_sample`) met the memory and body figures at all nine and the THD at eight;
+  at ss_1v62_m40C THD fell from -73.4 to -71.4 dBc and at tt from -87.4 to -77.7, while ff rose from
+  -71.8 to -76.0. G - VIN now falls by about 0.1 V over the input range (1.782 V at an input of
+  0.06 V, 1.677 V at 1.14 V, tt, from the scratch copy's waveforms), where the old partial refill
+  happened to offset the lift's loss to the wells and G's junctions; a larger capacitor, which
+  lowers that loss, did not raise the THD, and letting XCHG open with OFF at the sampling edge (GH
+  down on OFF) gave -71.1 dBc at ss and -69.6 at sf_1v62_m40C. Its cause was not found; it is listed
+  in signoff/pending.
+- **Peaks resolved.** sample_body at ff_1v98_85C, its worst corner: 0.2227 V at its own setting (default
+  tolerance, 0.5 ns largest step), 0.2198 V at reltol 1e-5 with 20 ps and 0.2200 V at 1e-6 with 5 ps,
+  so it keeps its setting. sample_stress at tt_1v80_27C read 2.172 V at that setting and 2.113 V at
+  reltol 1e-5 with 0.1 ns, with 20 ps and at 1e-6 with 5 ps alike, so it moved to reltol 1e-5 with a
+  0.1 ns step (31 s a run against 9).
+
 ## Code range
 
 - **Gain error pushes the +-90 % codes out of their margin at ff.** The gain is the top plates' total
@@ -384,7 +435,7 @@ with sample_tone on the extracted array (`signoff sim signoff/sadc.toml sample_t
   at the slow tone, as the previous frame's memory (next item) would, doubled where each sample is
   near the negative of the one before. The next step is that memory as a model term from a block
   run of two successive frames on the whole core.
-- **Open: a memory of the previous frame.** In the hold bench, a +90 % frame that follows a -90 %
+- **A memory of the previous frame** (cause and fix: section Sampler: the bootstrap without memory). In the hold bench, a +90 % frame that follows a -90 %
   frame holds 0.5 to 0.7 mV less than one that follows a +90 % frame, at ff and tt, with reltol 1e-4
   and 1e-5 alike; in the tone runs at tt and ff the codes that differ from the model's follow the
   previous sample (correlation about 0.5, which near fs/2 is also a gain difference). The plain
