@@ -223,6 +223,8 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
        0.09 dB at ss and 0.83 dB at the slow tone at ff, but 1.14 dB below the transistors near
        fs/2 at ff (listed in signoff/pending; X3 is the likely term). Sign-off run: sndr 60.20 dB
        at worst (ff, draw 3), the 59 dB stretch met; sweep at ss: 60.69 dB at worst over 101 draws.
+       With the bootstrap without memory (R19), tone near fs/2 at ff run again: transistors
+       60.87 dB, model 61.78 dB, 0.91 dB apart; the other five not run again.
    * - R13
      - The README's first command stops on a fresh machine (no module gdstk).
      - medium
@@ -337,7 +339,9 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
        previous sample, so the charge it brings to CT depends on that sample. XCHG now keeps CT at
        AVDD while G rises and until just before the lift. sample_memory: 0 / 0.001 / 0 mV at tt /
        ss / ff (row at most 0.1 LSB), at most 0.001 mV at the nine crossings; hold 0 LSB at every
-       corner, 0.002 to 0.02 LSB below a code. MEMTONE
+       corner, 0.002 to 0.02 LSB below a code. Tone near fs/2 at ff_1v98_85C run again (``signoff sim tone/tone.toml
+       tone_high --corner ff_1v98_85C``): transistors 60.87 dB, model 61.78 dB, 0.91 dB apart
+       against 1.14 dB before.
    * - R20
      - A row that takes a peak misses it at its print step and tolerance: sample_body reports
        0.275 / 0.241 / 0.280 V where reltol 1e-5 with every point kept gives 0.314 / 0.295 /
@@ -389,7 +393,9 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
        runs, not 31), which it fails at ss_1v62_m40C (51 dB against 56); a bench moves to a finer
        setting only where its codes change.
      - CI run under ``/usr/bin/time``, section 4.
-     - Closed for this landing. CI run: 178 CPU-min (10542 s user, 154 s system) and 25 min 22 s on
+     - Closed for these landings, with 4 CPU-min left. CI run with the bootstrap without memory:
+       196 CPU-min (11592 s user, 145 s system), 28 min 52 s on 8 cores. Before it: CI run, 178
+       CPU-min (10542 s user, 154 s system) and 25 min 22 s on
        8 cores, against 194 CPU-min and 33 min 16 s before; the sampler fault's part of the fault
        phase fell from 31 model runs to 3 (faults 140 s of wall time against 928 s on the review's
        clean clone). Where the time goes: section 4. Each later landing records its own figure.
@@ -791,23 +797,31 @@ an idle machine, by ``/usr/bin/time signoff sim signoff/sadc.toml BENCH --corner
      - 110 s
      - 90 s of wall time on 2 threads
    * - CI run, the four faults included
-     - 178 CPU-min (10542 s user, 154 s system, ``/usr/bin/time -v`` around ``bash .ci/run``)
-     - 25 min 22 s of wall time on 8 cores (CI run at reltol 3e-5 for dc, testmode and hold); 33
-       min 16 s and 194 CPU-min at reltol 1e-4 with the sampler fault against the sndr row before
+     - 196 CPU-min (11592 s user, 145 s system, ``/usr/bin/time -v`` around ``bash .ci/run``), with
+       the bootstrap without memory; 178 CPU-min before it
+     - 28 min 52 s of wall time on 8 cores, a tone run beside it for its first 11 minutes; 25 min
+       22 s before it (reltol 3e-5 for dc, testmode and hold); 33 min 16 s and 194 CPU-min at
+       reltol 1e-4 with the sampler fault against the sndr row
 
 signoff sim skips the kit's .lib load of about 12 s a run that a plain ngspice run of the same deck
 pays. The first cut, with its schematic array, cost 20.8 CPU-s a simulated us (first-cut cost
 runs).
 
 Where the CI run's time goes, from its run folders (each run's first command file to its last
-written file, one ngspice thread a run, eight side by side): of the spec check's 1345 s of wall
-time, testmode's 9 runs took 52.2 run-minutes, dc's 9 35.9, the model's 33 33.2, model_dc's 3 16.6,
-hold's 3 8.6, ripple's 3 7.0, plate_settle's 3 4.0, dc_2ms 3.6, sample_tone's 3 2.5, power 2.4,
-race_inject's 3 2.0, the flow 1.8, race_plate's 3 1.0, and the rest under 1 each: 172 run-minutes.
-The fault phase took 140 s of wall time for its three faults (the sampler fault against
-sndr_nominal, three model runs), the array's sign-off about 10 s, and pytest under a second. The
-tolerance runs put the finer setting's cost at 1.41 times reltol 1e-4 for dc and 1.45 for testmode.
+written file, one ngspice thread a run, eight side by side), in the CI run of the bootstrap without
+memory: of the spec check's 1504 s of wall time, testmode's 9 runs took 52.5 run-minutes, the
+model's 33 46.7, dc's 9 46.3, model_dc's 3 14.4, ripple's 3 9.3, hold's 3 7.6, dc_2ms 4.8,
+plate_settle's 3 3.5, sample_tone's 3 3.4, power 2.1, race_inject's 3 1.8, the flow 1.5,
+sample_stress's 3 1.5 (reltol 1e-5 since its peak is resolved), race_plate's 3 1.0, and the rest
+under 1 each: 198 run-minutes, with a tone run beside it for the first 11 minutes. The fault phase
+took 187 s of wall time for its three faults (the sampler fault against sndr_nominal, three model
+runs), the array's sign-off about 10 s, and pytest about a second. In the CI run before the
+bootstrap without memory the spec check took 1345 s and 172 run-minutes (model 33.2, dc 35.9). A
+model run at ss_1v62_m40C took 60.5 CPU-s on the sampler before and 77.5 on the present one (its
+block runs of the sampler and core); a dc run at tt_1v80_27C 272 and 265 CPU-s. The tolerance runs
+put the finer setting's cost at 1.41 times reltol 1e-4 for dc and 1.45 for testmode.
 
-On 2 cores the CI run would take about 89 minutes (178 CPU-min over two), under the 120-minute
-limit; that was not measured. The largest single runs are testmode's (about 6 minutes each), so the
-last of them ends soon after the rest.
+On 2 cores the CI run would take about 98 minutes (196 CPU-min over two), under the 120-minute
+limit; that was not measured. The budget of 200 CPU-min has 4 CPU-min left, so the next block
+that CI runs must pay for itself. The largest single runs are testmode's (about 6 minutes each),
+so the last of them ends soon after the rest.

@@ -83,8 +83,8 @@ ngspice's d_cosim, from the model of the converter, and from the logic's own ben
 capacitor array is simulated from its extraction (`parasitics = "c"`) and the other analog blocks
 from their schematics. Every row's figure comes from the sign-off run, `signoff run
 signoff/sadc.toml` as `make test` runs it in CI on a clean clone of these sources, whose documents
-alone changed after it (each row at its corners, draws and `--at` settings; 22.4 minutes of its spec
-check and 2.3 of its faults on eight cores), and the cal_step row from `signoff run
+alone changed after it (each row at its corners, draws and `--at` settings; 25.1 minutes of its spec
+check and 3.1 of its faults on eight cores), and the cal_step row from `signoff run
 signoff/sadc_cdac.toml` in the same run. The corners are tt_1v80_27C,
 ss_1v62_m40C (res and cap high) and ff_1v98_85C (res and cap low). The datasheet,
 [doc/datasheet.md](doc/datasheet.md), gives each figure at each corner with its run, and its curves
@@ -136,8 +136,10 @@ signoff/sadc_cdac.toml) and is pictured in doc/img/sadc_cdac.png.
 
 The whole converter on transistors (the benches of `make tone`, outside CI, at reltol 1e-5: 64
 frames, nominal draw, no device noise) gives 61.10 / 61.19 / 62.09 dB near fs/2 and 61.94 / 61.98 /
-60.95 dB at a slow tone at tt / ss / ff. The model agrees within 1 dB but for the tone near fs/2 at
-ff, where it is 1.14 dB below the transistors (datasheet, section 7). One row of the project's own
+60.95 dB at a slow tone at tt / ss / ff with the sampler that still kept a memory; the model agrees
+within 1 dB but for the tone near fs/2 at ff, where it was 1.14 dB below the transistors. With the
+bootstrap without memory that tone at ff gives 60.87 dB on transistors and 61.78 dB in the model,
+0.91 dB apart (datasheet, section 7); the other five were not run again. One row of the project's own
 configuration is open: the sampler's stress at AVDD 1.98 V, edge overshoot past the rails, after
 three recorded attempts (doc/design-notes.md). doc/design_review.rst holds the design review's
 findings and the crossings, each with the run that shows it. signoff/pending lists every row and
@@ -161,7 +163,7 @@ The make targets are listed below.
 
 CI runs `bash .ci/run`, which installs what the project uses and calls `make test`. Its budget is
 200 CPU-min (user and system time), so that a 2-core machine finishes inside 120 minutes; the CI run
-of these sources took 178 CPU-min and 25 min 22 s on 8 cores (the design review table, section Run
+of these sources took 196 CPU-min and 28 min 52 s on 8 cores (the design review table, section Run
 cost).
 
 The project needs **`signoff`**, the sign-off tool that judges every row of the specification (it is on

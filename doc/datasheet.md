@@ -261,10 +261,16 @@ runs at the three corners at once.
 | 3/64 of fs, tt_1v80_27C | 61.94 dB | 61.98 dB | 0.04 dB | -76.4 dBc | -78.8 dBc | 2 |
 | 3/64 of fs, ss_1v62_m40C | 61.98 dB | 61.98 dB | 0.00 dB | -72.6 dBc | -72.6 dBc | 0 |
 | 3/64 of fs, ff_1v98_85C | 60.95 dB | 61.78 dB | 0.83 dB | -75.5 dBc | -83.4 dBc | 7 |
+| 31/64 of fs, ff_1v98_85C, bootstrap without memory | 60.87 dB | 61.78 dB | 0.91 dB | -71.3 dBc | -67.3 dBc | 12 |
+
+The last row is the tone near fs/2 at ff_1v98_85C run again on the present sampler, whose
+bootstrap keeps no memory of the previous frame (`signoff sim -j 1 --out build/tone_ff
+tone/tone.toml tone_high --corner ff_1v98_85C --samples 0`, 67 minutes beside other runs); the
+other rows are from the sampler before it, and were not run again.
 
 The transistors reach at least 60.95 dB at every corner and both tones, and 61.19 dB near fs/2 at
 ss_1v62_m40C, where the plain gate's 64-frame tone gave 54.71 dB (design notes, section Model and
-its block runs). Every code differs from the model's by at most one. The model agrees within 1 dB at five of the six; near fs/2 at ff_1v98_85C it is 1.14 dB below
+its block runs). Every code differs from the model's by at most one. On the sampler before, the model agreed within 1 dB at five of the six; near fs/2 at ff_1v98_85C it was 1.14 dB below
 the transistors (signoff/pending, tone_agreement). A least-squares fit of the codes apart against
 the model's codes puts the transistors' gain 3.6e-4 to 7.4e-4 below the model's near fs/2 at the
 three corners, and 0 to 2.8e-4 below it at the slow tone. The hold bench shows the transistors
@@ -324,8 +330,9 @@ The following were not run or are not met:
 - The sampler's body and stress benches were compared with finer settings at their worst corners
   only (design review table, R20): the body bench moves by 2.7 mV at most, the stress bench by
   0.1 mV at its setting of reltol 1e-5.
-- The model is 1.14 dB below the transistors near fs/2 at ff_1v98_85C (tone runs), against
-  agreement within 1 dB; within 1 dB at the other five tones and corners.
+- The model was 1.14 dB below the transistors near fs/2 at ff_1v98_85C (tone runs) with the sampler
+  that kept a memory; with the present sampler that tone is 0.91 dB apart (section 7), and the other
+  five tones and corners were not run again.
 - The sampler's memory of the previous frame is gone (sample_memory row, 0.001 mV at most), but the
   tone runs against the model were made before that, with the memory of 0.35 to 0.98 mV; only the
   tone near fs/2 at ff_1v98_85C was run again (section 7).

@@ -462,4 +462,6 @@ signoff/sadc.toml sample_memory --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C --
   run against the sndr row, over its 33 model runs. It is now run against
   sndr_nominal, the sndr row's nominal draws (three runs), which the fault fails at ss_1v62_m40C
   (51 dB against 56 dB). With both, the CI run took
-  178 CPU-min and 25 min 22 s on 8 cores; its fault phase fell to 140 s of wall time.
+  178 CPU-min and 25 min 22 s on 8 cores; its fault phase fell to 140 s of wall time. With the
+  bootstrap without memory, whose block runs make a model run about 28 % longer, and the stress
+  bench at reltol 1e-5, the CI run took 196 CPU-min and 28 min 52 s: 4 CPU-min inside the budget.
