@@ -90,7 +90,7 @@ foreach side p n
   let y = v(xs.xb{$side}.y)
   let nx = v(xs.xb{$side}.nx)
   let gh = v(xs.xb{$side}.gh)
-  let yh = v(xs.hbdb)
+  let hbdb = v(xs.hbdb)
   let x2 = v(xs.xb{$side}.x2)
   let nx2 = v(xs.xb{$side}.nx2)
   * XCHG
@@ -108,11 +108,11 @@ foreach side p n
   let f = abs(gh - ct)
   let bt = bt*(bt ge f) + f*(f gt bt)
   * XGHC
-  let f = abs(v(avdd) - yh)
+  let f = abs(v(avdd) - hbdb)
   let bt = bt*(bt ge f) + f*(f gt bt)
   let f = abs(v(avdd) - gh)
   let bt = bt*(bt ge f) + f*(f gt bt)
-  let f = abs(gh - yh)
+  let f = abs(gh - hbdb)
   let bt = bt*(bt ge f) + f*(f gt bt)
   * XX2CT
   let f = abs(gh - x2)
@@ -129,9 +129,9 @@ foreach side p n
   let f = abs(x2 - nx2)
   let bt = bt*(bt ge f) + f*(f gt bt)
   * XX2HB
-  let f = abs(v(xs.hbdb) - cb)
+  let f = abs(hbdb - cb)
   let bt = bt*(bt ge f) + f*(f gt bt)
-  let f = abs(v(xs.hbdb) - nx2)
+  let f = abs(hbdb - nx2)
   let bt = bt*(bt ge f) + f*(f gt bt)
   let f = abs(nx2 - cb)
   let bt = bt*(bt ge f) + f*(f gt bt)
