@@ -82,11 +82,17 @@ XC     CT CB sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * 4 um: refills CT in hold, and while G rises at the start of tracking
 XCHG   CT GH AVDD CT sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
 * GH, XCHG's own gate: 0 in hold and while G rises, so that CT is back at AVDD whatever G took from
-* it; up to CT from HBDB's rise, before the lift
+* it; up to CT from HBDB's rise, before the lift. XGHU 1 um lifts GH (XCHG's 4 um gate) as fast as
+* HBDB rises, about 0.5 ns at ff_1v98_85C
 XGHU   GH X2 CT CT sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-* GH down through a cascode, its source driven by HBDB: GH reaches VIN + AVDD
+* GH down through a cascode, its source driven by HBDB: GH reaches VIN + AVDD. Its source on a logic
+* output, not a floating node: a cascode node left floating while tracking was kicked to 2.64 V when
+* GH lifted. 1 um: GH only loads XCHG's gate
 XGHC   GH AVDD HBDB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-* X2, XGHU's gate: held at CT by GH, to CB from HBDB's rise; XX2G keeps it on CB through the lift
+* X2, XGHU's gate: held at CT by GH, to CB from HBDB's rise; XX2G keeps it on CB through the lift.
+* XX2CT minimum width, so that the pull-down wins at once; XX2CAS and XX2HB 2 um and XX2G 1 um, so
+* that X2 follows CB through the lift: 2.132 V across XGHU at the lift at AVDD 1.98 V against 2.135 V
+* at 1 and 0.42 um, most of it GH's own overshoot above CT
 XX2CT  X2 GH CT CT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XX2CAS X2 AVDD NX2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 XX2HB  NX2 HBDB CB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
@@ -163,6 +169,8 @@ XL4 off hbl lift AVDD VSS sadc_smp_nor2 wn=1 wp=4
 * HB's fall, delayed: HBDB rises, turning GH up to CT, and LIFT waits for HBL, HBD delayed again by
 * XHB4 and buffered (a starved output on XL4 was kicked 0.29 V below VSS as LIFT fell), so that XCHG
 * is off before CT lifts. At HB's rise HBDB falls after CB is grounded, so XCHG opens on CT near AVDD.
+* XHB1 0.5 um: HBDB a little after HB; XHB4 1.2 um: LIFT rises about 0.4 ns after HBDB has
+* (ff_1v98_85C), with GH already at CT
 XHB1 hb hbx AVDD VSS sadc_smp_invs length=0.5
 XHB2 hbx hbd AVDD VSS sadc_smp_inv wn=1 wp=2
 XHB3 hbd hbdb AVDD VSS sadc_smp_inv wn=1 wp=2

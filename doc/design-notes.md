@@ -290,7 +290,9 @@ signoff/sadc.toml sample_memory --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C --
   tolerance, 0.5 ns largest step), 0.2198 V at reltol 1e-5 with 20 ps and 0.2200 V at 1e-6 with 5 ps,
   so it keeps its setting. sample_stress at tt_1v80_27C read 2.172 V at that setting and 2.113 V at
   reltol 1e-5 with 0.1 ns, with 20 ps and at 1e-6 with 5 ps alike, so it moved to reltol 1e-5 with a
-  0.1 ns step (31 s a run against 9).
+  0.1 ns step (31 s a run against 9). sample_memory at ff_1v98_85C gave 0 mV at its own setting
+  (reltol 1e-5, 0.5 ns) and at reltol 1e-6 with a 0.1 ns step, the held values alike to 0.1 mV
+  printed (`signoff sim` of both on a scratch copy).
 
 ## Code range
 
