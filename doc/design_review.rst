@@ -393,7 +393,9 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
        runs, not 31), which it fails at ss_1v62_m40C (51 dB against 56); a bench moves to a finer
        setting only where its codes change.
      - CI run under ``/usr/bin/time``, section 4.
-     - Closed for these landings, with 4 CPU-min left. CI run with the bootstrap without memory:
+     - Open: over the budget in one of two runs. The last CI run (after ``make`` on the same fresh
+       clone, comments alone changed since the run before): 211 CPU-min (12473 s user, 158 s
+       system), 29 min 4 s. The CI run before it, with the bootstrap without memory:
        196 CPU-min (11592 s user, 145 s system), 28 min 52 s on 8 cores. Before it: CI run, 178
        CPU-min (10542 s user, 154 s system) and 25 min 22 s on
        8 cores, against 194 CPU-min and 33 min 16 s before; the sampler fault's part of the fault

@@ -163,7 +163,8 @@ The make targets are listed below.
 
 CI runs `bash .ci/run`, which installs what the project uses and calls `make test`. Its budget is
 200 CPU-min (user and system time), so that a 2-core machine finishes inside 120 minutes; the CI run
-of these sources took 196 CPU-min and 28 min 52 s on 8 cores (the design review table, section Run
+of these sources took 196 CPU-min and 28 min 52 s on 8 cores, and a second one, after `make` on the
+same clone, 211 CPU-min and 29 min 4 s: over the budget, which is open (the design review table, section Run
 cost).
 
 The project needs **`signoff`**, the sign-off tool that judges every row of the specification (it is on

@@ -124,7 +124,7 @@ The static and sampling figures are given in the first table.
 | top-plate parasitic p, in units of 512 | reported | 18.1 | 15.3 | 21.6 | extracted, topcap (sign-off run) |
 | code move, input stepped across full scale after sampling | at most 1 LSB | 0 | 0 | 0 | extracted, hold (sign-off run) |
 | held differential of one full-scale input after a far and after a near frame, apart | at most 0.1 LSB (0.23 mV) | 0 mV | 0.001 mV | 0 mV | extracted, sample_memory (sign-off run) |
-| tracking H5, transistors | | -85.8 dBc | -77.6 dBc | -93.5 dBc | extracted, sample_tone (memory runs) |
+| tracking H5, transistors | | -85.8 dBc | -77.6 dBc | -93.5 dBc | extracted, sample_tone (sign-off run) |
 | tracking THD of a -1 dBFS tone near fs/2, held | at most -70 dBc | -77.7 | -71.4 | -76.0 | extracted, sample_tone (sign-off run) |
 | tracking H3, transistors | | -78.5 dBc | -73.0 dBc | -76.1 dBc | extracted, sample_tone (sign-off run) |
 | H3 of the model's spectrum near fs/2, nominal draw | | -90.3 dBc | -79.9 dBc | -73.6 dBc | model (plot runs) |
