@@ -123,7 +123,6 @@ def dc_bench(env, params):
         f"* whole-converter dc transient, {env['corner']}, draw {env['seed']}",
         f".include {env['header']}",
         f".include {env['netlist']}",
-        f".include {env['kit_cells']}",
         inline(ROOT / "benches" / "dc.sp", ROOT)]) + "\n")
     blocks.run_deck(deck)
 
@@ -167,7 +166,6 @@ def tone_bench(env, params, cycles, samples):
         f"* whole-converter tone of {cycles} cycles in {samples} frames, {env['corner']}, draw {env['seed']}",
         f".include {env['header']}",
         f".include {env['netlist']}",
-        f".include {env['kit_cells']}",
         inline(ROOT / "benches" / "tone.sp", ROOT),
         f".param samples={samples} cycles={cycles}"]) + "\n")
     blocks.run_deck(deck)

@@ -11,8 +11,10 @@
 .option klu reltol=1e-4 xtrtol=7
 
 * ---- parameters ----------------------------------------------------------------------------------
-* defaults a bench may override: the last .param of a name wins
-.param tclk=62.5n t0={4*tclk} tframe={16*tclk} ripple=0 rph=0 tripple=200n test_mode=0
+* defaults a bench may override: the last .param of a name wins. The ripple starts at rph, by
+* default 1 s, after every run: its sources' edges set breakpoints even at zero amplitude, 1.4 % of
+* the dc bench's time points at tt_1v80_27C with its codes and residues unchanged.
+.param tclk=62.5n t0={4*tclk} tframe={16*tclk} ripple=0 rph=1 tripple=200n test_mode=0
 .param run_td=1 run_w=10n run_per=2
 
 * ---- supplies ------------------------------------------------------------------------------------

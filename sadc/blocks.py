@@ -16,7 +16,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 BODIES = ROOT / "benches" / "model"
 CORE = ROOT / "cells" / "sadc_core.spice"
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 BITS = 9                           # plate pairs 8..0
 TCLK = 62.5e-9
@@ -47,13 +46,12 @@ class BlockError(RuntimeError):
 def environment(env=None):
     """The corner, draw and paths that signoff sets for a command bench."""
     env = os.environ if env is None else env
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VREF", "SIGNOFF_VCM", "PDK_ROOT")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VREF", "SIGNOFF_VCM")
     missing = [name for name in names if not env.get(name)]
     if missing:
         raise BlockError(f"not set: {', '.join(missing)}")
     found = {"dir": Path(env["SIGNOFF_DIR"]), "header": env["SIGNOFF_HEADER"],
-             "netlist": env["SIGNOFF_NETLIST"], "corner": env["SIGNOFF_CORNER"],
-             "kit_cells": str(Path(env["PDK_ROOT"]) / KIT_CELLS)}
+             "netlist": env["SIGNOFF_NETLIST"], "corner": env["SIGNOFF_CORNER"]}
     # The nominal run (no mismatch) sets no seed: it is draw 0 here.
     found["seed"] = _integer(env["SIGNOFF_SEED"], "SIGNOFF_SEED") if env.get("SIGNOFF_SEED") else 0
     for key, name in (("vdd", "SIGNOFF_VDD"), ("temp", "SIGNOFF_TEMP"), ("vref", "SIGNOFF_VREF"),
@@ -81,16 +79,16 @@ def _integer(text, what):
 
 # ---- decks ---------------------------------------------------------------------------------------
 
-def write_deck(env, body, kit=False, core=False):
-    """Write benches/model/BODY.sp behind the header and netlist; returns the deck's path."""
+def write_deck(env, body, core=False):
+    """Write benches/model/BODY.sp behind the header and netlist; returns the deck's path. The
+    netlist holds the kit's buffers that the decks use (the bench's cell list names them), so the
+    kit's whole cell library, whose parsing took 3 s a deck, is not read."""
     source = BODIES / f"{body}.sp"
     if not source.is_file():
         raise BlockError(f"no deck body {source}")
     lines = [f"* model block run {body}, {env['corner']}, draw {env['seed']}",
              f".include {env['header']}",
              f".include {env['netlist']}"]
-    if kit:
-        lines.append(f".include {env['kit_cells']}")
     if core:
         lines.append(f".include {CORE}")
     deck = env["dir"] / f"model_{body}.sp"
@@ -357,21 +355,21 @@ def measure(env):
     text = run_deck(write_deck(env, "array"))
     figures["array"] = array_couplings(text)
 
-    text = run_deck(write_deck(env, "core", kit=True, core=True))
+    text = run_deck(write_deck(env, "core", core=True))
     figures.update(core_figures(text, folder, VDRV_STEP))
 
-    run_deck(write_deck(env, "topcharge", kit=True, core=True))
+    run_deck(write_deck(env, "topcharge", core=True))
     figures.update(topcharge_figures(folder))
 
-    run_deck(write_deck(env, "held", kit=True, core=True))
+    run_deck(write_deck(env, "held", core=True))
     figures.update(held_figures(folder, env["vcm"]))
 
-    run_deck(write_deck(env, "sampler", kit=True))
+    run_deck(write_deck(env, "sampler"))
     figures.update(sampler_figures(folder))
 
-    text = run_deck(write_deck(env, "comp", kit=True))
+    text = run_deck(write_deck(env, "comp"))
     figures.update(comparator_figures(text, env["vdd"]))
 
-    run_deck(write_deck(env, "plates", kit=True))
+    run_deck(write_deck(env, "plates"))
     figures.update(plate_figures(folder))
     return figures

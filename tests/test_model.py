@@ -298,8 +298,7 @@ def test_held_core_refuses_a_missing_frame(tmp_path):
 
 def test_environment_refuses_garbled():
     env = {"SIGNOFF_DIR": "/tmp", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_CORNER": "tt",
-           "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27", "SIGNOFF_VREF": "1.2", "SIGNOFF_VCM": "0.6",
-           "PDK_ROOT": "/pdk"}
+           "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27", "SIGNOFF_VREF": "1.2", "SIGNOFF_VCM": "0.6"}
     assert blocks.environment(env)["seed"] == 0
     assert blocks.environment({**env, "SIGNOFF_SEED": "7"})["seed"] == 7
     for name, bad in (("SIGNOFF_VDD", "1,8"), ("SIGNOFF_SEED", "1.5"), ("SIGNOFF_TEMP", "nan")):

@@ -2,6 +2,11 @@
 * held core: top-plate capacitance and VDRV coupling
 * ==================================================================================================
 
+* Newton from the start fails on the floating top plates, and the gmin stepping after it took about
+* 870 iterations an operating point (six of them) and left the plates at 0.5840 and 0.5851 V at
+* ff_1v98_85C draw 3. Gmin stepping at once takes about 150 and reaches the point that a nodeset of
+* both plates at VCM gives, 0.5907 V on both; the capacitances moved by 0.03 %.
+.option noopiter
 .param vddl={vdd}
 
 * ---- supplies and references ---------------------------------------------------------------------

@@ -28,11 +28,11 @@ CBRN  toprn 0 2.9p
 RBRN  toprn vcm 1G
 
 * ---- leakage in hold -----------------------------------------------------------------------------
-* a second sampler open, its TOPP held at VINL + VTL: the current of VTL is the leak into the plate
+* a second sampler open, its TOPP held at VTL: the current of VTL is the leak into the plate
 VSMPL smpli 0 0
 XBL   smpli 0 0 vddl vddl smpl sky130_fd_sc_hd__buf_2
 VINL  vinl 0 {vcm}
-VTL   topl vinl 0
+VTL   topl 0 {vcm}
 XL vinl vcm topl topln smpl avdd vref 0 sadc_sample
 RBLN topln vcm 1G
 
@@ -70,9 +70,13 @@ wrdata model_ron.txt ron
 option method=trap
 
 * ---- leakage against the input and the plate -----------------------------------------------------
-* the plate at VINL + VTL, kept inside 0..1.2 V by the post script
+* The 13 x 13 grid of the table and no other point. Under signoff's HSPICE compatibility each point
+* of a dc sweep starts from the junctions' initial guess, not from the point before, and most of
+* them then need gmin stepping: the plate swept against ground (169 points) in place of against the
+* input (325, half of them outside the table) took 9 s in place of 16 s at ff_1v98_85C, with every
+* current within 0.3 fA of the old sweep's at ff and at ss_1v62_m40C.
 save all
-dc vtl -1.2 1.2 0.1 vinl 0 1.2 0.1
+dc vtl 0 1.2 0.1 vinl 0 1.2 0.1
 let leak = i(vtl)
 wrdata model_leak.txt v(vinl) v(topl) leak
 .endc
