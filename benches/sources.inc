@@ -3,14 +3,12 @@
 * ==================================================================================================
 
 * ---- solver --------------------------------------------------------------------------------------
-* KLU at reltol 1e-4, the base setting. XSPICE sets the truncation-error factor trtol to xtrtol for
-* d_cosim (1 unless given, which would only double the steps). At ss_1v62_m40C xtrtol 15 left every
-* code of dc and testmode as at 7 (residues within 0.003 mV), in 11 % and 15 % less time, where 30
-* moved six dc codes by one. Each bench's .tran gives a 2 ns largest step. A code needs the
+* KLU at reltol 1e-4, the base setting. xtrtol = 7 keeps XSPICE from cutting trtol to 1 for d_cosim,
+* which would only double the steps. Each bench's .tran gives a 2 ns largest step. A code needs the
 * floating top plates' charge to 0.1 LSB (0.23 mV): at ss_1v62_m40C this setting put the dc, testmode
 * and hold benches' codes one off against reltol 1e-5, so those benches tighten it to 3e-5 (the reason
 * beside each). The ripple bench's codes agreed with 1e-5 at all three corners, and power takes no code.
-.option klu reltol=1e-4 xtrtol=15
+.option klu reltol=1e-4 xtrtol=7
 
 * ---- parameters ----------------------------------------------------------------------------------
 * defaults a bench may override: the last .param of a name wins. The ripple starts at rph, by

@@ -8,9 +8,8 @@
 * A tenfold tighter relative tolerance than sources.inc: at reltol 1e-4 the comparator decided
 * against the top plates' residue for residues up to 0.65 mV at ss_1v62_m40C, 24 of 640 decisions of
 * a 64-frame record. trtol 1 removed that with the plain sampling gate but not with the bootstrapped
-* one (5 of 16 codes differed); reltol 1e-5 gave the same 16 codes with trtol 1 or 7. The tones keep
-* xtrtol 7, at which their runs were made.
-.option reltol=1e-5 xtrtol=7
+* one (5 of 16 codes differed); reltol 1e-5 gave the same 16 codes with trtol 1 or 7.
+.option reltol=1e-5
 
 * ---- tone ----------------------------------------------------------------------------------------
 * cycles periods in samples frames, -1 dBFS of the 2.4 V peak-to-peak differential full scale
