@@ -393,9 +393,14 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
        runs, not 31), which it fails at ss_1v62_m40C (51 dB against 56); a bench moves to a finer
        setting only where its codes change.
      - CI run under ``/usr/bin/time``, section 4.
-     - Open: over the budget in one of two runs. The last CI run (after ``make`` on the same fresh
-       clone, comments alone changed since the run before): 211 CPU-min (12473 s user, 158 s
-       system), 29 min 4 s. The CI run before it, with the bootstrap without memory:
+     - Open. CI run of the model's cheaper block runs (kit buffers in the netlist, the core's
+       operating points by gmin stepping, a 169-point leakage sweep, no ripple edges when off):
+       215 CPU-min (12737 s user, 176 s system), 29 min 22 s, on a machine whose unchanged dc and
+       testmode runs took 15 % longer than in the run before. CI run with xtrtol 15: 187 CPU-min,
+       25 min 40 s, but codes moved in four runs (ripple 2 LSB at ss), so it was reverted
+       (design notes, section Converter benches' tolerance and CI's time). The CI run before
+       (after ``make`` on the same fresh clone, comments alone changed since the run before it):
+       211 CPU-min (12473 s user, 158 s system), 29 min 4 s. The CI run before it, with the bootstrap without memory:
        196 CPU-min (11592 s user, 145 s system), 28 min 52 s on 8 cores. Before it: CI run, 178
        CPU-min (10542 s user, 154 s system) and 25 min 22 s on
        8 cores, against 194 CPU-min and 33 min 16 s before; the sampler fault's part of the fault
@@ -793,7 +798,9 @@ an idle machine, by ``/usr/bin/time signoff sim signoff/sadc.toml BENCH --corner
      - about 16 s
      - 8 s of wall time
    * - model bench, one run at ss_1v62_m40C (block runs and the model)
-     - about 60 s (the sweep at ss: 101 runs in 52 minutes on two jobs)
+     - 89.9 CPU-s (93.4 before the cheaper block runs, side by side; 63.3 at tt), of which the held
+       core about 44 s; with the plain gate about 60 s (the sweep at ss: 101 runs in 52 minutes on
+       two jobs)
      - not a transient of the converter
    * - logic flow (flow bench)
      - 110 s

@@ -228,8 +228,8 @@ comparator's offset (a search) and its .noise estimate, the whole core's held tr
 behind a moving input, the top plates' nonlinear charge as they move away from the input, the
 sampler's Ron table and hold leakage, each plate's time constant and unsettled share at its next
 strobe, and the held differential's response to a VDRV step. Noise is drawn with
-fixed seeds named by corner, draw and purpose. One model run costs about 60 CPU-s at ss, of which
-the whole core's held transfer takes about 27.
+fixed seeds named by corner, draw and purpose. One model run costs about 90 CPU-s at ss and 63 at tt
+(signoff sim, nominal draw), of which the whole core's held transfer takes about 44 and 36.
 
 `make sweep` runs the model over 100 mismatch draws and the nominal draw at each corner. With the
 bootstrapped sampler it was rerun at the worst corner of the plain gate only (`make sweep

@@ -467,3 +467,27 @@ signoff/sadc.toml sample_memory --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C --
   178 CPU-min and 25 min 22 s on 8 cores; its fault phase fell to 140 s of wall time. With the
   bootstrap without memory, whose block runs make a model run about 28 % longer, and the stress
   bench at reltol 1e-5, the CI run took 196 CPU-min and 28 min 52 s: 4 CPU-min inside the budget.
+- **Over the budget with the bootstrap without memory.** A second CI run of the same circuit took 211
+  CPU-min (29 min 4 s). Cause, from the model's block runs (rusage of each deck, signoff's own
+  .spiceinit): signoff runs ngspice in HSPICE compatibility, under which every point of a dc sweep
+  starts from the junctions' initial guess, so the sampler's 325-point leakage sweep took 16 s at
+  ff_1v98_85C where a plain run takes 3 s; each deck read the kit's whole cell library for two
+  buffers (3 s a deck); and the core deck's six operating points each failed Newton and then
+  dynamic gmin stepping (about 870 iterations each). Fixes, each checked on the figures it feeds:
+  the two buffers come in the bench's netlist; the core deck goes to gmin stepping at once (same
+  operating point as a nodeset of the plates at VCM, capacitances within 0.03 %); the leakage table
+  sweeps its own 169 points (9 s at ff, currents within 0.3 fA); the driver ripple's sources start
+  after the run where the ripple is off (1.4 % of the dc bench's time points, codes unchanged).
+  A model run at ss_1v62_m40C took 93.4 CPU-s before and 89.9 after, side by side (signoff sim,
+  nominal draw, SNDR unchanged at 60.96 dB). Tried and dropped: the held core's largest step at
+  10 ns and Gear integration (both slower, 53 and 73 against 49 CPU-s). The CI run with these
+  fixes took 215 CPU-min and 29 min 22 s, although the model's runs were unchanged against the run
+  before it: its dc and testmode runs, whose decks had not changed, took 15 % longer than in the run
+  of 211 CPU-min, and one dc run alone took 314 CPU-s against 285 in that CI run. The machine's
+  speed moves by more than the savings, so one CI run does not tell 200 CPU-min from 215.
+- **A coarser time step for the converter benches moved codes.** XSPICE's truncation-error factor
+  at 15 in place of 7 kept every dc and testmode code at ss_1v62_m40C on the nominal draw (11 % and
+  15 % less time; 30 moved six dc codes), and the CI run took 187 CPU-min and 25 min 40 s; but it
+  moved the m18 code of dc at tt_1v80_27C draw 2 by one (residue -5.6 mV against -1.1 mV), D- of
+  testmode at ff_1v98_85C draw 1 by one, and the ripple row at ss_1v62_m40C to 2 LSB against its
+  limit of 1. Reverted: the converter benches keep xtrtol 7. The CI budget stays open (pending).
