@@ -393,7 +393,8 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
        runs, not 31), which it fails at ss_1v62_m40C (51 dB against 56); a bench moves to a finer
        setting only where its codes change.
      - CI run under ``/usr/bin/time``, section 4.
-     - Open. CI run of the model's cheaper block runs (kit buffers in the netlist, the core's
+     - Open. Last CI run (clean clone, the model's cheaper block runs): 176 CPU-min (10438 s user,
+       146 s system), 24 min 20 s, every code as in the run below. CI run of the model's cheaper block runs (kit buffers in the netlist, the core's
        operating points by gmin stepping, a 169-point leakage sweep, no ripple edges when off):
        215 CPU-min (12737 s user, 176 s system), 29 min 22 s, on a machine whose unchanged dc and
        testmode runs took 15 % longer than in the run before. CI run with xtrtol 15: 187 CPU-min,
@@ -806,18 +807,25 @@ an idle machine, by ``/usr/bin/time signoff sim signoff/sadc.toml BENCH --corner
      - 110 s
      - 90 s of wall time on 2 threads
    * - CI run, the four faults included
-     - 196 CPU-min (11592 s user, 145 s system, ``/usr/bin/time -v`` around ``bash .ci/run``), with
-       the bootstrap without memory; 178 CPU-min before it
-     - 28 min 52 s of wall time on 8 cores, a tone run beside it for its first 11 minutes; 25 min
-       22 s before it (reltol 3e-5 for dc, testmode and hold); 33 min 16 s and 194 CPU-min at
-       reltol 1e-4 with the sampler fault against the sndr row
+     - 176 CPU-min (10438 s user, 146 s system, ``/usr/bin/time -v`` around ``bash .ci/run``), with
+       the model's cheaper block runs; 215 CPU-min for the same circuit and benches an hour before;
+       196 and 211 CPU-min with the bootstrap without memory; 178 CPU-min before it
+     - 24 min 20 s of wall time on 8 cores (29 min 22 s in the run of 215 CPU-min); 28 min 52 s
+       with a tone run beside it for its first 11 minutes; 25 min 22 s before it (reltol 3e-5 for
+       dc, testmode and hold); 33 min 16 s and 194 CPU-min at reltol 1e-4 with the sampler fault
+       against the sndr row
 
 signoff sim skips the kit's .lib load of about 12 s a run that a plain ngspice run of the same deck
 pays. The first cut, with its schematic array, cost 20.8 CPU-s a simulated us (first-cut cost
 runs).
 
 Where the CI run's time goes, from its run folders (each run's first command file to its last
-written file, one ngspice thread a run, eight side by side), in the CI run of the bootstrap without
+written file, one ngspice thread a run, eight side by side), in the last CI run: of the spec
+check's 1296 s of wall time, testmode's 9 runs took 46.8 run-minutes, the model's 33 40.1, dc's 9
+35.7, model_dc's 3 13.9, hold's 3 7.1, ripple's 3 6.6, dc_2ms 3.5, plate_settle's 3 3.5,
+sample_tone's 3 3.4, power 2.6 and the rest under 2 each: 171 run-minutes; the fault phase took
+150 s. In the run of 215 CPU-min an hour before, on the same circuit and benches, testmode took 62.0,
+dc 47.1 and the model 44.8 run-minutes. In the CI run of the bootstrap without
 memory: of the spec check's 1504 s of wall time, testmode's 9 runs took 52.5 run-minutes, the
 model's 33 46.7, dc's 9 46.3, model_dc's 3 14.4, ripple's 3 9.3, hold's 3 7.6, dc_2ms 4.8,
 plate_settle's 3 3.5, sample_tone's 3 3.4, power 2.1, race_inject's 3 1.8, the flow 1.5,
@@ -830,7 +838,7 @@ model run at ss_1v62_m40C took 60.5 CPU-s on the sampler before and 77.5 on the 
 block runs of the sampler and core); a dc run at tt_1v80_27C 272 and 265 CPU-s. The tolerance runs
 put the finer setting's cost at 1.41 times reltol 1e-4 for dc and 1.45 for testmode.
 
-On 2 cores the CI run would take about 98 minutes (196 CPU-min over two), under the 120-minute
-limit; that was not measured. The budget of 200 CPU-min has 4 CPU-min left, so the next block
-that CI runs must pay for itself. The largest single runs are testmode's (about 6 minutes each),
+On 2 cores the CI run would take about 88 to 108 minutes (176 to 215 CPU-min over two), under the
+120-minute limit; that was not measured. The same sources measured 176 and 215 CPU-min an hour
+apart, so the budget is not shown to hold, and the next block that CI runs must pay for itself. The largest single runs are testmode's (about 6 minutes each),
 so the last of them ends soon after the rest.

@@ -162,10 +162,10 @@ The make targets are listed below.
     make tone          # whole-converter transistor tones against the model, three corners, outside CI
 
 CI runs `bash .ci/run`, which installs what the project uses and calls `make test`. Its budget is
-200 CPU-min (user and system time), so that a 2-core machine finishes inside 120 minutes; the CI run
-of these sources took 196 CPU-min and 28 min 52 s on 8 cores, and a second one, after `make` on the
-same clone, 211 CPU-min and 29 min 4 s: over the budget, which is open (the design review table, section Run
-cost).
+200 CPU-min (user and system time), so that a 2-core machine finishes inside 120 minutes. The CI run
+of these sources took 176 CPU-min and 24 min 20 s on 8 cores; a run of the same circuit and benches an
+hour earlier took 215 CPU-min and 29 min 22 s, on a machine about 20 % slower. The budget stays open
+until it holds with room (the design review table, section Run cost).
 
 The project needs **`signoff`**, the sign-off tool that judges every row of the specification (it is on
 the machine; `signoff help`). Its last line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF
