@@ -165,6 +165,19 @@ tone: layout logic venv
 	cd $(ROOT) && signoff sim -j $(TONE_JOBS) --out build/tone tone/tone.toml tone_high tone_low \
 	    --corner $(PLOT_CORNERS) --samples 0
 
+# ---- input as a column sees it --------------------------------------------------------------------
+# The input bench at the three corners over a sweep of the source resistance, outside CI, and the
+# datasheet's input figures from it (sampling capacitance, charge and peak current of a full-scale
+# move, kickback, the largest source that holds within 0.25 LSB of the 200 ohm value, and the largest
+# whose samples after a far and after a near frame agree within 0.25 LSB).
+INPUT_OHMS ?= 200,300,400,500,600,800,1000,2000,3000,4000,5000,6000,8000
+
+.PHONY: input
+input: layout venv
+	-cd $(ROOT) && signoff sim -j 6 --out build/input signoff/sadc.toml input --corner $(PLOT_CORNERS) \
+	    --samples 0 --at rsrc=$(INPUT_OHMS)
+	cd $(ROOT) && $(PYTHON) benches/input_sweep.py build/input/spec/input
+
 # ---- crossings -----------------------------------------------------------------------------------
 # Each block's shortest benches at the crossings of crossings/crossings.toml, outside CI, two
 # simulations at a time: `make crossings` runs every block, `make crossings-block BLOCK=sadc_comp`

@@ -160,6 +160,7 @@ The make targets are listed below.
     make plots         # the datasheet's runs and curves (doc/img/sadc_*.png), outside CI
     make sweep         # the model over 100 mismatch draws at each corner, outside CI
     make tone          # whole-converter transistor tones against the model, three corners, outside CI
+    make input         # the input as a column sees it, over a sweep of the source, outside CI
 
 CI runs `bash .ci/run`, which installs what the project uses and calls `make test`. Its budget is
 200 CPU-min (user and system time), so that a 2-core machine finishes inside 120 minutes. The CI run

@@ -109,6 +109,7 @@ below.
 | plot runs | `make plots`: `signoff sim -j 3 --out build/plots/dc signoff/sadc.toml dc` and the same of testmode at the three corners with `--samples 0`, then the model over the nominal draw and ten draws a corner (`signoff sim -j 4 --out build/plots/model signoff/sadc.toml model --corner ... --samples 10`), and doc/plots.py on them. The curves in doc/img were drawn by doc/plots.py from the sign-off run's folders of the same benches, corners and draws, with the present sampler; the model figures in the tables of section 4 are from the plot runs before it |
 | sweep | `make sweep SWEEP_CORNERS=ss_1v62_m40C` (section 7) |
 | tone runs | `signoff sim tone/tone.toml tone_high tone_low` at each corner (section 7) |
+| input runs | `make input`: `signoff sim -j 6 --out build/input signoff/sadc.toml input` at the three corners with `--samples 0 --at rsrc=...`, run as two sweeps (200, 1000 to 6000 in steps of 1000, and 8000 ohm; 200 to 600 in steps of 100, and 800 ohm) whose folders benches/input_sweep.py read together (section 4, Input as a column sees it) |
 
 The corners are tt_1v80_27C, ss_1v62_m40C (resistors and capacitors high) and ff_1v98_85C (low).
 The static and sampling figures are given in the first table.
@@ -170,6 +171,35 @@ slope is the gain error, which comes from the top-plate parasitic and the sample
 The model's INL and DNL at the same corner and draw are shown below.
 
 ![Model INL and DNL](img/sadc_model_inl_dnl.png)
+
+### Input as a column sees it
+
+A column's pixel buffer drives VINP and VINN, each through its own output resistance. The input
+bench (benches/input.sp) holds the whole core with the comparator in reset and the plates on VCM,
+and samples +F, -F, -F, +F, +F (each side at the end of its range, 0.06 and 1.14 V) through 200 ohm,
+so that every input is sampled once after a far frame and once after a near one. The sampler is
+its schematic, the array is extracted and the wiring between blocks is the core's estimate. The
+figures below come from the input runs (`make input`: the bench at the three corners over a sweep
+of the source resistance, read by benches/input_sweep.py).
+
+| parameter | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C |
+|---|---|---|---|
+| sampling capacitance of each side (charge over the held plate's move) | 5.12 to 5.16 pF | 6.14 to 6.18 pF | 4.24 to 4.26 pF |
+| charge drawn from one side's source over a full-scale move | 5.57 pC | 6.67 pC | 4.60 pC |
+| largest current drawn while tracking | 2.12 mA | 1.80 mA | 2.26 mA |
+| kickback, largest move of an input pin within 10 ns of the sampling edge | 123 mV | 89 mV | 156 mV |
+| largest source that holds within 0.25 LSB of the 200 ohm value | under 300 ohm | under 300 ohm | under 300 ohm |
+| largest source whose samples after a far and a near frame agree within 0.25 LSB | 3 kohm | 3 kohm | 2 kohm |
+
+The kickback comes at the NMOS switch's turn-off, 1.6 ns after SMP falls, when its gate is halfway
+down: its channel charge pulls the input pin about 0.1 V below its source for some 0.3 ns (at tt,
+low end), while the bootstrap capacitor's bottom plate dips 0.08 V below VSS. Part of that charge reaches the held plate, so the held
+value depends on the source resistance: a full-scale sample grows by 1.09 / 0.66 / 1.67 mV at tt /
+ss / ff when the source goes from 200 to 300 ohm, the same at both ends of the range, so mostly a
+gain change of about +0.1 % a 100 ohm. A column whose buffer has another output resistance sees a
+fixed gain change, small beside the untrimmed gain error of +3.1 to +4.5 %. Tracking itself settles from the
+previous sample within 0.25 LSB up to 2 kohm at ff and 3 kohm at tt and ss (swept in steps of
+1 kohm above 1 kohm).
 
 ## 5. Power and figure of merit
 

@@ -491,3 +491,15 @@ signoff/sadc.toml sample_memory --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C --
   moved the m18 code of dc at tt_1v80_27C draw 2 by one (residue -5.6 mV against -1.1 mV), D- of
   testmode at ff_1v98_85C draw 1 by one, and the ripple row at ss_1v62_m40C to 2 LSB against its
   limit of 1. Reverted: the converter benches keep xtrtol 7. The CI budget stays open (pending).
+
+## Input as a column sees it
+- **The held value depends on the source resistance.** The input bench swept the source from 200 ohm
+  to 8 kohm at the three corners (input runs). A full-scale sample grew by 1.09 mV at tt (0.66 at ss,
+  1.67 at ff) from 200 to 300 ohm, the same at both ends of the range, while the samples after a far
+  and after a near frame still agreed within 0.01 mV. Cause, from the waveforms at tt: at the NMOS
+  switch's turn-off, 1.6 ns after SMP falls with its gate halfway down, the switch's channel charge
+  pulls the input pin about 0.1 V below its source through 200 ohm (the kickback, 89 to 156 mV), and
+  a larger source lets the pin move further while the switch still conducts. It is a gain change of
+  about +0.1 % a 100 ohm, so no change was made: the datasheet gives both the shift and the source
+  up to which tracking settles from the previous sample (2 to 3 kohm).
+
