@@ -29,6 +29,16 @@ def read_run(folder):
     return figures
 
 
+def largest_source(by_ohm, error):
+    """The largest source up to which error(held figures) stays within 0.25 LSB, or None."""
+    largest = None
+    for ohm in sorted(by_ohm):
+        if error(by_ohm[ohm]) > SETTLE_LSB * LSB_MV:
+            break
+        largest = ohm
+    return largest
+
+
 def main():
     if len(sys.argv) < 2:
         raise SystemExit("usage: input_sweep.py RUNS...   (folders of the input bench's runs)")
@@ -48,27 +58,18 @@ def main():
             raise SystemExit(f"input_sweep: {corner} has no {REFERENCE:.0f} ohm run")
         reference = by_ohm[REFERENCE]
 
-        # largest source whose held values all stay within 0.25 LSB of the 200 ohm ones
-        largest = None
-        for ohm in sorted(by_ohm):
-            error = max(abs(by_ohm[ohm][name] - reference[name]) for name in HELD)
-            if error > SETTLE_LSB * LSB_MV:
-                break
-            largest = ohm
-        # largest source whose held values after a far and after a near frame agree within 0.25 LSB
-        settled = None
-        for ohm in sorted(by_ohm):
-            error = max(abs(by_ohm[ohm][far] - by_ohm[ohm][near]) for far, near in PAIRS)
-            if error > SETTLE_LSB * LSB_MV:
-                break
-            settled = ohm
-        if max(by_ohm) in (largest, settled):
+        ohms = sorted(by_ohm)
+        following = ohms[ohms.index(REFERENCE) + 1]
+        largest = largest_source(by_ohm, lambda held: max(abs(held[name] - reference[name])
+                                                          for name in HELD))
+        settled = largest_source(by_ohm, lambda held: max(abs(held[far] - held[near])
+                                                          for far, near in PAIRS))
+        if ohms[-1] in (largest, settled):
             raise SystemExit(f"input_sweep: {corner} settles at every swept source; sweep further")
 
         # a source no larger than the reference: under the next one swept
-        ohms = sorted(by_ohm)
-        largest_text = f"{largest:.0f}" if largest > REFERENCE else f"under {ohms[ohms.index(REFERENCE) + 1]:.0f}"
-        shift = max(abs(by_ohm[ohms[ohms.index(REFERENCE) + 1]][name] - reference[name]) for name in HELD)
+        largest_text = f"{largest:.0f}" if largest > REFERENCE else f"under {following:.0f}"
+        shift = max(abs(by_ohm[following][name] - reference[name]) for name in HELD)
         print(f"{corner}, {reference['cs_min_pf']:.3f}, {reference['cs_max_pf']:.3f}, "
               f"{reference['charge_pc']:.3f}, {reference['peak_ma']:.3f}, {reference['kick_mv']:.1f}, "
               f"{largest_text} ({shift:.2f} mV at the next), {settled:.0f}")
