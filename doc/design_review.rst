@@ -393,8 +393,9 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
        runs, not 31), which it fails at ss_1v62_m40C (51 dB against 56); a bench moves to a finer
        setting only where its codes change.
      - CI run under ``/usr/bin/time``, section 4.
-     - Open. Last CI run (clean clone, with the input bench, which no row runs): 192 CPU-min (11398 s
-       user, 149 s system), 26 min 16 s. The CI run before it (the model's cheaper block runs): 176
+     - Open. Last CI run (clean clone): 185 CPU-min (10951 s user, 154 s system), 25 min 13 s. The
+       run before it (with the input bench, which no row runs): 192 CPU-min (11398 s user, 149 s
+       system), 26 min 16 s. The CI run before it (the model's cheaper block runs): 176
        CPU-min (10438 s user, 146 s system), 24 min 20 s, every code as in the run below. CI run of the model's cheaper block runs (kit buffers in the netlist, the core's
        operating points by gmin stepping, a 169-point leakage sweep, no ripple edges when off):
        215 CPU-min (12737 s user, 176 s system), 29 min 22 s, on a machine whose unchanged dc and
@@ -808,11 +809,11 @@ an idle machine, by ``/usr/bin/time signoff sim signoff/sadc.toml BENCH --corner
      - 110 s
      - 90 s of wall time on 2 threads
    * - CI run, the four faults included
-     - 192 CPU-min (11398 s user, 149 s system, ``/usr/bin/time -v`` around ``bash .ci/run``) in
-       the last run; 176 CPU-min with the model's cheaper block runs and 215 CPU-min for the same
+     - 185 CPU-min (10951 s user, 154 s system, ``/usr/bin/time -v`` around ``bash .ci/run``) in
+       the last run, 192 in the one before; 176 CPU-min with the model's cheaper block runs and 215 CPU-min for the same
        circuit and benches an hour before;
        196 and 211 CPU-min with the bootstrap without memory; 178 CPU-min before it
-     - 26 min 16 s of wall time on 8 cores (24 min 20 s and 29 min 22 s before it); 28 min 52 s
+     - 25 min 13 s of wall time on 8 cores (26 min 16 s, 24 min 20 s and 29 min 22 s before it); 28 min 52 s
        with a tone run beside it for its first 11 minutes; 25 min 22 s before it (reltol 3e-5 for
        dc, testmode and hold); 33 min 16 s and 194 CPU-min at reltol 1e-4 with the sampler fault
        against the sndr row
@@ -841,6 +842,6 @@ block runs of the sampler and core); a dc run at tt_1v80_27C 272 and 265 CPU-s. 
 put the finer setting's cost at 1.41 times reltol 1e-4 for dc and 1.45 for testmode.
 
 On 2 cores the CI run would take about 88 to 108 minutes (176 to 215 CPU-min over two), under the
-120-minute limit; that was not measured. The same circuit and benches measured 176, 192 and 215
+120-minute limit; that was not measured. The same circuit and benches measured 176, 185, 192 and 215
 CPU-min on one day, so the budget is not shown to hold, and the next block that CI runs must pay for itself. The largest single runs are testmode's (about 6 minutes each),
 so the last of them ends soon after the rest.

@@ -164,9 +164,9 @@ The make targets are listed below.
 
 CI runs `bash .ci/run`, which installs what the project uses and calls `make test`. Its budget is
 200 CPU-min (user and system time), so that a 2-core machine finishes inside 120 minutes. The CI run
-of these sources took 192 CPU-min and 26 min 16 s on 8 cores; two runs of the same circuit and
-benches earlier the same day took 176 CPU-min (24 min 20 s) and 215 CPU-min (29 min 22 s), as the
-machine's speed moved. The budget stays open
+of these sources took 185 CPU-min and 25 min 13 s on 8 cores; runs of the same circuit and benches
+earlier the same day took 176 CPU-min (24 min 20 s), 192 CPU-min (26 min 16 s) and 215 CPU-min
+(29 min 22 s), as the machine's speed moved. The budget stays open
 until it holds with room (the design review table, section Run cost).
 
 The project needs **`signoff`**, the sign-off tool that judges every row of the specification (it is on

@@ -199,7 +199,10 @@ ss / ff when the source goes from 200 to 300 ohm, the same at both ends of the r
 gain change of about +0.1 % a 100 ohm. A column whose buffer has another output resistance sees a
 fixed gain change, small beside the untrimmed gain error of +3.1 to +4.5 %. Tracking itself settles from the
 previous sample within 0.25 LSB up to 2 kohm at ff and 3 kohm at tt and ss (swept in steps of
-1 kohm above 1 kohm).
+1 kohm above 1 kohm). The bench runs at reltol 1e-5 with a 0.5 ns largest step. At ff_1v98_85C,
+its worst corner for the kickback, a copy of the run at reltol 1e-6 with a 0.1 ns largest step gave
+155.77 mV of kickback against 155.58, 2.263 mA against 2.262, the same charge to 0.001 pC and the
+same held values to 1 uV.
 
 ## 5. Power and figure of merit
 
