@@ -85,17 +85,20 @@ flow: $(LOGIC_RTL) venv
 	cd $(ROOT) && flow/run.sh $(FLOW_PERIOD_NS)
 
 # ---- layout --------------------------------------------------------------------------------------
-# The array's GDS is written before any bench: the converter's rows simulate its extraction.
+# The array's and the sampler's GDS are written before any bench: the converter's rows simulate
+# their extraction.
 .PHONY: layout
 layout: venv
 	cd $(ROOT) && $(PYTHON) layout/sadc_cdac.py
+	cd $(ROOT) && $(PYTHON) layout/sadc_sample.py
 
 main signoff-run: layout
 
-# the datasheet's picture of the array, committed with its generator
+# the datasheet's pictures of the drawn blocks, committed with their generator
 .PHONY: layout-png
 layout-png: layout
-	cd $(ROOT) && $${PYTHON_EXE:?the Python with the klayout module} layout/sadc_cdac_png.py
+	cd $(ROOT) && $${PYTHON_EXE:?the Python with the klayout module} layout/block_png.py sadc_cdac
+	cd $(ROOT) && $${PYTHON_EXE:?the Python with the klayout module} layout/block_png.py sadc_sample
 
 # ---- converter -----------------------------------------------------------------------------------
 CONFIGS := $(filter-out %.limits.toml,$(wildcard $(ROOT)/signoff/*.toml))
@@ -207,13 +210,13 @@ cross_comma := ,
 cross_list   = $(subst $(cross_space),$(cross_comma),$(strip $(1)))
 
 .PHONY: crossings crossings-block
-crossings: logic venv
+crossings: layout logic venv
 	@status=0; for block in $(CROSS_BLOCKS); do \
 	    $(MAKE) --no-print-directory crossings-block BLOCK=$$block || status=1; \
 	done; exit $$status
 
 # the row table is build/crossings/BLOCK/spec/table.md, each run's log under spec/BENCH/CORNER/
-crossings-block: logic venv
+crossings-block: layout logic venv
 	@test -n "$(CROSS_BENCHES_$(BLOCK))" \
 	    || { echo "crossings: no block '$(BLOCK)' (one of $(CROSS_BLOCKS))"; exit 1; }
 	@echo "== crossings of $(BLOCK): $(CROSS_BENCHES_$(BLOCK))"

@@ -114,15 +114,24 @@ let charges[1] = abs(qn2)
 let charges[2] = abs(qp4)
 let charges[3] = abs(qn4)
 let charge_pc = 1e12*vecmax(charges)
-meas tran ip2 max i(vip) from=$&ts2 to=$&te2
-meas tran in2 min i(vip) from=$&ts2 to=$&te2
-meas tran ip4 max i(vip) from=$&ts4 to=$&te4
-meas tran in4 min i(vip) from=$&ts4 to=$&te4
-let currents = vector(4)
-let currents[0] = abs(ip2)
-let currents[1] = abs(in2)
-let currents[2] = abs(ip4)
-let currents[3] = abs(in4)
+* both sides' sources, their largest current either way over each tracking phase
+let currents = vector(8)
+let k = 0
+let edge = 2
+while edge <= 4
+  let ta = edge*tframe - ttrack
+  let tb = edge*tframe
+  meas tran ipa max i(vip) from=$&ta to=$&tb
+  meas tran ipb min i(vip) from=$&ta to=$&tb
+  meas tran ina max i(vin) from=$&ta to=$&tb
+  meas tran inb min i(vin) from=$&ta to=$&tb
+  let currents[k] = abs(ipa)
+  let currents[k + 1] = abs(ipb)
+  let currents[k + 2] = abs(ina)
+  let currents[k + 3] = abs(inb)
+  let k = k + 4
+  let edge = edge + 2
+end
 let peak_ma = 1e3*vecmax(currents)
 
 * kickback: the largest move of the input pins from their sources within tread of each edge

@@ -34,11 +34,11 @@ XA topp topn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm
 
 * ---- analysis ------------------------------------------------------------------------------------
 .save v(avdd) v(vinp) v(vinn) v(topp) v(topn) v(xs.gnp) v(xs.gnn)
-+ v(xs.xbp.ct) v(xs.xbp.cb) v(xs.xbp.x) v(xs.xbp.nx) v(xs.xbp.y) v(xs.xbn.ct) v(xs.xbn.cb) v(xs.xbn.x) v(xs.xbn.nx) v(xs.xbn.y)
-+ v(xs.xbp.gh) v(xs.xbp.x2) v(xs.xbp.nx2) v(xs.xbn.gh) v(xs.xbn.x2) v(xs.xbn.nx2)
++ v(xs.xbp_ct) v(xs.xbp_cb) v(xs.xbp_x) v(xs.xbp_nx) v(xs.xbp_y) v(xs.xbn_ct) v(xs.xbn_cb) v(xs.xbn_x) v(xs.xbn_nx) v(xs.xbn_y)
++ v(xs.xbp_gh) v(xs.xbp_x2) v(xs.xbp_nx2) v(xs.xbn_gh) v(xs.xbn_x2) v(xs.xbn_nx2)
 + v(xs.s1) v(xs.s2) v(xs.gp) v(xs.dl1) v(xs.dl2) v(xs.off) v(xs.lb) v(xs.lbb) v(xs.hb) v(xs.lift)
-+ v(xs.liftb) v(xs.xof.m) v(xs.xl3.m) v(xs.xl4.m)
-+ v(xs.xd1.n) v(xs.xd1.p) v(xs.xl1.n) v(xs.hbx) v(xs.hbd) v(xs.hbdb) v(xs.hbe) v(xs.hbl) v(xs.xhb1.n) v(xs.xhb1.p) v(xs.xhb4.n) v(xs.xhb4.p)
++ v(xs.liftb) v(xs.xof_m) v(xs.xl3_m) v(xs.xl4_m)
++ v(xs.xd1_n) v(xs.xd1_p) v(xs.xl1_n) v(xs.hbx) v(xs.hbd) v(xs.hbdb) v(xs.hbe) v(xs.hbl) v(xs.xhb1_n) v(xs.xhb1_p) v(xs.xhb4_n) v(xs.xhb4_p)
 * The figure is a peak, read at the simulator's own points. At the default tolerance with a 0.5 ns
 * largest step it read 2.172 V at tt_1v80_27C, the worst corner there, where reltol 1e-5 with 0.1 ns
 * (this setting), 1e-5 with 20 ps and 1e-6 with 5 ps all gave 2.113 V. At ff_1v98_85C, the worst corner
@@ -84,15 +84,15 @@ let bt = zero
 foreach side p n
   let vin = v(vin$side)
   let g = v(xs.gn{$side})
-  let ct = v(xs.xb{$side}.ct)
-  let cb = v(xs.xb{$side}.cb)
-  let x = v(xs.xb{$side}.x)
-  let y = v(xs.xb{$side}.y)
-  let nx = v(xs.xb{$side}.nx)
-  let gh = v(xs.xb{$side}.gh)
+  let ct = v(xs.xb{$side}_ct)
+  let cb = v(xs.xb{$side}_cb)
+  let x = v(xs.xb{$side}_x)
+  let y = v(xs.xb{$side}_y)
+  let nx = v(xs.xb{$side}_nx)
+  let gh = v(xs.xb{$side}_gh)
   let hbdb = v(xs.hbdb)
-  let x2 = v(xs.xb{$side}.x2)
-  let nx2 = v(xs.xb{$side}.nx2)
+  let x2 = v(xs.xb{$side}_x2)
+  let nx2 = v(xs.xb{$side}_nx2)
   * XCHG
   let f = abs(gh - v(avdd))
   let bt = bt*(bt ge f) + f*(f gt bt)
@@ -216,7 +216,7 @@ end
 
 * drivers and timing: each net against both rails, on which their sources sit
 let lg = zero
-foreach node s1 s2 gp dl1 dl2 off lb lbb hb lift liftb xof.m xl3.m xl4.m xd1.n xd1.p xl1.n hbx hbd hbdb hbe hbl xhb1.n xhb1.p xhb4.n xhb4.p
+foreach node s1 s2 gp dl1 dl2 off lb lbb hb lift liftb xof_m xl3_m xl4_m xd1_n xd1_p xl1_n hbx hbd hbdb hbe hbl xhb1_n xhb1_p xhb4_n xhb4_p
   let f = abs(v(xs.$node))
   let lg = lg*(lg ge f) + f*(f gt lg)
   let f = abs(v(avdd) - v(xs.$node))

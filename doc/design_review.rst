@@ -72,6 +72,14 @@ whether it was simulated on the schematic or on the extracted array.
        packages (``BASE_PYTHON``)
    * - CI run
      - ``bash .ci/run`` on a clean clone with an empty HOME, 8 cores
+   * - sampler sign-off run
+     - ``signoff run signoff/sadc_sample.toml`` in the CI run: DRC, LVS and extraction of the drawn
+       sampler and the drawn array, sample_tone and sample_match at the three corners
+   * - sampler runs
+     - ``signoff sim -j 3 --out DIR signoff/sadc_sample.toml sample_tone sample_match --corner
+       tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C`` on each draw of the sampler, and copies of the ss run's
+       netlist with groups of extracted capacitors removed; listed in the design notes, section
+       Drawn sampler
    * - tolerance runs
      - three copies of the sources that differ only in benches/sources.inc's reltol (1e-4, 3e-5,
        1e-5), each running ``signoff sim -j N --out DIR signoff/sadc.toml BENCH`` under
@@ -321,8 +329,10 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
        letting XCHG open with OFF at the sampling edge were tried (design notes, section Sampler: the
        bootstrap without memory).
      - sample_tone at the crossings (section 3); the sample_tone row at the three corners.
-     - Open at one crossing; the row is met at the three corners (-71.4 dBc at ss). Listed in
-       signoff/pending.
+     - Closed on the drawn sampler: with XL4's and XL5's pull-downs sized for the drawn LIFT and
+       LIFTB wiring (design notes, section Drawn sampler), sample_tone gives -70.66 dBc at
+       sf_1v62_m40C and -71.36 at worst of the other eight crossings (crossing runs of the drawn
+       sampler). The schematic's cause was not found.
    * - R19
      - The bootstrap remembers the previous sample: the same input held after a frame at the other
        end of the range and after one at the same end differs by 0.63 / 0.35 / 0.98 mV at tt / ss /
@@ -426,8 +436,13 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
      - medium
      - The drawn sampler adds at most 6 units at ff and TOPP and TOPN differ by at most 0.5 unit;
        the range margin left at ff is reported; the two sides' skew is taken at equal inputs.
-     - topcap and the range rows with the drawn sampler; the sampler configuration's figures.
-     - Open: bears on the drawn sampler. Nothing is drawn but the array.
+     - The rows sample_top_load, sample_top_match and sample_skew of signoff/sadc_sample.toml
+       (sampler sign-off run); topcap and the range rows with the drawn sampler (CI run).
+     - Open (signoff/pending): the drawn sampler adds 7.57 units at ff_1v98_85C against 6, after
+       three attempts (design notes, section Drawn sampler): its switch's stripes and contacts set a
+       floor near 5.9 units and the cross-coupled plates that the hold row needs add 6.4 fF. TOPP and
+       TOPN differ by under 0.0001 fF; the NMOS gates' falling edges are 0.03 ps apart at equal inputs
+       (capacitance-only extraction). RANGE_MARGIN
    * - R25
      - Mending the memory does not end CT's droop: G's gate charge, lost when G is pulled down at
        the sampling edge, drops CT by 0.2 to 0.36 V, so the body row stays over 0.3 V at tt and ff.
@@ -759,14 +774,24 @@ run (they are off in every bench of its block). Each verdict is that of the rows
      - sample_ron, sample_tone, sample_body, sample_memory
      - dRon*C 0.005 ns, Ron 9.7 ohm at most; sample_tone THD -69.2 dBc, H3
        -69.8 dBc; largest junction forward bias 0.28 V; memory
-       0.0000 LSB
-     - THD missed against -70 dBc (X4)
+       0.0000 LSB (schematic sampler); drawn sampler: THD -70.66 dBc
+     - THD missed against -70 dBc on the schematic sampler (X4); met on the drawn one
    * - fs_1v62_m40C
      - sample_ron, sample_tone, sample_body, sample_memory
      - dRon*C 0.007 ns, Ron 10.8 ohm at most; sample_tone THD -75.6 dBc, H3
        -76.7 dBc; largest junction forward bias 0.15 V; memory
        0.0004 LSB
      - pass
+
+The sampler's four benches were run again at the nine crossings on the drawn sampler and the drawn
+array (crossing runs of the drawn sampler: ``signoff sim -j 2 --out build/crossings/sadc_sample
+crossings/crossings.toml sample_ron sample_tone sample_body sample_memory`` at the nine crossings,
+the command of ``make crossings-block BLOCK=sadc_sample``); the table above keeps the schematic
+sampler's figures. THD: -71.36 dBc at ss_1v62_m40C_vdrv_1v98 and ss_1v62_m40C_vddl_1v98, -84.60 at
+ff_1v62_85C, -75.96 and -77.05 at tt with resistors and capacitors high and low, -83.52 at
+ff_1v98_85C_vddl_1v62, -80.07 at ss_1v62_85C, -70.66 at sf_1v62_m40C and -76.68 at fs_1v62_m40C.
+Ron at most 18.3 ohm (ss_1v62_85C), dRon*C at most 0.014 ns, largest junction forward bias 0.234 V
+(ff_1v98_85C_vddl_1v62), memory at most 0.0004 LSB: every row met.
 
 The plain gate's hold bench was run at sf_1v62_m40C, fs_1v62_m40C and ff_1v62_85C in a scratch
 configuration with those corners (the code moved by 0 LSB at all three). The bootstrapped sampler's
@@ -800,6 +825,10 @@ an idle machine, by ``/usr/bin/time signoff sim signoff/sadc.toml BENCH --corner
        layout fault)
      - about 16 s
      - 8 s of wall time
+   * - sampler sign-off run (DRC SS_DRC, LVS SS_LVS, extraction SS_PEX of the sampler and the array,
+       sample_tone and sample_match at three corners)
+     - SS_CPU
+     - SS_WALL
    * - model bench, one run at ss_1v62_m40C (block runs and the model)
      - 89.9 CPU-s (93.4 before the cheaper block runs, side by side; 63.3 at tt), of which the held
        core about 44 s; with the plain gate about 60 s (the sweep at ss: 101 runs in 52 minutes on

@@ -8,23 +8,10 @@ from pathlib import Path
 
 import gdstk
 
-# ---- layers (GDS layer, datatype) ----------------------------------------------------------------
-TAP   = (65, 44)
-PSDM  = (94, 20)
-LICON = (66, 44)
-LI    = (67, 20)
-MCON  = (67, 44)
-MET1  = (68, 20)
-VIA1  = (68, 44)
-MET2  = (69, 20)
-VIA2  = (69, 44)
-MET3  = (70, 20)
-VIA3  = (70, 44)
-MET4  = (71, 20)
-VIA4  = (71, 44)
-MET5  = (72, 20)
-CAPM  = (89, 44)
-LABEL = 5
+# ---- layers and shapes ---------------------------------------------------------------------------
+from sky130_shapes import box, square, label
+from sky130_shapes import (TAP, PSDM, LICON, LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4,
+                           VIA4, MET5, CAPM)
 
 # ---- centroid map --------------------------------------------------------------------------------
 # One character a unit, top row first: a digit is a unit of that bit, d the dummy LSB unit, both in
@@ -94,20 +81,6 @@ SHIELD_BORDER = 3000   # past the outermost top-plate wire: a frame of 2 um of m
 OPENING       = 1000   # met5 kept off every top-plate wire; a 4.6 um opening holds no met5 wire
 
 ROOT = Path(__file__).parent.parent
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    corner0 = (min(x0, x1) / 1000, min(y0, y1) / 1000)
-    corner1 = (max(x0, x1) / 1000, max(y0, y1) / 1000)
-    cell.add(gdstk.rectangle(corner0, corner1, layer=layer[0], datatype=layer[1]))
-
-
-def square(cell, layer, x, y, half):
-    box(cell, layer, x - half, y - half, x + half, y + half)
-
-
-def label(cell, layer, text, x, y):
-    cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=layer[0], texttype=LABEL))
 
 
 # ---- map reading ---------------------------------------------------------------------------------

@@ -31,7 +31,7 @@ Each block is one file, as listed below.
 
 | block | file | what it is |
 |---|---|---|
-| sadc_sample | cells/sadc_sample.spice | one transmission gate a side: LVT NMOS 75/0.18 um with a bootstrapped gate (1.27 pF MIM, G - VIN about 0.85 AVDD), LVT PMOS 10/0.35 um with its well on VREF; drivers and bootstrap timing on AVDD |
+| sadc_sample | cells/sadc_sample.spice, layout/sadc_sample.py | one transmission gate a side: LVT NMOS 75/0.18 um in 16 fingers with a bootstrapped gate (1.27 pF MIM, G - VIN about 0.85 AVDD), LVT PMOS 10/0.35 um with its well on VREF; drivers and bootstrap timing on AVDD; drawn in one row, the halves mirrored, each top plate cross-coupled to the other side's input |
 | sadc_cdac | cells/sadc_cdac.spice, layout/sadc_cdac.py | 2 x (256..1 Cu + dummy LSB) + 2 x 32 Cu Ccal of cap_mim_m3_1 units, drawn in one common-centroid array |
 | sadc_plate_drv | cells/sadc_plate_drv.spice | three switches a side (LVT PMOS to VREF with its well on VREF, NMOS to VSS, TG to VCM), break-before-make drivers on VDRV, sized by the bit's k |
 | sadc_comp | cells/sadc_comp.spice | flipped StrongARM: PMOS tail switch, LVT PMOS pair, cross-coupled inverter load with reset switches, output inverters, SR latch; all on CVDD |
@@ -149,13 +149,13 @@ figure not met.
 
 The make targets are listed below.
 
-    make               # build build/venv, the logic for d_cosim and the array's GDS, then the dc
+    make               # build build/venv, the logic for d_cosim and the drawn blocks' GDS, then the dc
                        # bench at typical (six codes, fit error, offset and gain), one run
     make test          # pytest of the measurement code, then `signoff run` on each configuration
                        # in signoff/, then the open items (signoff/pending)
     make crossings     # the block benches at the crossings (crossings/crossings.toml), outside CI;
                        # make crossings-block BLOCK=sadc_sample reruns one block
-    make layout-png    # doc/img/sadc_cdac.png, with $PYTHON_EXE (the Python with klayout)
+    make layout-png    # doc/img/sadc_cdac.png and sadc_sample.png, with $PYTHON_EXE (the Python with klayout)
     make flow          # the logic through the stock OpenROAD flow (FLOW_PERIOD_NS=31.25 for 2 MS/s)
     make plots         # the datasheet's runs and curves (doc/img/sadc_*.png), outside CI
     make sweep         # the model over 100 mismatch draws at each corner, outside CI
@@ -187,8 +187,9 @@ command benches runs in it. `make BASE_PYTHON=/path/to/python3` builds it from a
 The repository holds the following folders.
 
 - cells/: one SPICE subcircuit a block, sizes and their reasons beside the devices.
-- layout/: the gdstk script that draws the array (`make layout` writes build/gds/sadc_cdac.gds) and
-  the script of its picture.
+- layout/: the gdstk scripts that draw the array and the sampler (`make layout` writes
+  build/gds/sadc_cdac.gds and build/gds/sadc_sample.gds) and the script of their pictures
+  (block_png.py).
 - rtl/: the logic and its d_cosim wrapper.
 - benches/: plain ngspice decks (one shared include of sources, `sources.inc`, and the converter,
   `converter.inc`), and the post scripts `post.py` and `post_sampler.py`, which read codes and held
@@ -201,8 +202,9 @@ The repository holds the following folders.
   (measure.py: code assembly, line fit, FFT SNDR and harmonics, code statistics), with tests in
   tests/ and their inputs in tests/cases/.
 - flow/: the logic's stock OpenROAD flow (run.sh), its constraints and its power bench.
-- signoff/: the locked limits (copies), the configurations `sadc.toml` (the converter) and
-  `sadc_cdac.toml` (the drawn array), and the open items `pending`.
+- signoff/: the locked limits (copies), the configurations `sadc.toml` (the converter),
+  `sadc_cdac.toml` (the drawn array) and `sadc_sample.toml` (the drawn sampler), and the open items
+  `pending`.
 - crossings/: the configuration of the crossings, run outside CI.
 - tone/: the configuration of the whole-converter transistor tones, run outside CI (`make tone`).
 - requirements.txt: the pinned Python packages of build/venv.

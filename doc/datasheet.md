@@ -98,8 +98,9 @@ does not follow it (section 4, row hold).
 
 ## 4. Electrical characteristics
 
-Every figure below names its source: transistors with the extracted array (the capacitor array from
-its layout extraction, every other analog block from its schematic, the logic in ngspice's d_cosim),
+Every figure below names its source: transistors with the extracted blocks (the capacitor array and
+the sampler from their layout extraction, capacitance only, every other analog block from its
+schematic, the logic in ngspice's d_cosim),
 or the model (section 7), whose terms come from block runs on the same netlists. The runs are listed
 below.
 
@@ -177,32 +178,32 @@ The model's INL and DNL at the same corner and draw are shown below.
 A column's pixel buffer drives VINP and VINN, each through its own output resistance. The input
 bench (benches/input.sp) holds the whole core with the comparator in reset and the plates on VCM,
 and samples +F, -F, -F, +F, +F (each side at the end of its range, 0.06 and 1.14 V) through 200 ohm,
-so that every input is sampled once after a far frame and once after a near one. The sampler is
-its schematic, the array is extracted and the wiring between blocks is the core's estimate. The
+so that every input is sampled once after a far frame and once after a near one. The sampler and
+the array are extracted and the wiring between blocks is the core's estimate. The
 figures below come from the input runs (`make input`: the bench at the three corners over a sweep
 of the source resistance, read by benches/input_sweep.py).
 
 | parameter | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C |
 |---|---|---|---|
-| sampling capacitance of each side (charge over the held plate's move) | 5.12 to 5.16 pF | 6.14 to 6.18 pF | 4.24 to 4.26 pF |
-| charge drawn from one side's source over a full-scale move | 5.57 pC | 6.67 pC | 4.60 pC |
-| largest current drawn while tracking | 2.12 mA | 1.80 mA | 2.26 mA |
-| kickback, largest move of an input pin within 10 ns of the sampling edge | 123 mV | 89 mV | 156 mV |
+| sampling capacitance of each side (charge over the held plate's move) | 5.15 to 5.24 pF | 6.17 to 6.26 pF | 4.27 to 4.34 pF |
+| charge drawn from one side's source over a full-scale move | 5.65 pC | 6.75 pC | 4.68 pC |
+| largest current drawn from either side's source while tracking | 1.99 mA | 1.70 mA | 2.13 mA |
+| kickback, largest move of an input pin within 10 ns of the sampling edge | 87.8 mV | 65.1 mV | 110.8 mV |
 | largest source that holds within 0.25 LSB of the 200 ohm value | under 300 ohm | under 300 ohm | under 300 ohm |
-| largest source whose samples after a far and a near frame agree within 0.25 LSB | 3 kohm | 3 kohm | 2 kohm |
+| largest source whose samples after a far and a near frame agree within 0.25 LSB | 3 kohm | 3 kohm | 3 kohm |
 
-The kickback comes at the NMOS switch's turn-off, 1.6 ns after SMP falls, when its gate is halfway
-down: its channel charge pulls the input pin about 0.1 V below its source for some 0.3 ns (at tt,
-low end), while the bootstrap capacitor's bottom plate dips 0.08 V below VSS. Part of that charge reaches the held plate, so the held
-value depends on the source resistance: a full-scale sample grows by 1.09 / 0.66 / 1.67 mV at tt /
-ss / ff when the source goes from 200 to 300 ohm, the same at both ends of the range, so mostly a
-gain change of about +0.1 % a 100 ohm. A column whose buffer has another output resistance sees a
-fixed gain change, small beside the untrimmed gain error of +3.1 to +4.5 %. Tracking itself settles from the
-previous sample within 0.25 LSB up to 2 kohm at ff and 3 kohm at tt and ss (swept in steps of
-1 kohm above 1 kohm). The bench runs at reltol 1e-5 with a 0.5 ns largest step. At ff_1v98_85C,
-its worst corner for the kickback, a copy of the run at reltol 1e-6 with a 0.1 ns largest step gave
-155.77 mV of kickback against 155.58, 2.263 mA against 2.262, the same charge to 0.001 pC and the
-same held values to 1 uV.
+The kickback comes at the NMOS switch's turn-off: its channel charge pulls the input pin below its
+source through the source resistance (on the schematic sampler, 1.6 ns after SMP fell, about 0.1 V
+for some 0.3 ns at tt). Part of that charge reaches the held plate, so the held value depends on the
+source resistance: a full-scale sample grows by 1.08 / 0.62 / 1.65 mV at tt / ss / ff when the source
+goes from 200 to 300 ohm, the same at both ends of the range, so mostly a gain change of about
++0.1 % a 100 ohm. A column whose buffer has another output resistance sees a fixed gain change,
+small beside the untrimmed gain error of GAIN_RANGE. Tracking itself settles from the previous
+sample within 0.25 LSB up to 3 kohm at every corner (swept in steps of 1 kohm above 1 kohm). The
+bench runs at reltol 1e-5 with a 0.5 ns largest step. At ff_1v98_85C, its worst corner for the
+kickback, a copy of the run at reltol 1e-6 with a 0.1 ns largest step gave 110.78 mV of kickback
+against 110.76, 2.127 mA against 2.128, the same charge to 0.001 pC and the same held values to
+1 uV.
 
 ## 5. Power and figure of merit
 
@@ -345,15 +346,34 @@ netlist in LVS (`signoff run signoff/sadc_cdac.toml`). The array is shown below.
 
 ![Drawn array](img/sadc_cdac.png)
 
+The sampler is drawn by layout/sadc_sample.py: the kit's own devices, made by Magic's device
+generators at the schematic's sizes, in one row of 461.7 by 49.8 um. Each switch sits at an outer
+end with its bootstrap beside it (the devices on G first, then the 25 by 25 um capacitor, then the
+rest) inside a p-tap ring; the shared timing logic sits on the axis in a ring of its own, and the two
+halves are mirror images, so that the gate nets and the shared timing nets reach both sides alike.
+Every net runs on the met3 track that the script's table gives it, 1.06 um from its neighbours,
+with met2 stubs down to the devices. Beyond each switch, the top plate's met3 plate lies under a
+met4 plate on the other side's input (24.1 um long), which cancels the switch's own coupling from
+its input to its top plate in hold. It passes the kit's DRC (KLayout deck and Magic's full rules) and
+matches its netlist in LVS (`signoff run signoff/sadc_sample.toml`). The sampler is shown below.
+
+![Drawn sampler](img/sadc_sample.png)
+
+| figure | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C | run |
+|---|---|---|---|---|
+| sampler's load on each top plate in hold, devices and wiring | MATCH_LOAD |
+| the same, in units of the array's unit at that corner (row at most 6, not met) | MATCH_UNITS |
+| TOPP load less TOPN load | MATCH_DIFF |
+| the two NMOS gates' falling edges through VCM + 0.5 V apart, both inputs at VCM | MATCH_SKEW |
+| held-tone THD, drawn sampler into the drawn array (row at most -70 dBc) | MATCH_THD |
+| the same with the sampler's resistance extracted too (`parasitics = "rc"`, one run a corner, outside CI) | not run | -71.08 dBc | -78.57 dBc | scratch configuration, `signoff sim ... sample_tone` |
+
 ## 10. What was not run
 
 The following were not run or are not met:
 - The sampler's stress row at AVDD 1.98 V is not met: 2.107 to 2.117 V against 1.98 V with its peak
   resolved (sign-off run), after three recorded attempts (doc/design-notes.md, section Sampler: a
   bootstrapped NMOS). The static levels stay within AVDD; the excess is edge overshoot past the rails.
-- The sampler's tracking THD is -69.2 dBc at the crossing sf_1v62_m40C against -70 dBc (`make
-  crossings-block BLOCK=sadc_sample`); the row is met at the three corners (-71.4 dBc at ss). Its
-  cause was not found.
 - The comparator's offset is 2.9 to 3.1 mV sigma over the model's draws against the plan's 2 mV
   target. It is untrimmed and inside the model's sndr.
 - The converter benches were compared at reltol 1e-4, 3e-5 and 1e-5 on the corners and draws listed
@@ -371,9 +391,15 @@ The following were not run or are not met:
   tone near fs/2 at ff_1v98_85C was run again (section 7).
 - The converter benches were not run at the crossings of supply and temperature; only each block's
   shortest bench was (`make crossings`, doc/design_review.rst).
-- Only the array is drawn. The sampler, drivers, comparator and injection network are simulated from
-  their schematics with estimated wire loads, and the logic's routed layout was not put through DRC
-  or LVS.
+- Only the array and the sampler are drawn. The drivers, comparator and injection network are
+  simulated from their schematics with estimated wire loads, the wiring between blocks is the core's
+  estimate, and the logic's routed layout was not put through DRC or LVS.
+- The drawn blocks are extracted with capacitance only (`parasitics = "c"`): their wire and li
+  resistance is not simulated in any row. One run of the sampler's tone with resistance extracted is
+  given in section 9.
+- The sampler's load on each top plate is 7.57 units at ff_1v98_85C against the 6 of its row
+  (signoff/pending), mostly its switch's own stripes and the cross-coupled plates that the hold row
+  needs (section 9).
 - ngspice has no periodic noise analysis: the comparator's noise is an estimate from .noise at the
   integration phase, and the transient runs are noiseless.
 - The 2 MS/s clock was run at typical only on transistors (dc_2ms), and not through the model.

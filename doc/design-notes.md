@@ -284,8 +284,9 @@ signoff/sadc.toml sample_memory --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C --
   0.06 V, 1.677 V at 1.14 V, tt, from the scratch copy's waveforms), where the old partial refill
   happened to offset the lift's loss to the wells and G's junctions; a larger capacitor, which
   lowers that loss, did not raise the THD, and letting XCHG open with OFF at the sampling edge (GH
-  down on OFF) gave -71.1 dBc at ss and -69.6 at sf_1v62_m40C. Its cause was not found; it is listed
-  in signoff/pending.
+  down on OFF) gave -71.1 dBc at ss and -69.6 at sf_1v62_m40C. Its cause was not found. On the
+  drawn sampler, with LIFT's pull-down sized for its wiring (section Drawn sampler), the crossings
+  give -70.66 dBc at sf_1v62_m40C and -71.36 at worst elsewhere, so it is no longer listed.
 - **Peaks resolved.** sample_body at ff_1v98_85C, its worst corner: 0.2227 V at its own setting (default
   tolerance, 0.5 ns largest step), 0.2198 V at reltol 1e-5 with 20 ps and 0.2200 V at 1e-6 with 5 ps,
   so it keeps its setting. sample_stress at tt_1v80_27C read 2.172 V at that setting and 2.113 V at
@@ -293,6 +294,55 @@ signoff/sadc.toml sample_memory --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C --
   0.1 ns step (31 s a run against 9). sample_memory at ff_1v98_85C gave 0 mV at its own setting
   (reltol 1e-5, 0.5 ns) and at reltol 1e-6 with a 0.1 ns step, the held values alike to 0.1 mV
   printed (`signoff sim` of both on a scratch copy).
+
+## Drawn sampler
+layout/sadc_sample.py places the kit's own devices (Magic's `sky130::*_draw` generators, at the
+schematic's sizes) in one row: each switch at an outer end, its bootstrap beside it inside a p-tap
+ring, the shared logic on the axis in a ring of its own, the two halves mirror images. Every net
+runs on the met3 track that the script's table gives it, met2 stubs down to the devices. The
+figures below come from `signoff sim signoff/sadc_sample.toml sample_tone sample_match` at the
+three corners (sampler runs), the sampler and the array both extracted with capacitance only, unless
+another run is named.
+
+- **Top-plate load of the first draw: 54.99 fF at ff (7.06 units of the 7.79 fF unit there).** The
+  switch's source and drain stripes carried met1 over their whole length, side by side: 13.8 fF
+  between TOP and VIN. Fix: the drain stripes strapped over their upper 40 %, the source stripes over
+  their lower 40 %, so that the two nets' met1 never run side by side: 47.86 fF (6.15 units). The
+  generator's four-finger device alone still puts 5.3 fF between its drain and source li stripes
+  across the gates, about the same with no met1 straps at all (1.13 fF a finger), so the devices and
+  their own contacts set a floor near 5.9 units. Gates joined at one end only and contacts over 90 %
+  of the diffusion were tried in scratch copies: both broke the generator's device (its fingers no
+  longer joined), so neither was kept. The row sample_top_load stays pending.
+- **The held tone at ss_1v62_m40C fell from -71.4 dBc (schematic) to -62.5.** Copies of that run's
+  netlist with groups of the sampler's extracted capacitors removed (scratch runs at ss) found the
+  cause in the wiring of the shared logic nets: with none of it, -71.4 dBc; with none on the bootstrap
+  nodes, -68.8; with none on GP alone, -67.5. Three changes, each run again: tracks 1.06 um apart in
+  place of the rule's 0.36 um (-64.5 dBc); the bootstrap's devices on G (XCAS, XOFF, XXG, XXCT, XTOG)
+  moved between the switch and the capacitor, so that G runs 20 um in place of 94 (its wiring to the
+  supplies from 18.7 to 9 fF) (-69.6); and LIFT's pull-down in XL4 from 1 to 3 um, with XL5 at 2/4 um,
+  because LIFT and LIFTB carry about 70 fF of wiring each and at 1 um LIFT fell so slowly that CB
+  stayed on VIN while G came down (-71.6). A stronger GP driver and a longer OFF delay, tried on the
+  same netlist first, changed nothing (-64.55 and -64.58 against -64.54).
+- **The switch's series resistance on li.** Where the straps stop, each stripe carries its current on
+  li (12.8 ohm a square): about 90 ohm in series at four fingers of 18.75 um, against 17 with full
+  straps (a network estimate at ff). A run with resistance extracted (`parasitics = "rc"` on the
+  sampler, scratch configuration) gave -67.9 dBc at ff_1v98_85C against -75.2 with capacitance only.
+  Fix: 16 fingers of 4.7 um, about 20 ohm by the same estimate. With resistance extracted
+  on the present sampler (the same scratch configuration, `signoff sim` of sample_tone with a
+  150-minute limit), the held tone's THD is -71.08 dBc at ss_1v62_m40C and -78.57 at ff_1v98_85C,
+  against -71.36 and -83.54 with capacitance only; a run took 33 minutes against 1.5, so the rows
+  keep capacitance only and the datasheet gives both.
+- **The hold row at 2 LSB.** Each open switch couples its input to its top plate by 6.4 fF (the li
+  stripes above), so the hold bench's full-scale step after sampling moved the code by 2 LSB at
+  ff_1v98_85C (`signoff sim signoff/sadc.toml hold --corner ff_1v98_85C`; 0 LSB on the schematic). A
+  copy of that run's netlist with 6.45 fF from each top plate to the other side's input gave 0 LSB
+  (0.003 below a code). Fix: each top plate runs on past its switch to a met3 plate under a met4 plate
+  on the other side's input, which reaches it on a track of the whole row's length; at 24.13 um the
+  extracted TOPP-VINN is 6.402 fF against TOPP-VINP 6.402. The hold row: 0 LSB (0.002 below a code).
+  The plates add about 10 fF to each top plate's load: 7.57 units at ff.
+- **Sampler benches read the extraction's names.** sample_body and sample_stress probed inner nodes
+  by the schematic's hierarchy (xs.xbp.ct), which the flat extracted netlist names xs.xbp_ct: every
+  such probe now uses the flat name.
 
 ## Code range
 
@@ -503,3 +553,8 @@ signoff/sadc.toml sample_memory --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C --
   about +0.1 % a 100 ohm, so no change was made: the datasheet gives both the shift and the source
   up to which tracking settles from the previous sample (2 to 3 kohm).
 
+- **The same on the drawn sampler.** The input runs again with the sampler extracted: a full-scale
+  sample grows by 1.08 / 0.62 / 1.65 mV at tt / ss / ff from 200 to 300 ohm, the kickback is 87.8 /
+  65.1 / 110.8 mV, and the samples after a far and a near frame agree within 0.25 LSB up to 3 kohm
+  at every corner. The bench's largest current now reads both sides' sources (it read the P side
+  only): 1.99 / 1.70 / 2.13 mA.
