@@ -153,16 +153,21 @@ XGP s2 gp AVDD VSS sadc_smp_invf wn=8 wp=16 nf=2
 * bootstrap timing
 * The PMOS gates rise first and the NMOS gates fall 0.7 to 1.1 ns later, so that the NMOS takes back
 * the PMOS's channel charge before it samples: OFF is SMP's fall delayed by XD1, whose starving length
-* sample_tone at ff set (-70.1 dBc at 0.2 um, -70.7 at 0.5, -71.3 at 0.8, -71.8 at 1.2). LIFT falls
+* sets the delay. On the schematic sample_tone at ff chose 1.2 um (-70.1 dBc at 0.2 um, -71.8 at 1.2);
+* the drawn sampler's 18 fF of wiring on DL1 doubled that delay, and the switch opened 5.4 ns after
+* SMP at ss_1v62_m40C, after the hold bench's input step at 4 ns: 0.2 um opens it at 2.7 ns. LIFT falls
 * with OFF and HB rises a gate later; the cross-coupled NORs keep LIFT and HB apart, and HB grounds CB
 * while G falls, so that CT does not stay at VIN + AVDD over G at 0 V. When tracking starts OFF lets
 * go with SMP, and the starved XL1 holds HB, and so LIFT, back by about 25 ns, while G charges from CT.
-XD1 s2 dl1 AVDD VSS sadc_smp_invs length=1.2
+XD1 s2 dl1 AVDD VSS sadc_smp_invs length=0.2
 XD2 dl1 dl2 AVDD VSS sadc_smp_inv wn=1 wp=2
 XOF SMP dl2 off AVDD VSS sadc_smp_nor2in wn=4 wp=8
 XL1 s2 lb AVDD VSS sadc_smp_slowfall nlength=10
 XL2 lb lbb AVDD VSS sadc_smp_inv
-XL3 lbb lift hb AVDD VSS sadc_smp_nor2 wn=1 wp=4
+* XL3's pull-up 8 um: HB carries about 56 fF of wiring in the drawn sampler, and at 4 um it rose after
+* G had fallen, so that CT stood 2.35 V over G at 0 V (sample_stress at ss_1v62_m40C, extracted;
+* 2.11 V at 8 um, where the logic's own edges set the figure)
+XL3 lbb lift hb AVDD VSS sadc_smp_nor2 wn=1 wp=8
 * XL4's pull-down 3 um and XL5 2/4 um: LIFT and LIFTB carry about 70 fF of wiring each in the drawn
 * sampler, and at 1 um LIFT fell so slowly that CB stayed on VIN while G came down (sample_tone at
 * ss_1v62_m40C, extracted: -69.6 dBc at 1 um, -71.6 at 3 um)

@@ -276,9 +276,10 @@ runs' figures are in section 4.
 
 ### Transistor tones against the model
 
-`make tone` runs the whole converter on transistors (extracted array, the other blocks schematic,
-the logic in d_cosim, nominal draw, no device noise) on 64 frames of a -1 dBFS tone at 31/64 of fs
-and at 3/64 of fs, and the model on the same sampled inputs with noise and ripple off. The tone bench
+`make tone` runs the whole converter on transistors (extracted array and sampler, the other blocks
+schematic, the logic in d_cosim, nominal draw, no device noise) on 64 frames of a -1 dBFS tone at
+31/64 of fs and at 3/64 of fs, and the model on the same sampled inputs with noise and ripple off.
+The tone bench
 runs at reltol 1e-5 (section 10). An ideal 10-bit quantiser gives 61.05 dB and 60.32 dB on these two
 records (59.7 to 62.6 dB over the tone's phase), so only gaps and harmonics well above that scatter
 can be read. The table below comes from the two tone runs at reltol 1e-5: `signoff sim -j 2 --out
@@ -296,11 +297,19 @@ runs at the three corners at once.
 | 3/64 of fs, ss_1v62_m40C | 61.98 dB | 61.98 dB | 0.00 dB | -72.6 dBc | -72.6 dBc | 0 |
 | 3/64 of fs, ff_1v98_85C | 60.95 dB | 61.78 dB | 0.83 dB | -75.5 dBc | -83.4 dBc | 7 |
 | 31/64 of fs, ff_1v98_85C, bootstrap without memory | 60.87 dB | 61.78 dB | 0.91 dB | -71.3 dBc | -67.3 dBc | 12 |
+| 31/64 of fs, ss_1v62_m40C, drawn sampler | 61.04 dB | 61.12 dB | 0.08 dB | -71.2 dBc | -73.6 dBc | 1 |
+| 31/64 of fs, ff_1v98_85C, drawn sampler | 60.65 dB | 61.36 dB | 0.70 dB | -87.3 dBc | -76.0 dBc | 14 |
+| 3/64 of fs, ss_1v62_m40C, drawn sampler | 60.32 dB | 60.60 dB | 0.28 dB | -67.8 dBc | -66.3 dBc | 4 |
+| 3/64 of fs, ff_1v98_85C, drawn sampler | 61.33 dB | 62.10 dB | 0.77 dB | -77.0 dBc | -73.7 dBc | 6 |
 
 The last row is the tone near fs/2 at ff_1v98_85C run again on the present sampler, whose
 bootstrap keeps no memory of the previous frame (`signoff sim -j 1 --out build/tone_ff
-tone/tone.toml tone_high --corner ff_1v98_85C --samples 0`, 67 minutes beside other runs); the
-other rows are from the sampler before it, and were not run again.
+tone/tone.toml tone_high --corner ff_1v98_85C --samples 0`, 67 minutes beside other runs). The
+four rows marked drawn sampler come from the sampler and the array both extracted (capacitance
+only), the other blocks schematic: `signoff sim -j 4 --out build/tone_v5 tone/tone.toml tone_high
+tone_low --corner ss_1v62_m40C,ff_1v98_85C --samples 0` (51 to 54 minutes a run, four side by side
+with two other runs; drawn-sampler tone runs). The rows before them are from the schematic sampler,
+and TT_TONE
 
 The transistors reach at least 60.95 dB at every corner and both tones, and 61.19 dB near fs/2 at
 ss_1v62_m40C, where the plain gate's 64-frame tone gave 54.71 dB (design notes, section Model and

@@ -340,6 +340,18 @@ another run is named.
   on the other side's input, which reaches it on a track of the whole row's length; at 24.13 um the
   extracted TOPP-VINN is 6.402 fF against TOPP-VINP 6.402. The hold row: 0 LSB (0.002 below a code).
   The plates add about 10 fF to each top plate's load: 7.57 units at ff.
+- **The switch opened after the hold bench's input step at ss.** The first CI run on the drawn
+  sampler stopped the hold bench at ss_1v62_m40C: the input moved 2.27 ns before both NMOS gates were
+  down. DL1, the starved XD1's output, carries 18 fF of wiring, which doubled its delay: OFF rose
+  4.9 ns after SMP fell and G was down 5.4 ns after it (a copy of sample_match with the gates written
+  out). Fix: XD1's starving length from 1.2 to 0.2 um (0.8, 0.6 and 0.4 um gave 4.3, 3.8 and 3.3 ns;
+  0.2 um 2.7 ns), so the switch opens 0.45 ns before the step (hold at ss); the held tone stays at
+  -77.9 / -72.2 / -78.2 dBc at tt / ss / ff (sampler runs).
+- **CT stood 2.35 V over G at ss.** The same CI run's stress bench gave 2.354 V at ss_1v62_m40C
+  against 2.107 on the schematic; a copy with every device's pair printed found it across XTOG and
+  XXCT, G against CT: HB, with 56 fF of wiring on XL3's 4 um series pull-up, rose after G had fallen,
+  so CB was not yet grounded and CT stayed at VIN + AVDD. Fix: XL3's pull-up 8 um (2.108 V, set by the
+  logic's own edges; 12 um gave the same). The row stays pending on the logic's overshoot.
 - **Sampler benches read the extraction's names.** sample_body and sample_stress probed inner nodes
   by the schematic's hierarchy (xs.xbp.ct), which the flat extracted netlist names xs.xbp_ct: every
   such probe now uses the flat name.
