@@ -12,8 +12,8 @@
 * ---- input ---------------------------------------------------------------------------------------
 * Frames 0 and 2 convert -90 % and +90 % of full scale with the source held. Frames 1 and 3 sample the
 * same inputs, then the source steps across full scale tstep after the sampling clock edge and stays
-* there through the conversion. The step starts 4 ns after the clock edge: the NMOS gates fall about
-* 1 ns after the PMOS gates, and the switch is open some 3.2 ns after the edge at ss_1v62_m40C.
+* there through the conversion. The step starts 4 ns after the clock edge: the NMOS gates fall after
+* the PMOS gates, and the switch is open some 3.5 ns after the edge at ss_1v62_m40C.
 .param vstep={0.90*1.2/2} tstep=4n
 .param tup={t0 + tframe + 3.5*tclk + tstep} tdown={t0 + 3*tframe + 3.5*tclk + tstep}
 VINP INP_SRC 0 PWL(0 {vcm-vstep} {tup} {vcm-vstep} {tup+1n} {vcm+vstep} {tdown} {vcm+vstep} {tdown+1n} {vcm-vstep})

@@ -249,7 +249,7 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
      - high
      - The drawn leaf will be sadc_comp_core with TAILG and RSTG as pins.
      - comparator_noise and sndr with the drawn latch stage.
-     - Open: bears on the drawn comparator, which is later work. Nothing is drawn but the array.
+     - Open: bears on the drawn comparator, which is later work. The array and the sampler are drawn; the comparator is not.
    * - R15
      - Gated SAR clocks miss reset, and gating to cycles 4-14 saves little.
      - high
@@ -330,8 +330,8 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
        bootstrap without memory).
      - sample_tone at the crossings (section 3); the sample_tone row at the three corners.
      - Closed on the drawn sampler: with XL4's and XL5's pull-downs sized for the drawn LIFT and
-       LIFTB wiring (design notes, section Drawn sampler), sample_tone gives -70.66 dBc at
-       sf_1v62_m40C and -71.36 at worst of the other eight crossings (crossing runs of the drawn
+       LIFTB wiring (design notes, section Drawn sampler), sample_tone gives -70.60 dBc at
+       sf_1v62_m40C and -72.16 at worst of the other eight crossings (crossing runs of the drawn
        sampler). The schematic's cause was not found.
    * - R19
      - The bootstrap remembers the previous sample: the same input held after a frame at the other
@@ -442,7 +442,8 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
        three attempts (design notes, section Drawn sampler): its switch's stripes and contacts set a
        floor near 5.9 units and the cross-coupled plates that the hold row needs add 6.4 fF. TOPP and
        TOPN differ by under 0.0001 fF; the NMOS gates' falling edges are 0.03 ps apart at equal inputs
-       (capacitance-only extraction). RANGE_MARGIN
+       (capacitance-only extraction). The -90 % code at ff is 28 (27 over the dc row's draws, CI run):
+       eight codes above the range row's 20 are left for the comparator and the core's wiring.
    * - R25
      - Mending the memory does not end CT's droop: G's gate charge, lost when G is pulled down at
        the sampling edge, drops CT by 0.2 to 0.36 V, so the body row stays over 0.3 V at tt and ff.
@@ -774,7 +775,7 @@ run (they are off in every bench of its block). Each verdict is that of the rows
      - sample_ron, sample_tone, sample_body, sample_memory
      - dRon*C 0.005 ns, Ron 9.7 ohm at most; sample_tone THD -69.2 dBc, H3
        -69.8 dBc; largest junction forward bias 0.28 V; memory
-       0.0000 LSB (schematic sampler); drawn sampler: THD -70.66 dBc
+       0.0000 LSB (schematic sampler); drawn sampler: THD -70.60 dBc
      - THD missed against -70 dBc on the schematic sampler (X4); met on the drawn one
    * - fs_1v62_m40C
      - sample_ron, sample_tone, sample_body, sample_memory
@@ -784,13 +785,14 @@ run (they are off in every bench of its block). Each verdict is that of the rows
      - pass
 
 The sampler's four benches were run again at the nine crossings on the drawn sampler and the drawn
-array (crossing runs of the drawn sampler: ``signoff sim -j 2 --out build/crossings/sadc_sample
-crossings/crossings.toml sample_ron sample_tone sample_body sample_memory`` at the nine crossings,
-the command of ``make crossings-block BLOCK=sadc_sample``); the table above keeps the schematic
-sampler's figures. THD: -71.36 dBc at ss_1v62_m40C_vdrv_1v98 and ss_1v62_m40C_vddl_1v98, -84.60 at
-ff_1v62_85C, -75.96 and -77.05 at tt with resistors and capacitors high and low, -83.52 at
-ff_1v98_85C_vddl_1v62, -80.07 at ss_1v62_85C, -70.66 at sf_1v62_m40C and -76.68 at fs_1v62_m40C.
-Ron at most 18.3 ohm (ss_1v62_85C), dRon*C at most 0.014 ns, largest junction forward bias 0.234 V
+array as landed (crossing runs of the drawn sampler: ``signoff sim -j 2 --out
+build/crossings/sadc_sample crossings/crossings.toml sample_ron sample_tone sample_body
+sample_memory`` at the nine crossings with ``--samples 0``, the command of ``make crossings-block
+BLOCK=sadc_sample``); the table above keeps the schematic sampler's figures. THD: -72.16 dBc at
+ss_1v62_m40C_vdrv_1v98, -72.17 at ss_1v62_m40C_vddl_1v98, -81.00 at ff_1v62_85C, -77.62 and -78.12
+at tt with resistors and capacitors high and low, -77.62 at ff_1v98_85C_vddl_1v62, -88.53 at
+ss_1v62_85C, -70.60 at sf_1v62_m40C and -75.35 at fs_1v62_m40C. Ron at most 18.3 ohm
+(ss_1v62_85C), dRon*C at most 0.014 ns, largest junction forward bias 0.235 V
 (ff_1v98_85C_vddl_1v62), memory at most 0.0004 LSB: every row met.
 
 The plain gate's hold bench was run at sf_1v62_m40C, fs_1v62_m40C and ff_1v62_85C in a scratch
@@ -825,10 +827,10 @@ an idle machine, by ``/usr/bin/time signoff sim signoff/sadc.toml BENCH --corner
        layout fault)
      - about 16 s
      - 8 s of wall time
-   * - sampler sign-off run (DRC SS_DRC, LVS SS_LVS, extraction SS_PEX of the sampler and the array,
-       sample_tone and sample_match at three corners)
-     - SS_CPU
-     - SS_WALL
+   * - sampler sign-off run (DRC 7 s, LVS 2 s, extraction 2 s, of the sampler and the array
+       together; sample_tone and sample_match at three corners, 117 s)
+     - 6.6 run-minutes of simulation (sample_tone 5.5, sample_match 1.1)
+     - about 130 s of wall time
    * - model bench, one run at ss_1v62_m40C (block runs and the model)
      - 89.9 CPU-s (93.4 before the cheaper block runs, side by side; 63.3 at tt), of which the held
        core about 44 s; with the plain gate about 60 s (the sweep at ss: 101 runs in 52 minutes on
@@ -838,11 +840,13 @@ an idle machine, by ``/usr/bin/time signoff sim signoff/sadc.toml BENCH --corner
      - 110 s
      - 90 s of wall time on 2 threads
    * - CI run, the four faults included
-     - 185 CPU-min (10951 s user, 154 s system, ``/usr/bin/time -v`` around ``bash .ci/run``) in
-       the last run, 192 in the one before; 176 CPU-min with the model's cheaper block runs and 215 CPU-min for the same
+     - 182 CPU-min (10780 s user, 145 s system, ``/usr/bin/time -v`` around ``bash .ci/run``) in
+       the last run, with the drawn sampler extracted in every transistor row; 172 CPU-min in the
+       first CI run of the drawn sampler (hold failed at ss there); 185 and 192 before it; 176 CPU-min with the model's cheaper block runs and 215 CPU-min for the same
        circuit and benches an hour before;
        196 and 211 CPU-min with the bootstrap without memory; 178 CPU-min before it
-     - 25 min 13 s of wall time on 8 cores (26 min 16 s, 24 min 20 s and 29 min 22 s before it); 28 min 52 s
+     - 26 min 4 s of wall time on 8 cores (24 min 31 s in the first run of the drawn sampler;
+       25 min 13 s, 26 min 16 s, 24 min 20 s and 29 min 22 s before it); 28 min 52 s
        with a tone run beside it for its first 11 minutes; 25 min 22 s before it (reltol 3e-5 for
        dc, testmode and hold); 33 min 16 s and 194 CPU-min at reltol 1e-4 with the sampler fault
        against the sndr row
@@ -852,7 +856,12 @@ pays. The first cut, with its schematic array, cost 20.8 CPU-s a simulated us (f
 runs).
 
 Where the CI run's time goes, from its run folders (each run's first command file to its last
-written file, one ngspice thread a run, eight side by side), in the last CI run: of the spec
+written file, one ngspice thread a run, eight side by side), in the last CI run, with the drawn
+sampler: of the converter's spec check's 1298 s of wall time, the model's 33 runs took 45.3
+run-minutes, testmode's 9 44.3, dc's 9 29.5, model_dc's 3 14.9, hold's 3 7.9, ripple's 3 6.2,
+sample_tone's 3 4.8, dc_2ms 3.3, plate_settle's 3 3.2, power 2.3, sample_stress's 3 2.1 and the
+rest under 2 each: 169 run-minutes; the fault phase took 137 s, and the sampler's own configuration
+6.6 run-minutes (130 s). In the CI run before the drawn sampler: of the spec
 check's 1296 s of wall time, testmode's 9 runs took 46.8 run-minutes, the model's 33 40.1, dc's 9
 35.7, model_dc's 3 13.9, hold's 3 7.1, ripple's 3 6.6, dc_2ms 3.5, plate_settle's 3 3.5,
 sample_tone's 3 3.4, power 2.6 and the rest under 2 each: 171 run-minutes; the fault phase took

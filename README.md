@@ -73,75 +73,84 @@ Cycle k of a slot starts at rising edge k, counted from the edge that read RUN (
 A column controller must present its pixel voltage by edge 0 and hold it until the falling edge in
 cycle 3 (edge 0 plus 3.5 cycles), where it is sampled. The code of that sample is in DOUT from edge 14
 on (edges 14, 30 and 46 in a test frame). The input may change from 4 ns after the sampling edge,
-once the switch is open (about 3.2 ns after the edge at ss_1v62_m40C): the held charge does not
+once the switch is open (about 3.5 ns after the edge at ss_1v62_m40C): the held charge does not
 follow it (row hold).
 
 ## 4. Results
 
 The figures below come from transistor-level runs of the whole converter, with the logic in
 ngspice's d_cosim, from the model of the converter, and from the logic's own benches and flow. The
-capacitor array is simulated from its extraction (`parasitics = "c"`) and the other analog blocks
-from their schematics. Every row's figure comes from the sign-off run, `signoff run
-signoff/sadc.toml` as `make test` runs it in CI on a clean clone of these sources, whose documents
-alone changed after it (each row at its corners, draws and `--at` settings; 25.1 minutes of its spec
-check and 3.1 of its faults on eight cores), and the cal_step row from `signoff run
-signoff/sadc_cdac.toml` in the same run. The corners are tt_1v80_27C,
+capacitor array and the sampler are simulated from their extraction (`parasitics = "c"`: capacitance,
+no wire resistance) in every transistor row and the model's block runs; the comparator, plate
+drivers and injection network from their schematics, and the wiring between blocks from the core's
+estimate. Every row's figure comes from the sign-off run, `signoff run signoff/sadc.toml` as `make
+test` runs it in CI on a clean clone of these sources, whose documents alone changed after it (each
+row at its corners, draws and `--at` settings; 21.6 minutes of its spec check and 2.3 of its faults
+on eight cores), the cal_step row from `signoff run signoff/sadc_cdac.toml` and the drawn sampler's
+rows from `signoff run signoff/sadc_sample.toml` in the same run. The corners are tt_1v80_27C,
 ss_1v62_m40C (res and cap high) and ff_1v98_85C (res and cap low). The datasheet,
 [doc/datasheet.md](doc/datasheet.md), gives each figure at each corner with its run, and its curves
 are in doc/img/.
 
 | row | limit | figure (worst over the corners and draws) | status |
 |---|---|---|---|
-| dc_tt, six DC codes from their fitted line, tt | at most 2 LSB | 0 LSB | met |
-| dc, the same at every corner | at most 2 LSB | 0.72 LSB (ss) | met |
-| dc_mismatch, over two draws a corner | at most 2 LSB | 0.37 LSB (tt) | met |
-| dc_offset (reported) | | -0.17 to 0 LSB | reported |
-| dc_gain_error (reported) | | +3.62 % tt, +3.14 % ss, +4.51 % ff | reported |
+| dc_tt, six DC codes from their fitted line, tt | at most 2 LSB | 0.37 LSB | met |
+| dc, the same at every corner | at most 2 LSB | 0.43 LSB (ss) | met |
+| dc_mismatch, over two draws a corner | at most 2 LSB | 0.47 LSB (ss) | met |
+| dc_offset (reported) | | 0 LSB at every corner | reported |
+| dc_gain_error (reported) | | +4.03 % tt, +3.47 % ss, +4.96 % ff | reported |
 | comparator_noise, estimate from .noise | at most 0.6 mV rms | 0.19 tt, 0.13 ss, 0.26 ff | met |
 | driver_ripple, code move with 50 mV p-p at 5 MHz on VDRV | at most 1 LSB | 0 at every corner | met |
 | test_step, (D+ - D-)/2 at three inputs | 29 to 35 LSB | 32 at every corner | met |
 | test_step_mismatch | 29 to 35 LSB | 32 to 32.5 | met |
-| power, AVDD + VDRV + CVDD + VREF + VCM at 1 MS/s, tt | at most 100 uW | 20.2 uW | met |
-| sndr, model, -1 dBFS tone, nominal and mismatch draws | at least 56 dB | 60.40 dB (ff, draw 5); 60.76 tt, 60.81 ss | met |
-| sndr_stretch (stretch) | at least 59 dB | 60.40 dB (ff) | met |
-| model_agreement, model against transistors on the six DC codes | at most 1 LSB | 1 tt, 0 ss, 0 ff | met |
-| pass_window_low, pass_window_high (reported), model | | 31.5 to 32.5 LSB at every corner | reported |
+| power, AVDD + VDRV + CVDD + VREF + VCM at 1 MS/s, tt | at most 100 uW | 22.6 uW | met |
+| sndr, model, -1 dBFS tone, nominal and mismatch draws | at least 56 dB | 60.44 dB (ff, draw 8); 60.75 tt, 60.91 ss | met |
+| sndr_stretch (stretch) | at least 59 dB | 60.44 dB (ff) | met |
+| model_agreement, model against transistors on the six DC codes | at most 1 LSB | 0 tt, 1 ss, 0 ff | met |
+| pass_window_low, pass_window_high (reported), model | | 31.5 to 32.5 LSB (32 at ss) | reported |
 | logic_bench, failed checks of the self-checking bench | 0 | 0 | met |
 | logic_reset, outputs unknown after reset (RTL and gates) | 0 | 0 | met |
 | flow_violations, after routing | 0 | 0 | met |
 | flow_setup, flow_hold, worst slack at slow and fast, 5 % derate | at least 0 | 1.17 ns, 0.155 ns | met |
 | logic_power (reported), routed netlist at 1 MS/s | | 69.3 uW | reported |
-| dc_2msps (stretch), tt | at most 2 LSB | 0 LSB | met |
+| dc_2msps (stretch), tt | at most 2 LSB | 0.37 LSB | met |
 | cal_step, the array's calibration step | 29 to 35 LSB | 32.005 to 32.025 LSB (extracted array) | met |
 | hold, code move with the input stepped across full scale after sampling | at most 1 LSB | 0 at every corner | met |
-| sample_memory, the held differential of one input after a far and after a near frame | at most 0.1 LSB | 0 tt, 0.0004 ss, 0 ff | met |
-| sample_tone, THD of the held tone near fs/2 | at most -70 dBc | -77.7 tt, -71.4 ss, -76.0 ff | met |
-| sample_body_forward, largest junction forward bias of the sampler | at most 0.3 V | 0.17 tt, 0.18 ss, 0.22 ff | met |
-| sample_stress, largest terminal voltage of a 1.8 V device of the sampler at AVDD 1.98 V | at most 1.98 V | 2.12 V (2.107 to 2.117) | not met |
-| range_low, range_high, code of the -90 % and +90 % inputs | 20 to 1003 | 34 and 989 tt, 36 and 987 ss, 30 and 993 ff (30 and 994 over the draws) | met |
-| tone_unclipped, peak of a -1 dBFS tone on the fitted line | below 1 | 0.932 (ff) | met |
-| top_parasitic (reported), p in units | | 18.1 tt, 15.3 ss, 21.6 ff (3.5, 3.0, 4.2 %) | reported |
+| sample_memory, the held differential of one input after a far and after a near frame | at most 0.1 LSB | 0 tt, 0 ss, 0.0004 ff | met |
+| sample_tone, THD of the held tone near fs/2 | at most -70 dBc | -77.8 tt, -72.2 ss, -77.6 ff | met |
+| sample_body_forward, largest junction forward bias of the sampler | at most 0.3 V | 0.19 tt, 0.21 ss, 0.23 ff | met |
+| sample_stress, largest terminal voltage of a 1.8 V device of the sampler at AVDD 1.98 V | at most 1.98 V | 2.13 V (2.108 to 2.134) | not met |
+| range_low, range_high, code of the -90 % and +90 % inputs | 20 to 1003 | 32 and 991 tt, 35 and 988 ss, 28 and 995 ff (27 and 997 over the draws) | met |
+| tone_unclipped, peak of a -1 dBFS tone on the fitted line | below 1 | 0.935 (ff) | met |
+| top_parasitic (reported), p in units | | 20.3 tt, 17.1 ss, 24.3 ff (4.0, 3.3, 4.7 %) | reported |
 | plate_tau, bottom-plate time constant at VDRV 1.98 V | at most 3 ns | 2.81 ns (ss, k = 16) | met |
 | race_plate, race_inject, wrong-way plate move | at most 1 mV | 0.017 mV, 0.029 mV | met |
+| sample_tone of the sampler's own configuration (drawn sampler into the drawn array) | at most -70 dBc | -77.8 tt, -72.2 ss, -77.6 ff | met |
+| sample_skew, the NMOS gates' falling edges apart, equal inputs | at most 10 ps | 0.036 ps (ss) | met |
+| sample_top_load, the sampler's load on each top plate in hold, in units | at most 6 | 6.43 tt, 5.48 ss, 7.57 ff | not met |
+| sample_top_match, TOPP load less TOPN load | at most 0.5 unit | under 0.0001 fF | met |
 
 The planted faults of the sign-off run were each caught: the logic's double step by logic_bench
-(295 failed checks), the comparator's inverted tail clock by power (288 uW), and a sampling NMOS
-typed one finger of 0.75 um by sndr_nominal, the sndr row's nominal draws (51.67 dB at
-ss_1v62_m40C).
+(295 failed checks), the comparator's inverted tail clock by power (291 uW), and a sampling NMOS
+typed one finger of 0.75 um, drawn so by the layout script, by sndr_nominal, the sndr row's nominal
+draws (51.42 dB at ss_1v62_m40C).
 
-Power at tt by supply (power bench of the sign-off run) is AVDD 3.50 uW (the sampler's bootstrap
-and timing), VDRV 2.91 uW, CVDD 9.68 uW, VREF 4.03 uW and VCM 0.10 uW (it sinks), 20.2 uW in all.
-The routed logic adds 69.3 uW on VDDL at 1 MS/s. The drawn array is 157.2 x 131.8 um (signoff run
-signoff/sadc_cdac.toml) and is pictured in doc/img/sadc_cdac.png.
+Power at tt by supply (power bench of the sign-off run) is AVDD 5.93 uW (the sampler's bootstrap
+and timing, with the drawn sampler's wiring), VDRV 2.91 uW, CVDD 9.68 uW, VREF 4.03 uW and VCM
+0.10 uW (it sinks), 22.6 uW in all. The routed logic adds 69.3 uW on VDDL at 1 MS/s. The drawn array is 157.2 x 131.8 um (signoff run signoff/sadc_cdac.toml)
+and the drawn sampler 461.7 x 49.8 um (signoff run signoff/sadc_sample.toml); they are pictured in
+doc/img/sadc_cdac.png and doc/img/sadc_sample.png.
 
 The whole converter on transistors (the benches of `make tone`, outside CI, at reltol 1e-5: 64
 frames, nominal draw, no device noise) gives 61.10 / 61.19 / 62.09 dB near fs/2 and 61.94 / 61.98 /
 60.95 dB at a slow tone at tt / ss / ff with the sampler that still kept a memory; the model agrees
 within 1 dB but for the tone near fs/2 at ff, where it was 1.14 dB below the transistors. With the
 bootstrap without memory that tone at ff gives 60.87 dB on transistors and 61.78 dB in the model,
-0.91 dB apart (datasheet, section 7); the other five were not run again. One row of the project's own
-configuration is open: the sampler's stress at AVDD 1.98 V, edge overshoot past the rails, after
-three recorded attempts (doc/design-notes.md). doc/design_review.rst holds the design review's
+0.91 dB apart (datasheet, section 7). On the drawn sampler the four tones at ss and ff give 61.03 to
+61.83 dB on transistors, the model within 0.55 dB of each; the two at tt were not run again. Two rows of the project's own configurations are
+open, each after three recorded attempts (doc/design-notes.md): the sampler's stress at AVDD 1.98 V,
+edge overshoot past the rails, and the drawn sampler's load on each top plate, 7.57 units at ff
+against 6, set by its switch's own stripes and the cross-coupled plates that the hold row needs. doc/design_review.rst holds the design review's
 findings and the crossings, each with the run that shows it. signoff/pending lists every row and
 figure not met.
 
@@ -164,9 +173,9 @@ The make targets are listed below.
 
 CI runs `bash .ci/run`, which installs what the project uses and calls `make test`. Its budget is
 200 CPU-min (user and system time), so that a 2-core machine finishes inside 120 minutes. The CI run
-of these sources took 185 CPU-min and 25 min 13 s on 8 cores; runs of the same circuit and benches
-earlier the same day took 176 CPU-min (24 min 20 s), 192 CPU-min (26 min 16 s) and 215 CPU-min
-(29 min 22 s), as the machine's speed moved. The budget stays open
+of these sources, with the drawn sampler extracted in every transistor row, took 182 CPU-min and
+26 min 4 s on 8 cores (the sampler's own configuration 2 minutes of it); runs of the circuit before
+it took 176 to 215 CPU-min as the machine's speed moved. The budget stays open
 until it holds with room (the design review table, section Run cost).
 
 The project needs **`signoff`**, the sign-off tool that judges every row of the specification (it is on

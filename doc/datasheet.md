@@ -92,9 +92,9 @@ TAG      ==============X01=============X10=============X11
 ```
 
 A column controller must present its pixel voltage by edge 0 and hold it until 4 ns after the
-falling edge in cycle 3. The sampling switch opens about 1 ns after SMP falls (3.2 ns after the clock
-edge at ss_1v62_m40C, hold bench), and the input may change after that, because the held charge
-does not follow it (section 4, row hold).
+falling edge in cycle 3. The sampling switch opens about 2 ns after SMP falls (3.5 ns after the
+clock edge at ss_1v62_m40C, 0.46 ns before the hold bench's step), and the input may change after
+that, because the held charge does not follow it (section 4, row hold).
 
 ## 4. Electrical characteristics
 
@@ -110,33 +110,34 @@ below.
 | plot runs | `make plots`: `signoff sim -j 3 --out build/plots/dc signoff/sadc.toml dc` and the same of testmode at the three corners with `--samples 0`, then the model over the nominal draw and ten draws a corner (`signoff sim -j 4 --out build/plots/model signoff/sadc.toml model --corner ... --samples 10`), and doc/plots.py on them. The curves in doc/img were drawn by doc/plots.py from the sign-off run's folders of the same benches, corners and draws, with the present sampler; the model figures in the tables of section 4 are from the plot runs before it |
 | sweep | `make sweep SWEEP_CORNERS=ss_1v62_m40C` (section 7) |
 | tone runs | `signoff sim tone/tone.toml tone_high tone_low` at each corner (section 7) |
-| input runs | `make input`: `signoff sim -j 6 --out build/input signoff/sadc.toml input` at the three corners with `--samples 0 --at rsrc=...`, run as two sweeps (200, 1000 to 6000 in steps of 1000, and 8000 ohm; 200 to 600 in steps of 100, and 800 ohm) whose folders benches/input_sweep.py read together (section 4, Input as a column sees it) |
+| sampler sign-off run | `signoff run signoff/sadc_sample.toml` in the same CI run as the sign-off run: DRC, LVS and extraction of the drawn sampler and the drawn array, sample_tone and sample_match at the three corners (section 9) |
+| input runs | the bench of `make input` (`signoff sim signoff/sadc.toml input` at the three corners with `--samples 0 --at rsrc=...`, read by benches/input_sweep.py) on the drawn sampler as landed at 200, 300, 2000, 3000 and 4000 ohm (`signoff sim -j 2 --out build/input2 ...`), after a full sweep (200 to 600 in steps of 100, 800, 1000 to 6000 in steps of 1000, and 8000 ohm) on the drawn sampler before XD1's and XL3's last sizing, whose figures were within 0.2 mV, 3 mV of kickback and 0.005 pF of these (section 4, Input as a column sees it) |
 
 The corners are tt_1v80_27C, ss_1v62_m40C (resistors and capacitors high) and ff_1v98_85C (low).
 The static and sampling figures are given in the first table.
 
 | parameter | limit | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C | source |
 |---|---|---|---|---|---|
-| six DC codes from their fitted line | at most 2 LSB | 0 | 0.72 | 0.39 | extracted, dc (sign-off run) |
-| the same, worst of two mismatch draws | at most 2 LSB | 0.37 | 0 | 0.31 | extracted, dc (sign-off run) |
-| offset of the fitted line | reported | 0.00 LSB | -0.17 LSB | -0.17 LSB | extracted, dc (sign-off run) |
-| gain error against 2.4 V | reported | +3.62 % | +3.14 % | +4.51 % | extracted, dc (sign-off run) |
-| code at -90 % and +90 % of full scale | 20 to 1003 | 34, 989 | 36, 987 | 30, 993 | extracted, dc (sign-off run) |
-| the same, over two mismatch draws | 20 to 1003 | 35 and 34, 991 and 989 | 38 and 37, 988 and 987 | 32 and 30, 994 and 993 | extracted, dc (sign-off run) |
-| top-plate parasitic p, in units of 512 | reported | 18.1 | 15.3 | 21.6 | extracted, topcap (sign-off run) |
+| six DC codes from their fitted line | at most 2 LSB | 0.37 | 0.43 | 0.31 | extracted, dc (sign-off run) |
+| the same, worst of two mismatch draws | at most 2 LSB | 0 | 0.47 | 0.31 | extracted, dc (sign-off run) |
+| offset of the fitted line | reported | 0.00 LSB | 0.00 LSB | 0.00 LSB | extracted, dc (sign-off run) |
+| gain error against 2.4 V | reported | +4.03 % | +3.47 % | +4.96 % | extracted, dc (sign-off run) |
+| code at -90 % and +90 % of full scale | 20 to 1003 | 32, 991 | 35, 988 | 28, 995 | extracted, dc (sign-off run) |
+| the same, over two mismatch draws | 20 to 1003 | 33 and 31, 993 and 991 | 36 and 35, 989 and 988 | 30 and 27, 997 and 994 | extracted, dc (sign-off run) |
+| top-plate parasitic p, in units of 512 | reported | 20.3 | 17.1 | 24.3 | extracted, topcap (sign-off run) |
 | code move, input stepped across full scale after sampling | at most 1 LSB | 0 | 0 | 0 | extracted, hold (sign-off run) |
-| held differential of one full-scale input after a far and after a near frame, apart | at most 0.1 LSB (0.23 mV) | 0 mV | 0.001 mV | 0 mV | extracted, sample_memory (sign-off run) |
-| tracking H5, transistors | | -85.8 dBc | -77.6 dBc | -93.5 dBc | extracted, sample_tone (sign-off run) |
-| tracking THD of a -1 dBFS tone near fs/2, held | at most -70 dBc | -77.7 | -71.4 | -76.0 | extracted, sample_tone (sign-off run) |
-| tracking H3, transistors | | -78.5 dBc | -73.0 dBc | -76.1 dBc | extracted, sample_tone (sign-off run) |
-| H3 of the model's spectrum near fs/2, nominal draw | | -90.3 dBc | -79.9 dBc | -73.6 dBc | model (plot runs) |
-| largest forward bias of a junction of the sampler | at most 0.3 V | 0.169 | 0.181 | 0.223 | extracted, sample_body (sign-off run) |
-| largest terminal voltage of a 1.8 V device of the sampler at AVDD 1.98 V | at most 1.98 V | 2.113 | 2.107 | 2.117 | extracted, sample_stress (sign-off run); not met |
+| held differential of one full-scale input after a far and after a near frame, apart | at most 0.1 LSB (0.23 mV) | 0 mV | 0 mV | 0.001 mV | extracted, sample_memory (sign-off run) |
+| tracking H5, transistors | | -82.4 dBc | -74.6 dBc | -96.6 dBc | extracted, sample_tone (sign-off run) |
+| tracking THD of a -1 dBFS tone near fs/2, held | at most -70 dBc | -77.8 | -72.2 | -77.6 | extracted, sample_tone (sign-off run) |
+| tracking H3, transistors | | -79.8 dBc | -80.9 dBc | -77.7 dBc | extracted, sample_tone (sign-off run) |
+| H3 of the model's spectrum near fs/2, nominal draw | | -90.3 dBc | -79.9 dBc | -73.6 dBc | model (plot runs, schematic sampler) |
+| largest forward bias of a junction of the sampler | at most 0.3 V | 0.189 | 0.210 | 0.231 | extracted, sample_body (sign-off run) |
+| largest terminal voltage of a 1.8 V device of the sampler at AVDD 1.98 V | at most 1.98 V | 2.119 | 2.108 | 2.134 | extracted, sample_stress (sign-off run); not met |
 | bottom-plate time constant at VDRV 1.98 V | at most 3 ns | 2.09 ns | 2.81 ns | 1.65 ns | extracted, plate_settle (sign-off run) |
 | comparator noise, an estimate from .noise | at most 0.6 mV rms | 0.19 | 0.13 | 0.26 | schematic, cmp_noise (sign-off run) |
-| comparator offset over the nominal and ten draws, untrimmed | reported | -1.6 to +7.6 mV (sigma 2.8) | -2.4 to +6.8 mV (sigma 2.7) | -2.4 to +8.1 mV (sigma 3.0) | model's block run (plot runs) |
+| comparator offset over the nominal and ten draws, untrimmed | reported | -1.6 to +7.6 mV (sigma 2.8) | -2.4 to +6.8 mV (sigma 2.7) | -2.4 to +8.1 mV (sigma 3.0) | model's block run (plot runs, schematic sampler) |
 | code move with 50 mV p-p 5 MHz ripple on VDRV | at most 1 LSB | 0 | 0 | 0 | extracted, ripple (sign-off run) |
-| six DC codes at 2 MS/s (32 MHz), fitted line | at most 2 LSB | 0 | not run | not run | extracted, dc_2ms (sign-off run) |
+| six DC codes at 2 MS/s (32 MHz), fitted line | at most 2 LSB | 0.37 | not run | not run | extracted, dc_2ms (sign-off run) |
 
 The dynamic figures come from the model, with a -1 dBFS coherent tone of 4096 samples at 485 kHz
 (near fs/2) and at 24.7 kHz. Each range covers the nominal draw and the ten mismatch draws of the
@@ -185,23 +186,24 @@ of the source resistance, read by benches/input_sweep.py).
 
 | parameter | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C |
 |---|---|---|---|
-| sampling capacitance of each side (charge over the held plate's move) | 5.15 to 5.24 pF | 6.17 to 6.26 pF | 4.27 to 4.34 pF |
+| sampling capacitance of each side (charge over the held plate's move) | 5.15 to 5.23 pF | 6.16 to 6.26 pF | 4.27 to 4.34 pF |
 | charge drawn from one side's source over a full-scale move | 5.65 pC | 6.75 pC | 4.68 pC |
 | largest current drawn from either side's source while tracking | 1.99 mA | 1.70 mA | 2.13 mA |
-| kickback, largest move of an input pin within 10 ns of the sampling edge | 87.8 mV | 65.1 mV | 110.8 mV |
+| kickback, largest move of an input pin within 10 ns of the sampling edge | 88.0 mV | 65.3 mV | 113.7 mV |
 | largest source that holds within 0.25 LSB of the 200 ohm value | under 300 ohm | under 300 ohm | under 300 ohm |
 | largest source whose samples after a far and a near frame agree within 0.25 LSB | 3 kohm | 3 kohm | 3 kohm |
 
 The kickback comes at the NMOS switch's turn-off: its channel charge pulls the input pin below its
 source through the source resistance (on the schematic sampler, 1.6 ns after SMP fell, about 0.1 V
 for some 0.3 ns at tt). Part of that charge reaches the held plate, so the held value depends on the
-source resistance: a full-scale sample grows by 1.08 / 0.62 / 1.65 mV at tt / ss / ff when the source
+source resistance: a full-scale sample grows by 1.23 / 0.75 / 1.83 mV at tt / ss / ff when the source
 goes from 200 to 300 ohm, the same at both ends of the range, so mostly a gain change of about
 +0.1 % a 100 ohm. A column whose buffer has another output resistance sees a fixed gain change,
-small beside the untrimmed gain error of GAIN_RANGE. Tracking itself settles from the previous
-sample within 0.25 LSB up to 3 kohm at every corner (swept in steps of 1 kohm above 1 kohm). The
-bench runs at reltol 1e-5 with a 0.5 ns largest step. At ff_1v98_85C, its worst corner for the
-kickback, a copy of the run at reltol 1e-6 with a 0.1 ns largest step gave 110.78 mV of kickback
+small beside the untrimmed gain error of +3.5 to +5.0 %. Tracking itself settles from the previous
+sample within 0.25 LSB up to 3 kohm at every corner (not at 4 kohm). The bench runs at reltol 1e-5
+with a 0.5 ns largest step. At ff_1v98_85C, its worst corner for the kickback, a copy of the run on
+the sampler before XD1's and XL3's last sizing (110.76 mV) at reltol 1e-6 with a 0.1 ns largest step
+gave 110.78 mV of kickback
 against 110.76, 2.127 mA against 2.128, the same charge to 0.001 pC and the same held values to
 1 uV.
 
@@ -213,23 +215,24 @@ netlist (section 8). It is listed by supply below.
 
 | supply | power |
 |---|---|
-| AVDD (the sampler's bootstrap, timing and drivers, test-mode top switches) | 3.50 uW |
+| AVDD (the sampler's bootstrap, timing and drivers, test-mode top switches) | 5.93 uW |
 | VDRV (bottom-plate drivers) | 2.91 uW |
 | CVDD (comparator) | 9.68 uW |
 | VREF | 4.03 uW |
 | VCM | 0.10 uW (it sinks) |
-| analog total, the power row (at most 100 uW) | 20.2 uW |
+| analog total, the power row (at most 100 uW) | 22.6 uW |
 | VDDL, the routed logic at 1 MS/s activity | 69.3 uW |
-| converter with its logic | 89.5 uW |
+| converter with its logic | 91.9 uW |
 
-The bootstrapped sampler raised AVDD from 1.16 uW to 2.95 uW, and keeping its capacitor at AVDD
-until the lift to 3.50 uW: the capacitor is recharged every frame and the current-starved delays
-draw while their inputs pass mid-rail. At ss_1v62_m40C and ff_1v98_85C (power bench, `signoff sim
-signoff/sadc.toml power --corner ss_1v62_m40C,ff_1v98_85C --samples 0` on these sources) the
-analog supplies take 15.8 and 33.3 uW: AVDD 2.39 and 7.65 uW, VDRV 2.15 and 8.01 uW, CVDD 6.72 and
-13.83 uW, VREF 4.47 and 3.65 uW. The Walden figure of merit, P/(fs 2^ENOB), with the model's ENOB
-of 9.80 at tt (nominal draw, plot runs), is 22.7 fJ a conversion step for the analog supplies and
-100.4 fJ with the logic. The logic's flops
+The bootstrapped sampler raised AVDD from 1.16 uW to 2.95 uW, keeping its capacitor at AVDD until
+the lift to 3.50 uW, and the drawn sampler's wiring and its timing drivers sized for it to 5.93 uW:
+the capacitor is recharged every frame, the current-starved delays draw while their inputs pass
+mid-rail, and the timing nets' wiring is charged every frame. At ss_1v62_m40C and ff_1v98_85C (power
+bench, `signoff sim signoff/sadc.toml power --corner ss_1v62_m40C,ff_1v98_85C --samples 0` on these
+sources) the analog supplies take 17.7 and 36.7 uW: AVDD 4.31 and 11.00 uW, VDRV 2.15 and 8.15 uW,
+CVDD 6.73 and 13.80 uW, VREF 4.48 and 3.66 uW. The Walden figure of merit, P/(fs 2^ENOB), with the
+model's ENOB of 9.80 at tt (nominal draw, plot runs), is 25.4 fJ a conversion step for the analog
+supplies and 103.1 fJ with the logic. The logic's flops
 are clocked in every cycle, and its clock tree takes 39 % of the logic's power.
 
 ## 6. Test mode and the pass window
@@ -297,19 +300,20 @@ runs at the three corners at once.
 | 3/64 of fs, ss_1v62_m40C | 61.98 dB | 61.98 dB | 0.00 dB | -72.6 dBc | -72.6 dBc | 0 |
 | 3/64 of fs, ff_1v98_85C | 60.95 dB | 61.78 dB | 0.83 dB | -75.5 dBc | -83.4 dBc | 7 |
 | 31/64 of fs, ff_1v98_85C, bootstrap without memory | 60.87 dB | 61.78 dB | 0.91 dB | -71.3 dBc | -67.3 dBc | 12 |
-| 31/64 of fs, ss_1v62_m40C, drawn sampler | 61.04 dB | 61.12 dB | 0.08 dB | -71.2 dBc | -73.6 dBc | 1 |
-| 31/64 of fs, ff_1v98_85C, drawn sampler | 60.65 dB | 61.36 dB | 0.70 dB | -87.3 dBc | -76.0 dBc | 14 |
-| 3/64 of fs, ss_1v62_m40C, drawn sampler | 60.32 dB | 60.60 dB | 0.28 dB | -67.8 dBc | -66.3 dBc | 4 |
-| 3/64 of fs, ff_1v98_85C, drawn sampler | 61.33 dB | 62.10 dB | 0.77 dB | -77.0 dBc | -73.7 dBc | 6 |
+| 31/64 of fs, ss_1v62_m40C, drawn sampler | 61.83 dB | 62.38 dB | 0.55 dB | -72.2 dBc | -76.5 dBc | 5 |
+| 31/64 of fs, ff_1v98_85C, drawn sampler | 61.03 dB | 61.40 dB | 0.37 dB | -76.6 dBc | -74.9 dBc | 8 |
+| 3/64 of fs, ss_1v62_m40C, drawn sampler | 61.39 dB | 61.34 dB | 0.05 dB | -77.1 dBc | -77.8 dBc | 1 |
+| 3/64 of fs, ff_1v98_85C, drawn sampler | 61.08 dB | 61.21 dB | 0.14 dB | -68.4 dBc | -75.6 dBc | 8 |
 
 The last row is the tone near fs/2 at ff_1v98_85C run again on the present sampler, whose
 bootstrap keeps no memory of the previous frame (`signoff sim -j 1 --out build/tone_ff
 tone/tone.toml tone_high --corner ff_1v98_85C --samples 0`, 67 minutes beside other runs). The
 four rows marked drawn sampler come from the sampler and the array both extracted (capacitance
-only), the other blocks schematic: `signoff sim -j 4 --out build/tone_v5 tone/tone.toml tone_high
-tone_low --corner ss_1v62_m40C,ff_1v98_85C --samples 0` (51 to 54 minutes a run, four side by side
-with two other runs; drawn-sampler tone runs). The rows before them are from the schematic sampler,
-and TT_TONE
+only), the other blocks schematic, as landed: `signoff sim -j 4 --out build/tone_v9 tone/tone.toml
+tone_high tone_low --corner ss_1v62_m40C,ff_1v98_85C --samples 0` (57 to 62 minutes a run, four side
+by side with two other runs; drawn-sampler tone runs). A run of the same before XD1's and XL3's last
+sizing gave gaps of 0.08, 0.70, 0.28 and 0.77 dB. The rows before them are from the schematic
+sampler, and the two tones at tt_1v80_27C were not run on the drawn sampler.
 
 The transistors reach at least 60.95 dB at every corner and both tones, and 61.19 dB near fs/2 at
 ss_1v62_m40C, where the plain gate's 64-frame tone gave 54.71 dB (design notes, section Model and
@@ -370,19 +374,20 @@ matches its netlist in LVS (`signoff run signoff/sadc_sample.toml`). The sampler
 
 | figure | tt_1v80_27C | ss_1v62_m40C | ff_1v98_85C | run |
 |---|---|---|---|---|
-| sampler's load on each top plate in hold, devices and wiring | MATCH_LOAD |
-| the same, in units of the array's unit at that corner (row at most 6, not met) | MATCH_UNITS |
-| TOPP load less TOPN load | MATCH_DIFF |
-| the two NMOS gates' falling edges through VCM + 0.5 V apart, both inputs at VCM | MATCH_SKEW |
-| held-tone THD, drawn sampler into the drawn array (row at most -70 dBc) | MATCH_THD |
-| the same with the sampler's resistance extracted too (`parasitics = "rc"`, one run a corner, outside CI) | not run | -71.08 dBc | -78.57 dBc | scratch configuration, `signoff sim ... sample_tone` |
+| sampler's load on each top plate in hold, devices and wiring | 61.15 fF | 63.03 fF | 58.90 fF | sample_match (sampler sign-off run) |
+| the same, in units of the array's unit at that corner (row at most 6, not met) | 6.43 (unit 9.51 fF) | 5.48 (unit 11.51 fF) | 7.57 (unit 7.79 fF) | sample_match (sampler sign-off run) |
+| TOPP load less TOPN load | under 0.0001 fF | under 0.0001 fF | under 0.0001 fF | sample_match (sampler sign-off run) |
+| the two NMOS gates' falling edges through VCM + 0.5 V apart, both inputs at VCM (row at most 10 ps) | 0.032 ps | 0.036 ps | 0.031 ps | sample_match (sampler sign-off run) |
+| held-tone THD, drawn sampler into the drawn array (row at most -70 dBc) | -77.8 dBc | -72.2 dBc | -77.6 dBc | sample_tone (sampler sign-off run) |
+| the same with the sampler's resistance extracted too (`parasitics = "rc"`, one run a corner, outside CI, before XD1's and XL3's last sizing; -71.36 and -83.54 dBc there with capacitance only) | not run | -71.08 dBc | -78.57 dBc | scratch configuration, `signoff sim ... sample_tone` |
 
 ## 10. What was not run
 
 The following were not run or are not met:
-- The sampler's stress row at AVDD 1.98 V is not met: 2.107 to 2.117 V against 1.98 V with its peak
-  resolved (sign-off run), after three recorded attempts (doc/design-notes.md, section Sampler: a
-  bootstrapped NMOS). The static levels stay within AVDD; the excess is edge overshoot past the rails.
+- The sampler's stress row at AVDD 1.98 V is not met: 2.108 to 2.134 V against 1.98 V on the drawn
+  sampler (sign-off run; 2.107 to 2.117 V on the schematic, with its peak resolved), after three
+  recorded attempts (doc/design-notes.md, section Sampler: a bootstrapped NMOS). The static levels
+  stay within AVDD; the excess is edge overshoot past the rails.
 - The comparator's offset is 2.9 to 3.1 mV sigma over the model's draws against the plan's 2 mV
   target. It is untrimmed and inside the model's sndr.
 - The converter benches were compared at reltol 1e-4, 3e-5 and 1e-5 on the corners and draws listed
@@ -392,17 +397,17 @@ The following were not run or are not met:
 - The sampler's body and stress benches were compared with finer settings at their worst corners
   only (design review table, R20): the body bench moves by 2.7 mV at most, the stress bench by
   0.1 mV at its setting of reltol 1e-5.
-- The model was 1.14 dB below the transistors near fs/2 at ff_1v98_85C (tone runs) with the sampler
-  that kept a memory; with the present sampler that tone is 0.91 dB apart (section 7), and the other
-  five tones and corners were not run again.
-- The sampler's memory of the previous frame is gone (sample_memory row, 0.001 mV at most), but the
-  tone runs against the model were made before that, with the memory of 0.35 to 0.98 mV; only the
-  tone near fs/2 at ff_1v98_85C was run again (section 7).
+- The whole-converter tones against the model were run on the drawn sampler at ss_1v62_m40C and
+  ff_1v98_85C only (within 0.55 dB, section 7); the two tones at tt_1v80_27C were last run on the
+  schematic sampler that kept a memory of the previous frame.
 - The converter benches were not run at the crossings of supply and temperature; only each block's
   shortest bench was (`make crossings`, doc/design_review.rst).
 - Only the array and the sampler are drawn. The drivers, comparator and injection network are
   simulated from their schematics with estimated wire loads, the wiring between blocks is the core's
   estimate, and the logic's routed layout was not put through DRC or LVS.
+- The plot runs (`make plots`: the curves in doc/img, the model's spectra, ENOB, H3 and offset
+  figures marked plot runs) and the sweep were not run again on the drawn sampler; the sign-off run's
+  model rows (sndr, sndr_nominal, model_agreement, pass window) were.
 - The drawn blocks are extracted with capacitance only (`parasitics = "c"`): their wire and li
   resistance is not simulated in any row. One run of the sampler's tone with resistance extracted is
   given in section 9.

@@ -286,7 +286,8 @@ signoff/sadc.toml sample_memory --corner tt_1v80_27C,ss_1v62_m40C,ff_1v98_85C --
   lowers that loss, did not raise the THD, and letting XCHG open with OFF at the sampling edge (GH
   down on OFF) gave -71.1 dBc at ss and -69.6 at sf_1v62_m40C. Its cause was not found. On the
   drawn sampler, with LIFT's pull-down sized for its wiring (section Drawn sampler), the crossings
-  give -70.66 dBc at sf_1v62_m40C and -71.36 at worst elsewhere, so it is no longer listed.
+  give -70.60 dBc at sf_1v62_m40C and -72.16 at worst elsewhere (crossing runs of the drawn
+  sampler, design review table, section 3), so it is no longer listed.
 - **Peaks resolved.** sample_body at ff_1v98_85C, its worst corner: 0.2227 V at its own setting (default
   tolerance, 0.5 ns largest step), 0.2198 V at reltol 1e-5 with 20 ps and 0.2200 V at 1e-6 with 5 ps,
   so it keeps its setting. sample_stress at tt_1v80_27C read 2.172 V at that setting and 2.113 V at
@@ -328,7 +329,8 @@ another run is named.
   straps (a network estimate at ff). A run with resistance extracted (`parasitics = "rc"` on the
   sampler, scratch configuration) gave -67.9 dBc at ff_1v98_85C against -75.2 with capacitance only.
   Fix: 16 fingers of 4.7 um, about 20 ohm by the same estimate. With resistance extracted
-  on the present sampler (the same scratch configuration, `signoff sim` of sample_tone with a
+  on the sampler with the cross-coupled plates, before XD1's and XL3's last sizing (the same
+  scratch configuration, `signoff sim` of sample_tone with a
   150-minute limit), the held tone's THD is -71.08 dBc at ss_1v62_m40C and -78.57 at ff_1v98_85C,
   against -71.36 and -83.54 with capacitance only; a run took 33 minutes against 1.5, so the rows
   keep capacitance only and the datasheet gives both.
@@ -351,7 +353,9 @@ another run is named.
   against 2.107 on the schematic; a copy with every device's pair printed found it across XTOG and
   XXCT, G against CT: HB, with 56 fF of wiring on XL3's 4 um series pull-up, rose after G had fallen,
   so CB was not yet grounded and CT stayed at VIN + AVDD. Fix: XL3's pull-up 8 um (2.108 V, set by the
-  logic's own edges; 12 um gave the same). The row stays pending on the logic's overshoot.
+  logic's own edges; 12 um gave the same). The row stays pending on the logic's overshoot. With
+  both, the CI run gives 2.108 to 2.134 V, hold 0 LSB at every corner (the switch open 0.46 ns before
+  the step at ss) and the held tone at -77.8 / -72.2 / -77.6 dBc.
 - **Sampler benches read the extraction's names.** sample_body and sample_stress probed inner nodes
   by the schematic's hierarchy (xs.xbp.ct), which the flat extracted netlist names xs.xbp_ct: every
   such probe now uses the flat name.
@@ -565,8 +569,8 @@ another run is named.
   about +0.1 % a 100 ohm, so no change was made: the datasheet gives both the shift and the source
   up to which tracking settles from the previous sample (2 to 3 kohm).
 
-- **The same on the drawn sampler.** The input runs again with the sampler extracted: a full-scale
-  sample grows by 1.08 / 0.62 / 1.65 mV at tt / ss / ff from 200 to 300 ohm, the kickback is 87.8 /
-  65.1 / 110.8 mV, and the samples after a far and a near frame agree within 0.25 LSB up to 3 kohm
-  at every corner. The bench's largest current now reads both sides' sources (it read the P side
-  only): 1.99 / 1.70 / 2.13 mA.
+- **The same on the drawn sampler.** The input runs again with the sampler extracted (datasheet,
+  input runs): a full-scale sample grows by 1.23 / 0.75 / 1.83 mV at tt / ss / ff from 200 to 300
+  ohm, the kickback is 88.0 / 65.3 / 113.7 mV, and the samples after a far and a near frame agree
+  within 0.25 LSB up to 3 kohm at every corner. The bench's largest current now reads both sides'
+  sources (it read the P side only): 1.99 / 1.70 / 2.13 mA.
