@@ -53,8 +53,6 @@ VTA TA 0 DC {vcm}
 XU TA REST BOT BOT BOT BOT BOT BOT BOT BOT BOT REST REST REST REST REST REST REST REST REST
 + BOT REST REST REST REST REST 0 sadc_cdac
 
-* ---- edges ---------------------------------------------------------------------------------------
-
 .control
 set num_threads=1
 * loads in hold

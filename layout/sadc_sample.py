@@ -54,8 +54,9 @@ PDK     = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 DEVICES = ROOT / "build" / "sadc_sample_devices"
 
 # ---- placement -----------------------------------------------------------------------------------
-# Half P from the outer edge inward; half N is its mirror image. The switch and the devices on VIN
-# sit at the edge, the 25 x 25 um capacitor beside them, then the rest of the bootstrap.
+# Half P from the outer edge inward; half N is its mirror image. The switch sits at the edge, the
+# bootstrap's devices on G beside it (so that G stays short), then the 25 x 25 um capacitor, then
+# the rest of the bootstrap.
 SIDE = ["XTP/XN", "XTP/XP", "XBP/XOFF", "XBP/XCAS", "XBP/XXG", "XBP/XXCT", "XBP/XKICK", "XBP/XXCAS",
         "XBP/XXTRK", "XBP/XTOG", "XBP/XC", "XBP/XCHG", "XBP/XGHU", "XBP/XX2CT", "XBP/XX2G",
         "XBP/XX2CAS", "XBP/XX2HB", "XBP/XGHC", "XBP/XHOLD", "XBP/XLIFTN", "XBP/XLIFTP"]
@@ -68,8 +69,8 @@ PORTS  = ["VINP", "VINN", "TOPP", "TOPN", "SMP", "AVDD", "VREF", "VSS"]
 # Source/drain stripes of the switches, as generator options: the via coverage in percent, the sign
 # anchoring the met1 strap to the top or the bottom. TOP (drain, inner stripes) is strapped over the
 # upper 40 % and VIN (source) over the lower 40 %, so that the two nets' met1 never run side by side
-# (full straps put 13.8 fF between TOP and VIN). The rest of each stripe carries its current on li,
-# which raises the NMOS switch from about 17 to 90 ohm at ff_1v98_85C, small beside the source.
+# (full straps put 13.8 fF between TOP and VIN). The rest of each stripe carries its current on li:
+# about 20 ohm in series at the switch's 16 fingers of 4.7 um (90 at four of 18.75 um), ff_1v98_85C.
 STRIPES = {"XTP/XN": {"viadrn": "+40", "viasrc": "-40"},
            "XTP/XP": {"viadrn": "+40", "viasrc": "-40"}}
 
@@ -272,6 +273,7 @@ TRACKS = [
     ["VINP"],                             # the inputs run the whole row to the other side's plate
     ["VINN"],
 ]
+LISTED = {net: k for k, nets in enumerate(TRACKS) for net in nets}
 
 
 def channel(feet, partner, plates):
@@ -284,10 +286,9 @@ def channel(feet, partner, plates):
     for net, (x0, x1) in plates.items():
         span[net][0] = min(span[net][0], x0)
         span[net][1] = max(span[net][1], x1)
-    listed = {net: k for k, nets in enumerate(TRACKS) for net in nets}
-    track = dict(listed)
-    for net, k in listed.items():
-        if net in partner and partner[net] not in listed:
+    track = dict(LISTED)
+    for net, k in LISTED.items():
+        if net in partner and partner[net] not in LISTED:
             track[partner[net]] = k
     missing = sorted(set(span) - set(track))
     if missing:
@@ -300,7 +301,7 @@ def channel(feet, partner, plates):
     return track, span
 
 
-def draw_cross(cell, x_left, track):
+def draw_cross(cell, x_left):
     """The two cross-coupling plates beyond the switches; gives each net's reach along the row."""
     reach = {}
     y0 = TRACK_BASE - TRACK_HALF
@@ -315,7 +316,7 @@ def draw_cross(cell, x_left, track):
         box(cell, MET4, a, y0, b, y1)
         # the input's met4 rises at the outer end to its own track
         x = outer + side * 300
-        y = TRACK_BASE + track[net] * TRACK_PITCH
+        y = TRACK_BASE + LISTED[net] * TRACK_PITCH
         box(cell, MET4, x - 150, y1 - 10, x + 150, y + 165)
         square(cell, MET4, x, y, 165)
         square(cell, VIA3, x, y, 100)
@@ -452,8 +453,7 @@ def build():
         if name in RINGED:
             feet.append(draw_ring(top, left, right, bottom))
 
-    track = {net: k for k, nets in enumerate(TRACKS) for net in nets}
-    plates = draw_cross(top, x_left, track)
+    plates = draw_cross(top, x_left)
     track, span = channel(feet, partner, plates)
     draw_channel(top, feet, track, span)
     return lib

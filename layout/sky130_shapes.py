@@ -4,10 +4,8 @@
 import gdstk
 
 # (GDS layer, datatype) of each drawing layer, and the text type of the port labels
-NWELL = (64, 20)
 DIFF  = (65, 20)
 TAP   = (65, 44)
-POLY  = (66, 20)
 PSDM  = (94, 20)
 LICON = (66, 44)
 LI    = (67, 20)
