@@ -8,8 +8,9 @@
 .subckt sadc_logic_io CLK RST_N RUN TEST CMP
 + SMP CMPCLK EN8 EN7 EN6 EN5 EN4 EN3 EN2 EN1 EN0 B8 B7 B6 B5 B4 B3 B2 B1 B0
 + CAL_EN CAL_POS CAL_NEG DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0
-+ VALID TAG1 TAG0 VDDL VSS params: vlogic={vddl}
++ VALID TAG1 TAG0 VDDL VSS params: vlogic={vddl} tout=0.3n
 * vlogic: the bridges' level, VDDL's (the bench parameter vddl)
+* tout: the logic's clock-to-output delay, before the output bridge and buffer
 
 * ---- comparator input ----------------------------------------------------------------------------
 * kit buf_1 on VDDL, as the logic's input gate (A VGND VNB VPB VPWR X)
@@ -26,7 +27,7 @@ Ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(RUN VSS) %vd(TEST VSS) %vd(cmp_b VSS)]
 
 * ---- logic ---------------------------------------------------------------------------------------
 * Built by `make logic`. The output order is the one in rtl/sadc_logic_cosim.sv, which make logic
-* checks. The delay is a kit dfxtp_1's clock-to-q at typical, not d_cosim's 1 ns default.
+* checks. By default the delay is a kit dfxtp_1's clock-to-q at typical, not d_cosim's 1 ns default.
 Alogic [d_clk d_rst_n d_run d_test d_cmp]
 + [d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0
 +  d_valid d_tag1 d_tag0
@@ -34,7 +35,7 @@ Alogic [d_clk d_rst_n d_run d_test d_cmp]
 +  d_b8 d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_cal_en d_cal_pos d_cal_neg]
 + sadc_logic_dc
 .model sadc_logic_dc d_cosim simulation="$ROOT/build/logic/sadc_logic_cosim.so"
-+ delay=0.3n queue_size=128 irreversible=1
++ delay={tout} queue_size=128 irreversible=1
 
 * ---- digital to analog ---------------------------------------------------------------------------
 * The bridge stands for the core logic's last gate and swings 0..vlogic with kit-like 0.2 ns

@@ -59,6 +59,26 @@ def sample_tone(folder):
 
 # ---- hold ----------------------------------------------------------------------------------------
 
+def last_fall(time, wave, before):
+    """Last time before `before` at which a waveform falls through half of its highest level."""
+    level = float(np.max(wave)) / 2
+    index = np.flatnonzero((wave[:-1] > level) & (wave[1:] <= level) & (time[1:] <= before))
+    if not len(index):
+        raise measure.MeasureError(f"no falling edge before {before:g} s")
+    i = index[-1]
+    return float(np.interp(level, [wave[i + 1], wave[i]], [time[i + 1], time[i]]))
+
+
+def first_fall(time, wave, after):
+    """First time after `after` at which a waveform falls through half of its highest level."""
+    level = float(np.max(wave)) / 2
+    index = np.flatnonzero((wave[:-1] > level) & (wave[1:] <= level) & (time[:-1] >= after))
+    if not len(index):
+        raise measure.MeasureError(f"no falling edge after {after:g} s")
+    i = index[0]
+    return float(np.interp(level, [wave[i + 1], wave[i]], [time[i + 1], time[i]]))
+
+
 def switch_off_time(time, gates_n, gp, after, avdd):
     """First time after `after` at which both NMOS gates are low and the PMOS gate high."""
     low = np.all([gate < SWITCH_OFF_SHARE * avdd for gate in gates_n], axis=0)
@@ -78,10 +98,10 @@ def hold(folder, vdd):
     if any(code in (0, 2**measure.BITS - 1) for code in codes):
         raise measure.MeasureError(f"a code sits at the end of the range: {codes}")
 
-    # The input must start to move only once the switch is open.
+    # Time the sampling clock edge, SMP at the core, the switch opening and the input's step.
     path = folder / "hold_gates.txt"
     wave = post.read_wave(path)
-    names = ("v(smp)", "v(inp_src)", "v(xcore.xsmp.gnp)", "v(xcore.xsmp.gnn)", "v(xcore.xsmp.gp)")
+    names = ("v(clk)", "v(smp)", "v(inp_src)", "v(xcore.xsmp.gnp)", "v(xcore.xsmp.gnn)", "v(xcore.xsmp.gp)")
     missing = [name for name in names if name not in wave]
     if missing:
         raise measure.MeasureError(f"{path.name} lacks {', '.join(missing)}")
@@ -90,22 +110,32 @@ def hold(folder, vdd):
     edges = falling_edges(time, wave["v(smp)"], 0.0)
     if len(edges) != 4:
         raise measure.MeasureError(f"four sampling edges expected, found {len(edges)}")
-    margins = []
+    delays, releases, margins = [], [], []
     for frame in (1, 3):
+        clock = last_fall(time, wave["v(clk)"], edges[frame])
+        delays.append(first_fall(time, wave["v(smp)"], clock) - clock)
         gates_n = (wave["v(xcore.xsmp.gnp)"], wave["v(xcore.xsmp.gnn)"])
         opened = switch_off_time(time, gates_n, wave["v(xcore.xsmp.gp)"], edges[frame], avdd)
-        held = np.interp(edges[frame], time, source)
-        moved = (time > edges[frame]) & (np.abs(source - held) > STEP_START_V)
+        before = np.interp(clock, time, source)
+        moved = (time > clock) & (np.abs(source - before) > STEP_START_V)
         if not np.any(moved):
             raise measure.MeasureError(f"the input does not step after sampling edge {frame}")
-        margins.append(float(time[np.argmax(moved)]) - opened)
-    if min(margins) <= 0:
-        raise measure.MeasureError(f"the input moved {-min(margins) * 1e9:.2f} ns before the switch opened")
+        release = float(time[np.argmax(moved)])
+        releases.append(release - clock)
+        margins.append(release - opened)
+
+    # The logic must take at least its budget from CLK's falling edge to SMP at the core.
+    budget = deck_param("tlogic")
+    if min(delays) < budget:
+        raise measure.MeasureError(f"CLK's falling edge to SMP takes {min(delays) * 1e9:.2f} ns, "
+                                   f"less than the logic's budget of {budget * 1e9:.2f} ns")
+    print(f"clk_to_smp_ns = {min(delays) * 1e9:.2f}")
+    print(f"clk_to_step_ns = {min(releases) * 1e9:.2f}")
+    print(f"open_to_step_ns = {min(margins) * 1e9:.2f}")
 
     for name, (code, _, extra) in zip(("held_m90", "stepped_up", "held_p90", "stepped_down"), found):
         print(f"code_{name} = {code}")
         print(f"residue_{name}_mv = {extra['residue_mv']:.3f}")
-    print(f"open_to_step_ns = {min(margins) * 1e9:.2f}")
     move, _ = max(measure.worst_shift(codes[0], [codes[1]]), measure.worst_shift(codes[2], [codes[3]]))
     print(f"move_lsb = {move:.0f}")
 

@@ -15,6 +15,8 @@
 * default 1 s, after every run: its sources' edges set breakpoints even at zero amplitude, 1.4 % of
 * the dc bench's time points at tt_1v80_27C with its codes and residues unchanged.
 .param tclk=62.5n t0={4*tclk} tframe={16*tclk} ripple=0 rph=1 tripple=200n test_mode=0
+* logic_delay: d_cosim's clock-to-output delay, a kit dfxtp_1's clock-to-q at typical
+.param logic_delay=0.3n
 .param run_td=1 run_w=10n run_per=2
 
 * ---- supplies ------------------------------------------------------------------------------------

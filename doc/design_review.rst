@@ -9,9 +9,10 @@ The design review of the plan reported faults R1 to R10, the review of the first
 a second review of the plan added the case of the RUN pin. The review of the built specification
 reported R12 and R13, and the review of the plan's second phase R14 to R18. The crossing runs added
 X1 and X2, and the hold runs of the bootstrapped sampler X3. The review of the sampler rework
-reported R19 to R21, and the review of the plan's third phase R22 to R26. Each is listed in section
-2 with the test or run that covers it. The figures come from the runs below, and each figure says
-whether it was simulated on the schematic or on the extracted array.
+reported R19 to R21, and the review of the plan's third phase R22 to R26. The hold bench with the
+logic at its budget added REL. Each is listed in section 2 with the test or run that covers it. The
+figures come from the runs below, and each figure says whether it was simulated on the schematic or
+on the extracted array.
 
 .. list-table:: Runs named in this table
    :header-rows: 1
@@ -463,6 +464,13 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
        resistance and capacitance in sadc_core; the row's bound stays 1.26 ns.
      - plate_tau at 2 MS/s on every k; dc at 2 MS/s at every corner.
      - Open: bears on the 2 MS/s work.
+   * - REL
+     - Input released 4 ns after CLK's falling edge: 426 LSB at ss_1v62_m40C with the logic at its
+       3.0 ns budget.
+     - medium
+     - Release at 8 ns; hold bench runs logic at budget.
+     - hold row
+     - Closed: 0 LSB, three corners (datasheet, release runs).
 
 3. Crossings
 ============

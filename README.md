@@ -70,11 +70,14 @@ Cycle k of a slot starts at rising edge k, counted from the edge that read RUN (
 | 14 | VALID high, DOUT and TAG new; the plates return to VCM at the falling edge | VALID in cycle 14 of each slot, with TAG 01, 10, 11 |
 | 15 | idle; RUN is read at the edge that ends it | slot 2's cycle 15 is the frame's last, where RUN is read |
 
-A column controller must present its pixel voltage by edge 0 and hold it until the falling edge in
-cycle 3 (edge 0 plus 3.5 cycles), where it is sampled. The code of that sample is in DOUT from edge 14
-on (edges 14, 30 and 46 in a test frame). The input may change from 4 ns after the sampling edge,
-once the switch is open (about 3.5 ns after the edge at ss_1v62_m40C): the held charge does not
-follow it (row hold).
+A column controller must present its pixel voltage by edge 0 and hold it until 8 ns after the
+falling edge in cycle 3 (edge 0 plus 3.5 cycles, CLK at half VDDL), where it is sampled. By then the
+switch is open, and the held charge does not follow the input (row hold). The release assumes that
+the logic takes at most its budget from that edge to SMP at the core (1.5 ns at tt_1v80_27C, 3.0 ns
+at ss_1v62_m40C, 1.0 ns at ff_1v98_85C), and was measured by the hold bench with the logic at those
+delays (the datasheet's release runs, section 3). A release 4 ns after the edge fails at
+ss_1v62_m40C once the logic takes its budget. The code of the sample is in DOUT from edge 14 on
+(edges 14, 30 and 46 in a test frame).
 
 ## 4. Results
 
@@ -115,7 +118,7 @@ are in doc/img/.
 | logic_power (reported), routed netlist at 1 MS/s | | 69.3 uW | reported |
 | dc_2msps (stretch), tt | at most 2 LSB | 0.37 LSB | met |
 | cal_step, the array's calibration step | 29 to 35 LSB | 32.005 to 32.025 LSB (extracted array) | met |
-| hold, code move with the input stepped across full scale after sampling | at most 1 LSB | 0 at every corner | met |
+| hold, code move with the input stepped across full scale 8 ns after the sampling edge, logic at its budget (3.0 ns at ss) | at most 1 LSB | 0 at every corner | met |
 | sample_memory, the held differential of one input after a far and after a near frame | at most 0.1 LSB | 0 tt, 0 ss, 0.0004 ff | met |
 | sample_tone, THD of the held tone near fs/2 | at most -70 dBc | -77.8 tt, -72.2 ss, -77.6 ff | met |
 | sample_body_forward, largest junction forward bias of the sampler | at most 0.3 V | 0.19 tt, 0.21 ss, 0.23 ff | met |

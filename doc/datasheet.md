@@ -91,10 +91,23 @@ VALID    ______________‾_______________‾_______________‾__
 TAG      ==============X01=============X10=============X11
 ```
 
-A column controller must present its pixel voltage by edge 0 and hold it until 4 ns after the
-falling edge in cycle 3. The sampling switch opens about 2 ns after SMP falls (3.5 ns after the
-clock edge at ss_1v62_m40C, 0.46 ns before the hold bench's step), and the input may change after
-that, because the held charge does not follow it (section 4, row hold).
+A column controller must present its pixel voltage by edge 0 and hold it until 8 ns after the
+falling edge in cycle 3 (CLK at half VDDL). The input may change after that, because the sampling
+switch is open and the held charge does not follow it (section 4, row hold). The release assumes
+that the logic takes at most its budget from the clock edge to SMP at the core, which the hold bench
+gives it. The next table gives, at each corner, that budget, the delay that the bench ran (the
+budget, then the output bridge and kit buf_2), the time at which both NMOS gates are within 10 % of
+ground and the PMOS gate within 10 % of AVDD, and the earliest release at which no code moves,
+counted from the clock edge (release runs, section 4).
+
+| corner | logic budget | CLK to SMP at the core | switch open | earliest release without a code move |
+|---|---|---|---|---|
+| tt_1v80_27C | 1.5 ns | 1.85 ns | 3.49 ns | 3.5 ns (38 LSB at 3.0 ns) |
+| ss_1v62_m40C | 3.0 ns | 3.44 ns | 6.15 ns | 6.0 ns (1 LSB at 5.9 ns, 51 LSB at 5.5 ns) |
+| ff_1v98_85C | 1.0 ns | 1.30 ns | 2.57 ns | 2.5 ns (73 LSB at 2.0 ns) |
+
+The 8 ns release leaves 2 ns for the sampler's opening at ss_1v62_m40C to slow down. A release 4 ns
+after the edge fails at ss_1v62_m40C once the logic takes its budget: the code moves by 426 LSB.
 
 ## 4. Electrical characteristics
 
@@ -111,6 +124,7 @@ below.
 | sweep | `make sweep SWEEP_CORNERS=ss_1v62_m40C` (section 7) |
 | tone runs | `signoff sim tone/tone.toml tone_high tone_low` at each corner (section 7) |
 | sampler sign-off run | `signoff run signoff/sadc_sample.toml` in the same CI run as the sign-off run: DRC, LVS and extraction of the drawn sampler and the drawn array, sample_tone and sample_match at the three corners (section 9) |
+| release runs | `signoff sim -j N --out DIR signoff/sadc.toml hold --corner C --at tstep=...`, the hold bench with the logic at its budget and the input's step at 4 ns and from 5.5 to 8 ns at ss_1v62_m40C, from 2.5 to 4 ns and at 8 ns at tt_1v80_27C, and from 2 to 3.5 ns and at 8 ns at ff_1v98_85C, counted from CLK's falling edge (section 3) |
 | input runs | the bench of `make input` (`signoff sim signoff/sadc.toml input` at the three corners with `--samples 0 --at rsrc=...`, read by benches/input_sweep.py) on the drawn sampler as landed at 200, 300, 2000, 3000 and 4000 ohm (`signoff sim -j 2 --out build/input2 ...`), after a full sweep (200 to 600 in steps of 100, 800, 1000 to 6000 in steps of 1000, and 8000 ohm) on the drawn sampler before XD1's and XL3's last sizing, whose figures were within 0.2 mV, 3 mV of kickback and 0.005 pF of these (section 4, Input as a column sees it) |
 
 The corners are tt_1v80_27C, ss_1v62_m40C (resistors and capacitors high) and ff_1v98_85C (low).
@@ -125,7 +139,7 @@ The static and sampling figures are given in the first table.
 | code at -90 % and +90 % of full scale | 20 to 1003 | 32, 991 | 35, 988 | 28, 995 | extracted, dc (sign-off run) |
 | the same, over two mismatch draws | 20 to 1003 | 33 and 31, 993 and 991 | 36 and 35, 989 and 988 | 30 and 27, 997 and 994 | extracted, dc (sign-off run) |
 | top-plate parasitic p, in units of 512 | reported | 20.3 | 17.1 | 24.3 | extracted, topcap (sign-off run) |
-| code move, input stepped across full scale after sampling | at most 1 LSB | 0 | 0 | 0 | extracted, hold (sign-off run) |
+| code move, input stepped across full scale 8 ns after the sampling edge, logic at its budget | at most 1 LSB | 0 | 0 | 0 | extracted, hold (sign-off run) |
 | held differential of one full-scale input after a far and after a near frame, apart | at most 0.1 LSB (0.23 mV) | 0 mV | 0 mV | 0.001 mV | extracted, sample_memory (sign-off run) |
 | tracking H5, transistors | | -82.4 dBc | -74.6 dBc | -96.6 dBc | extracted, sample_tone (sign-off run) |
 | tracking THD of a -1 dBFS tone near fs/2, held | at most -70 dBc | -77.8 | -72.2 | -77.6 | extracted, sample_tone (sign-off run) |

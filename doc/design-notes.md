@@ -574,3 +574,23 @@ another run is named.
   ohm, the kickback is 88.0 / 65.3 / 113.7 mV, and the samples after a far and a near frame agree
   within 0.25 LSB up to 3 kohm at every corner. The bench's largest current now reads both sides'
   sources (it read the P side only): 1.99 / 1.70 / 2.13 mA.
+
+## Input release
+- **The documented release failed at ss_1v62_m40C with the logic's own delay.** The README and the
+  datasheet let the input move 4 ns after the sampling clock edge. Every converter bench ran the
+  logic in d_cosim with 0.3 ns at every corner, so SMP reached the core about 0.7 ns after CLK's
+  falling edge even at ss_1v62_m40C, and the hold bench's step came 0.46 ns after the switch opened.
+  The routed logic may take up to 2.75 ns for `sample`, and each corner now gives the logic a budget
+  from CLK's falling edge to an output that drives the core (1.5 / 3.0 / 1.0 ns at tt / ss / ff).
+  With the hold bench running the logic at its budget (SMP at the core 3.44 ns after the edge at
+  ss), a step 4 ns after the edge moved the code by 426 LSB at ss_1v62_m40C (the -90 % input read
+  457 against 35). Cause: the release was counted from CLK, while the switch opens a fixed time
+  after SMP (2.7 ns at ss, 6.15 ns after the edge), and SMP follows CLK by the logic's delay.
+  Fix, with no circuit change: the release is 8 ns after the edge. Release runs (datasheet,
+  section 3): no code moves from 6.0 ns on at ss (1 LSB at 5.9 ns, 7 at 5.8, 51 at 5.5), from
+  3.5 ns at tt (38 LSB at 3.0) and from 2.5 ns at ff (73 LSB at 2.0); at 8 ns the hold row reads
+  0 LSB at every corner (0.019 / 0.002 / 0.001 LSB below one code). The hold bench now runs the
+  logic at its budget, steps the input at the documented release and fails when CLK to SMP at the
+  core takes less than the budget. Its post script reports the step's time against the switch's
+  opening (open_to_step_ns) where it used to stop with an error, so that a release that comes too
+  early shows as a code move on the hold row.
