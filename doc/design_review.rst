@@ -404,7 +404,12 @@ plan's budget or a row of the project's own configuration fails, and low otherwi
        runs, not 31), which it fails at ss_1v62_m40C (51 dB against 56); a bench moves to a finer
        setting only where its codes change.
      - CI run under ``/usr/bin/time``, section 4.
-     - Open. Last CI run (clean clone): 185 CPU-min (10951 s user, 154 s system), 25 min 13 s. The
+     - Open. Last CI run (clean clone, the input's release at 8 ns): 235 CPU-min (13921 s user,
+       175 s system), 32 min 27 s, on a day when dc's runs took 55 % longer than in the run before;
+       side by side, the benches before and after that change took 272 and 268 CPU-s (dc at ss),
+       143 and 143 (power at tt), 168 and 178 (hold at ss). The run before it (the drawn sampler):
+       182 CPU-min (10780 s user, 145 s system), 26 min 4 s. Before it: 185 CPU-min (10951 s user,
+       154 s system), 25 min 13 s. The
        run before it (with the input bench, which no row runs): 192 CPU-min (11398 s user, 149 s
        system), 26 min 16 s. The CI run before it (the model's cheaper block runs): 176
        CPU-min (10438 s user, 146 s system), 24 min 20 s, every code as in the run below. CI run of the model's cheaper block runs (kit buffers in the netlist, the core's
@@ -848,13 +853,15 @@ an idle machine, by ``/usr/bin/time signoff sim signoff/sadc.toml BENCH --corner
      - 110 s
      - 90 s of wall time on 2 threads
    * - CI run, the four faults included
-     - 182 CPU-min (10780 s user, 145 s system, ``/usr/bin/time -v`` around ``bash .ci/run``) in
-       the last run, with the drawn sampler extracted in every transistor row; 172 CPU-min in the
+     - 235 CPU-min (13921 s user, 175 s system, ``/usr/bin/time -v`` around ``bash .ci/run``) in
+       the last run, with the hold bench's logic at its budget, on a slower day (below); 182 CPU-min
+       in the run before, with the drawn sampler extracted in every transistor row; 172 CPU-min in the
        first CI run of the drawn sampler (hold failed at ss there); 185 and 192 before it; 176 CPU-min with the model's cheaper block runs and 215 CPU-min for the same
        circuit and benches an hour before;
        196 and 211 CPU-min with the bootstrap without memory; 178 CPU-min before it
-     - 26 min 4 s of wall time on 8 cores (24 min 31 s in the first run of the drawn sampler;
-       25 min 13 s, 26 min 16 s, 24 min 20 s and 29 min 22 s before it); 28 min 52 s
+     - 32 min 27 s of wall time on 8 cores in the last run (26 min 4 s in the run before, 24 min
+       31 s in the first run of the drawn sampler, and 25 min 13 s, 26 min 16 s, 24 min 20 s and
+       29 min 22 s before it); 28 min 52 s
        with a tone run beside it for its first 11 minutes; 25 min 22 s before it (reltol 3e-5 for
        dc, testmode and hold); 33 min 16 s and 194 CPU-min at reltol 1e-4 with the sampler fault
        against the sndr row
@@ -864,8 +871,14 @@ pays. The first cut, with its schematic array, cost 20.8 CPU-s a simulated us (f
 runs).
 
 Where the CI run's time goes, from its run folders (each run's first command file to its last
-written file, one ngspice thread a run, eight side by side), in the last CI run, with the drawn
-sampler: of the converter's spec check's 1298 s of wall time, the model's 33 runs took 45.3
+written file, one ngspice thread a run, eight side by side). In the last CI run, with the hold
+bench's logic at its budget: of the spec check's 1690 s of wall time, testmode's 9 runs took 61.3
+run-minutes, the model's 33 50.8, dc's 9 45.7, model_dc's 3 19.7, hold's 3 11.8, ripple's 3 9.1,
+sample_tone's 3 5.3, dc_2ms 4.2, plate_settle's 3 3.6, power 2.8, sample_stress's 3 2.3 and the
+rest under 2 each: 223 run-minutes; the fault phase took 145 s. Its converter benches' codes and
+every row's figure were those of the run before, and the benches before and after the change, run
+side by side on the same day, took the same time within 6 % (R22). In the CI run before, with the
+drawn sampler: of the converter's spec check's 1298 s of wall time, the model's 33 runs took 45.3
 run-minutes, testmode's 9 44.3, dc's 9 29.5, model_dc's 3 14.9, hold's 3 7.9, ripple's 3 6.2,
 sample_tone's 3 4.8, dc_2ms 3.3, plate_settle's 3 3.2, power 2.3, sample_stress's 3 2.1 and the
 rest under 2 each: 169 run-minutes; the fault phase took 137 s, and the sampler's own configuration

@@ -88,7 +88,7 @@ no wire resistance) in every transistor row and the model's block runs; the comp
 drivers and injection network from their schematics, and the wiring between blocks from the core's
 estimate. Every row's figure comes from the sign-off run, `signoff run signoff/sadc.toml` as `make
 test` runs it in CI on a clean clone of these sources, whose documents alone changed after it (each
-row at its corners, draws and `--at` settings; 21.6 minutes of its spec check and 2.3 of its faults
+row at its corners, draws and `--at` settings; 28.2 minutes of its spec check and 2.4 of its faults
 on eight cores), the cal_step row from `signoff run signoff/sadc_cdac.toml` and the drawn sampler's
 rows from `signoff run signoff/sadc_sample.toml` in the same run. The corners are tt_1v80_27C,
 ss_1v62_m40C (res and cap high) and ff_1v98_85C (res and cap low). The datasheet,
@@ -176,10 +176,11 @@ The make targets are listed below.
 
 CI runs `bash .ci/run`, which installs what the project uses and calls `make test`. Its budget is
 200 CPU-min (user and system time), so that a 2-core machine finishes inside 120 minutes. The CI run
-of these sources, with the drawn sampler extracted in every transistor row, took 182 CPU-min and
-26 min 4 s on 8 cores (the sampler's own configuration 2 minutes of it); runs of the circuit before
-it took 176 to 215 CPU-min as the machine's speed moved. The budget stays open
-until it holds with room (the design review table, section Run cost).
+of these sources took 235 CPU-min and 32 min 27 s on 8 cores (the sampler's own configuration 2
+minutes of it), on a day when the same benches ran as slowly with the sources before its one change
+to the hold bench; the run before it took 182 CPU-min and 26 min 4 s, and runs of one circuit have
+taken 176 to 215 CPU-min as the machine's speed moved. The budget stays open until it holds with
+room (the design review table, section Run cost).
 
 The project needs **`signoff`**, the sign-off tool that judges every row of the specification (it is on
 the machine; `signoff help`). Its last line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF
