@@ -59,24 +59,11 @@ def sample_tone(folder):
 
 # ---- hold ----------------------------------------------------------------------------------------
 
-def last_fall(time, wave, before):
-    """Last time before `before` at which a waveform falls through half of its highest level."""
+def fall_times(time, wave):
+    """Times at which a waveform falls through half of its highest level, interpolated."""
     level = float(np.max(wave)) / 2
-    index = np.flatnonzero((wave[:-1] > level) & (wave[1:] <= level) & (time[1:] <= before))
-    if not len(index):
-        raise measure.MeasureError(f"no falling edge before {before:g} s")
-    i = index[-1]
-    return float(np.interp(level, [wave[i + 1], wave[i]], [time[i + 1], time[i]]))
-
-
-def first_fall(time, wave, after):
-    """First time after `after` at which a waveform falls through half of its highest level."""
-    level = float(np.max(wave)) / 2
-    index = np.flatnonzero((wave[:-1] > level) & (wave[1:] <= level) & (time[:-1] >= after))
-    if not len(index):
-        raise measure.MeasureError(f"no falling edge after {after:g} s")
-    i = index[0]
-    return float(np.interp(level, [wave[i + 1], wave[i]], [time[i + 1], time[i]]))
+    index = np.flatnonzero((wave[:-1] > level) & (wave[1:] <= level))
+    return np.array([np.interp(level, [wave[i + 1], wave[i]], [time[i + 1], time[i]]) for i in index])
 
 
 def switch_off_time(time, gates_n, gp, after, avdd):
@@ -107,13 +94,15 @@ def hold(folder, vdd):
         raise measure.MeasureError(f"{path.name} lacks {', '.join(missing)}")
     time, source = wave["time"], wave["v(inp_src)"]
     avdd = float(np.max(wave["v(xcore.xsmp.gp)"]))
-    edges = falling_edges(time, wave["v(smp)"], 0.0)
+    edges, clocks = fall_times(time, wave["v(smp)"]), fall_times(time, wave["v(clk)"])
     if len(edges) != 4:
         raise measure.MeasureError(f"four sampling edges expected, found {len(edges)}")
     delays, releases, margins = [], [], []
     for frame in (1, 3):
-        clock = last_fall(time, wave["v(clk)"], edges[frame])
-        delays.append(first_fall(time, wave["v(smp)"], clock) - clock)
+        if not np.any(clocks <= edges[frame]):
+            raise measure.MeasureError(f"no clock edge before sampling edge {frame}")
+        clock = float(clocks[clocks <= edges[frame]][-1])
+        delays.append(edges[frame] - clock)
         gates_n = (wave["v(xcore.xsmp.gnp)"], wave["v(xcore.xsmp.gnn)"])
         opened = switch_off_time(time, gates_n, wave["v(xcore.xsmp.gp)"], edges[frame], avdd)
         before = np.interp(clock, time, source)
