@@ -875,9 +875,10 @@ written file, one ngspice thread a run, eight side by side). In the last CI run,
 bench's logic at its budget: of the spec check's 1690 s of wall time, testmode's 9 runs took 61.3
 run-minutes, the model's 33 50.8, dc's 9 45.7, model_dc's 3 19.7, hold's 3 11.8, ripple's 3 9.1,
 sample_tone's 3 5.3, dc_2ms 4.2, plate_settle's 3 3.6, power 2.8, sample_stress's 3 2.3 and the
-rest under 2 each: 223 run-minutes; the fault phase took 145 s. Its converter benches' codes and
-every row's figure were those of the run before, and the benches before and after the change, run
-side by side on the same day, took the same time within 6 % (R22). In the CI run before, with the
+rest under 2 each: 223 run-minutes; the fault phase took 145 s. The figures of dc, range, power,
+sample_tone, sample_body_forward, sample_memory, driver_ripple and model_agreement, compared with
+the documents, were those of the run before, and the benches before and after the change, run side
+by side on the same day, took the same time within 6 % (R22). In the CI run before, with the
 drawn sampler: of the converter's spec check's 1298 s of wall time, the model's 33 runs took 45.3
 run-minutes, testmode's 9 44.3, dc's 9 29.5, model_dc's 3 14.9, hold's 3 7.9, ripple's 3 6.2,
 sample_tone's 3 4.8, dc_2ms 3.3, plate_settle's 3 3.2, power 2.3, sample_stress's 3 2.1 and the
